@@ -1,0 +1,134 @@
+posy-ladder edge against every forced code in test mode
+
+* ==============================================================================
+* steps.sp  -3 dB frequency at forced codes 0 to 31
+* ==============================================================================
+
+.include $ROOT/cells/posy_wave_shunt.spice
+.include $ROOT/cells/posy_master.spice
+.include $ROOT/cells/posy_ladder.spice
+
+Vdd     vdd    0 dc {vdd}
+Vclk    clk_src    0 dc 0
+Vrst    rst_src    0 dc 0
+Vstart  start_src  0 dc 0
+Vtest   test_src   0 dc {vdd}
+Vsel0   sel0_src   0 dc 0
+Vsel1   sel1_src   0 dc 0
+Vforce0 force0_src 0 dc 0
+Vforce1 force1_src 0 dc 0
+Vforce2 force2_src 0 dc 0
+Vforce3 force3_src 0 dc 0
+Vforce4 force4_src 0 dc 0
+
+Rclk    clk_src    clk         100
+Rrst    rst_src    rst_n       1k
+Rstart  start_src  tune_start  1k
+Rtest   test_src   test_mode   1k
+Rsel0   sel0_src   mux_sel0    1k
+Rsel1   sel1_src   mux_sel1    1k
+Rforce0 force0_src code_force0 1k
+Rforce1 force1_src code_force1 1k
+Rforce2 force2_src code_force2 1k
+Rforce3 force3_src code_force3 1k
+Rforce4 force4_src code_force4 1k
+
+Vinp inp_src 0 dc {vdd/2} ac  0.5
+Vinn inn_src 0 dc {vdd/2} ac -0.5
+Rinp inp_src inp 500
+Rinn inn_src inn 500
+
+Xdut vdd 0 inp inn outp outn vcm clk rst_n tune_start tune_done
++ test_mode code_force0 code_force1 code_force2 code_force3 code_force4
++ code_search0 code_search1 code_search2 code_search3 code_search4
++ mux_sel0 mux_sel1 atest posy_ladder
+
+Cadc_p outp 0 2p
+Cadc_n outn 0 2p
+Cpad   atest 0 10p
+
+.control
+save outp outn vdd xdut.fcode0 xdut.fcode1 xdut.fcode2 xdut.fcode3 xdut.fcode4
+
+op
+let supply_now = v(vdd)
+set supply = "$&supply_now"
+destroy
+
+* accumulators live in the const plot, which outlasts every analysis
+setplot const
+let vdd_value = $supply
+let edges = vector(32) * 0
+let code_errors = 0
+let failed_measures = 0
+let code = 0
+
+dowhile code < 32
+
+  * code bits onto the forced pins
+  let bit = code - 2*floor(code/2)
+  let force = bit * vdd_value
+  alter vforce0 dc = $&force
+  let bit = floor(code/2) - 2*floor(code/4)
+  let force = bit * vdd_value
+  alter vforce1 dc = $&force
+  let bit = floor(code/4) - 2*floor(code/8)
+  let force = bit * vdd_value
+  alter vforce2 dc = $&force
+  let bit = floor(code/8) - 2*floor(code/16)
+  let force = bit * vdd_value
+  alter vforce3 dc = $&force
+  let bit = floor(code/16)
+  let force = bit * vdd_value
+  alter vforce4 dc = $&force
+
+  * bank gate levels at codes that set and clear every bit
+  if (code eq 0) + (code eq 10) + (code eq 21) + (code eq 31)
+    op
+    let half = v(vdd) / 2
+    let seen = (v(xdut.fcode0) gt half) + 2*(v(xdut.fcode1) gt half) + 4*(v(xdut.fcode2) gt half)
+    + + 8*(v(xdut.fcode3) gt half) + 16*(v(xdut.fcode4) gt half)
+    set seen_code = "$&seen"
+    destroy
+  else
+    set seen_code = "$&code"
+  end
+
+  ac dec 50 1k 1meg
+  let hdb = db(v(outp) - v(outn))
+  let f3db = 0
+  meas ac gain_dc_db find hdb at=1k
+  let level = gain_dc_db - 3.0103
+  meas ac f3db when hdb=level fall=1
+  set edge = "$&f3db"
+  destroy
+
+  setplot const
+  let edges[code] = $edge
+  let seen_code = $seen_code
+  if seen_code ne code
+    let code_errors = code_errors + 1
+  end
+  if $edge le 0
+    let failed_measures = failed_measures + 1
+  end
+  let code = code + 1
+end
+
+* a step is positive when the edge moves the way the code should move it
+let steps = 100 * (edges[0,30] - edges[1,31]) / edges[0,30]
+let step_min_pct = vecmin(steps)
+let step_max_pct = vecmax(steps)
+let f3db_code0_khz = edges[0] / 1e3
+let f3db_code31_khz = edges[31] / 1e3
+
+print edges
+echo "f3db_code0_khz = $&f3db_code0_khz"
+echo "f3db_code31_khz = $&f3db_code31_khz"
+echo "code_errors = $&code_errors"
+echo "failed_measures = $&failed_measures"
+echo "step_min_pct = $&step_min_pct"
+echo "step_max_pct = $&step_max_pct"
+.endc
+
+.end

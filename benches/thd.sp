@@ -1,0 +1,154 @@
+posy-ladder THD at 10 kHz, 0.8 Vpp differential, in test mode
+
+* ==============================================================================
+* thd.sp  THD at 10 kHz, full scale, at the bisected code
+* ==============================================================================
+
+.include $ROOT/cells/posy_wave_shunt.spice
+.include $ROOT/cells/posy_master.spice
+.include $ROOT/cells/posy_ladder.spice
+
+Vdd     vdd    0 dc {vdd}
+Vclk    clk_src    0 dc 0
+Vrst    rst_src    0 dc 0
+Vstart  start_src  0 dc 0
+Vtest   test_src   0 dc {vdd}
+Vsel0   sel0_src   0 dc 0
+Vsel1   sel1_src   0 dc 0
+Vforce0 force0_src 0 dc 0
+Vforce1 force1_src 0 dc 0
+Vforce2 force2_src 0 dc 0
+Vforce3 force3_src 0 dc 0
+Vforce4 force4_src 0 dc 0
+
+Rclk    clk_src    clk         100
+Rrst    rst_src    rst_n       1k
+Rstart  start_src  tune_start  1k
+Rtest   test_src   test_mode   1k
+Rsel0   sel0_src   mux_sel0    1k
+Rsel1   sel1_src   mux_sel1    1k
+Rforce0 force0_src code_force0 1k
+Rforce1 force1_src code_force1 1k
+Rforce2 force2_src code_force2 1k
+Rforce3 force3_src code_force3 1k
+Rforce4 force4_src code_force4 1k
+
+Vinp inp_src 0 dc {vdd/2} ac  0.5 sin({vdd/2}  0.2 10k 0)
+Vinn inn_src 0 dc {vdd/2} ac -0.5 sin({vdd/2} -0.2 10k 0)
+Rinp inp_src inp 500
+Rinn inn_src inn 500
+
+Xdut vdd 0 inp inn outp outn vcm clk rst_n tune_start tune_done
++ test_mode code_force0 code_force1 code_force2 code_force3 code_force4
++ code_search0 code_search1 code_search2 code_search3 code_search4
++ mux_sel0 mux_sel1 atest posy_ladder
+
+Cadc_p outp 0 2p
+Cadc_n outn 0 2p
+Cpad   atest 0 10p
+
+.control
+save outp outn vdd xdut.fcode0 xdut.fcode1 xdut.fcode2 xdut.fcode3 xdut.fcode4
+
+op
+let supply_now = v(vdd)
+set supply = "$&supply_now"
+destroy
+
+* ------------------------------------------------------------------------------
+* Code by a 5-step ac bisection on the edge, then the nearer neighbour
+* ------------------------------------------------------------------------------
+
+setplot const
+let vdd_value = $supply
+let target = 116.7e3
+let code = 0
+let weight = 16
+let failed_measures = 0
+let best_error = 1e9
+
+let step = 0
+dowhile step < 7
+
+  * steps 0 to 4 try a bit, steps 5 and 6 try the result and its upper neighbour
+  if step lt 5
+    let trial = code + weight
+  else
+    let trial = code + step - 5
+  end
+  let trial = trial - 32 * (trial gt 31)
+
+  let bit = trial - 2*floor(trial/2)
+  let force = bit * vdd_value
+  alter vforce0 dc = $&force
+  let bit = floor(trial/2) - 2*floor(trial/4)
+  let force = bit * vdd_value
+  alter vforce1 dc = $&force
+  let bit = floor(trial/4) - 2*floor(trial/8)
+  let force = bit * vdd_value
+  alter vforce2 dc = $&force
+  let bit = floor(trial/8) - 2*floor(trial/16)
+  let force = bit * vdd_value
+  alter vforce3 dc = $&force
+  let bit = floor(trial/16)
+  let force = bit * vdd_value
+  alter vforce4 dc = $&force
+
+  ac dec 50 10k 1meg
+  let hdb = db(v(outp) - v(outn))
+  let f3db = 0
+  meas ac gain_dc_db find hdb at=10k
+  let level = gain_dc_db - 3.0103
+  meas ac f3db when hdb=level fall=1
+  set edge = "$&f3db"
+  destroy
+
+  setplot const
+  if $edge le 0
+    let failed_measures = failed_measures + 1
+  end
+  if step lt 5
+    * more capacitance lowers the edge, so keep the bit while the edge is high
+    if $edge gt target
+      let code = trial
+    end
+    let weight = weight / 2
+  else
+    if abs($edge - target) lt best_error
+      let best_error = abs($edge - target)
+      let best_code = trial
+    end
+  end
+  let step = step + 1
+end
+
+let code = best_code
+let bit = code - 2*floor(code/2)
+let force = bit * vdd_value
+alter vforce0 dc = $&force
+let bit = floor(code/2) - 2*floor(code/4)
+let force = bit * vdd_value
+alter vforce1 dc = $&force
+let bit = floor(code/4) - 2*floor(code/8)
+let force = bit * vdd_value
+alter vforce2 dc = $&force
+let bit = floor(code/8) - 2*floor(code/16)
+let force = bit * vdd_value
+alter vforce3 dc = $&force
+let bit = floor(code/16)
+let force = bit * vdd_value
+alter vforce4 dc = $&force
+echo "code = $&code"
+echo "failed_measures = $&failed_measures"
+
+* ------------------------------------------------------------------------------
+* Full-scale tone: one period to settle, two recorded
+* ------------------------------------------------------------------------------
+
+tran 50n 300u 0 50n
+linearize v(outp) v(outn)
+let out = v(outp) - v(outn)
+wrdata thd.data out
+.endc
+
+.end

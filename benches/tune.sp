@@ -1,0 +1,211 @@
+posy-ladder power-up, search, idle, then test-mode ac and noise at the found code
+
+* ==============================================================================
+* tune.sp  Whole filter: power-up, on-chip search, edge, noise, power
+* ==============================================================================
+
+.include $ROOT/cells/posy_wave_shunt.spice
+.include $ROOT/cells/posy_master.spice
+.include $ROOT/cells/posy_ladder.spice
+.include $ROOT/build/logic/power.spice
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+
+Vdd     vdd    0 dc {vdd} pwl(0 0 1u {vdd})
+Vbench  vbench 0 dc {vdd}
+
+* ------------------------------------------------------------------------------
+* Digital pins: reset ends with the ramp, the search starts right after it
+* ------------------------------------------------------------------------------
+
+Vclk    clk_src    0 dc 0 pulse(0 {vdd} 0.5u 5n 5n 0.495u 1u)
+Vrst    rst_src    0 dc {vdd} pwl(0 0 1u 0 1.005u {vdd})
+Vstart  start_src  0 dc 0 pwl(0 0 1.2u 0 1.205u {vdd})
+Vtest   test_src   0 dc 0
+Vsel0   sel0_src   0 dc 0 pwl(0 {vdd} 129u {vdd} 129.005u 0)
+Vsel1   sel1_src   0 dc 0 pwl(0 0 129u 0 129.005u {vdd})
+Vforce0 force0_src 0 dc 0
+Vforce1 force1_src 0 dc 0
+Vforce2 force2_src 0 dc 0
+Vforce3 force3_src 0 dc 0
+Vforce4 force4_src 0 dc 0
+
+Rclk    clk_src    clk        100
+Rrst    rst_src    rst_n      1k
+Rstart  start_src  tune_start 1k
+Rtest   test_src   test_mode  1k
+Rsel0   sel0_src   mux_sel0   1k
+Rsel1   sel1_src   mux_sel1   1k
+Rforce0 force0_src code_force0 1k
+Rforce1 force1_src code_force1 1k
+Rforce2 force2_src code_force2 1k
+Rforce3 force3_src code_force3 1k
+Rforce4 force4_src code_force4 1k
+
+* ------------------------------------------------------------------------------
+* Signal source, 500 ohm a side; a 100 kHz tone follows the search
+* ------------------------------------------------------------------------------
+
+Vinp inp_src 0 dc {vdd/2} ac  0.5 sin({vdd/2}  0.2 100k 130u)
+Vinn inn_src 0 dc {vdd/2} ac -0.5 sin({vdd/2} -0.2 100k 130u)
+Rinp inp_src inp 500
+Rinn inn_src inn 500
+
+* ------------------------------------------------------------------------------
+* Filter, ADC load and test pad
+* ------------------------------------------------------------------------------
+
+Xdut vdd 0 inp inn outp outn vcm clk rst_n tune_start tune_done
++ test_mode code_force0 code_force1 code_force2 code_force3 code_force4
++ code_search0 code_search1 code_search2 code_search3 code_search4
++ mux_sel0 mux_sel1 atest posy_ladder
+
+Cadc_p outp 0 2p
+Cadc_n outn 0 2p
+Cpad   atest 0 10p
+
+.control
+save vdd vcm outp outn atest tune_done
++ code_search0 code_search1 code_search2 code_search3 code_search4
++ xdut.fcode0 xdut.fcode1 xdut.fcode2 xdut.fcode3 xdut.fcode4
++ xdut.intp xdut.l1_b1p xdut.l1_b1n xdut.l1_b2p xdut.l1_b2n xdut.c2_b1p xdut.c2_b1n
++ xdut.c2_b2p xdut.c2_b2n xdut.l3_b1p xdut.l3_b1n xdut.master_en vdd#branch
+
+* ------------------------------------------------------------------------------
+* Power-up and search, the first analysis so that the logic is live
+* ------------------------------------------------------------------------------
+
+tran 10n 150u 0 50n
+
+meas tran vsupply find v(vdd) at=128u
+let half = vsupply / 2
+
+* searched code and the lines that reach the banks in normal mode
+meas tran done find v(tune_done) at=128u
+meas tran en_idle find v(xdut.master_en) at=128u
+meas tran s0 find v(code_search0) at=128u
+meas tran s1 find v(code_search1) at=128u
+meas tran s2 find v(code_search2) at=128u
+meas tran s3 find v(code_search3) at=128u
+meas tran s4 find v(code_search4) at=128u
+meas tran f0 find v(xdut.fcode0) at=128u
+meas tran f1 find v(xdut.fcode1) at=128u
+meas tran f2 find v(xdut.fcode2) at=128u
+meas tran f3 find v(xdut.fcode3) at=128u
+meas tran f4 find v(xdut.fcode4) at=128u
+
+let b0 = s0 gt half
+let b1 = s1 gt half
+let b2 = s2 gt half
+let b3 = s3 gt half
+let b4 = s4 gt half
+let code = b0 + 2*b1 + 4*b2 + 8*b3 + 16*b4
+let tuned = (done gt half) * (en_idle lt half)
+let path_errors = abs((f0 gt half) - b0) + abs((f1 gt half) - b1) + abs((f2 gt half) - b2)
++ + abs((f3 gt half) - b3) + abs((f4 gt half) - b4)
+
+* every OTA output back at vcm after the ramp, before any tone
+let cm_l1b1 = abs((xdut.l1_b1p + xdut.l1_b1n)/2 - vcm)
+let cm_l1b2 = abs((xdut.l1_b2p + xdut.l1_b2n)/2 - vcm)
+let cm_c2b1 = abs((xdut.c2_b1p + xdut.c2_b1n)/2 - vcm)
+let cm_c2b2 = abs((xdut.c2_b2p + xdut.c2_b2n)/2 - vcm)
+let cm_l3b1 = abs((xdut.l3_b1p + xdut.l3_b1n)/2 - vcm)
+let cm_l3b2 = abs((outp + outn)/2 - vcm)
+meas tran e1 max cm_l1b1 from=20u to=125u
+meas tran e2 max cm_l1b2 from=20u to=125u
+meas tran e3 max cm_c2b1 from=20u to=125u
+meas tran e4 max cm_c2b2 from=20u to=125u
+meas tran e5 max cm_l3b1 from=20u to=125u
+meas tran e6 max cm_l3b2 from=20u to=125u
+let cm_errors = vector(6)
+let cm_errors[0] = e1
+let cm_errors[1] = e2
+let cm_errors[2] = e3
+let cm_errors[3] = e4
+let cm_errors[4] = e5
+let cm_errors[5] = e6
+let ota_cm_error_mv = 1e3 * vecmax(cm_errors)
+
+* supply power with the master idle, the logic's share from Liberty added
+meas tran idle_current avg i(vdd) from=126u to=129u
+let power_analog_mw = -1e3 * idle_current * vsupply
+let power_mw = power_analog_mw + logic_power_mw
+
+* test pad: the integrator during the search, then the reflected wave of L1
+let pad_int_error = v(atest) - v(xdut.intp)
+let pad_wave_error = v(atest) - v(xdut.l1_b1p)
+meas tran int_error rms pad_int_error from=110u to=124u
+meas tran int_swing pp v(xdut.intp) from=110u to=124u
+meas tran wave_error rms pad_wave_error from=140u to=150u
+meas tran wave_swing pp v(xdut.l1_b1p) from=140u to=150u
+let atest_int_error_pct = 100 * int_error / int_swing
+let atest_wave_error_pct = 100 * wave_error / wave_swing
+
+echo "code = $&code"
+set found_code = "$&code"
+echo "tune_done_ok = $&tuned"
+echo "code_path_errors = $&path_errors"
+echo "ota_cm_error_mv = $&ota_cm_error_mv"
+echo "power_analog_mw = $&power_analog_mw"
+echo "power_mw = $&power_mw"
+echo "atest_int_error_pct = $&atest_int_error_pct"
+echo "atest_wave_error_pct = $&atest_wave_error_pct"
+
+* ------------------------------------------------------------------------------
+* Test mode at the found code
+* ------------------------------------------------------------------------------
+
+alter vtest dc = $&vsupply
+alter vsel0 dc = 0
+alter vsel1 dc = 0
+let force = b0 * vsupply
+alter vforce0 dc = $&force
+let force = b1 * vsupply
+alter vforce1 dc = $&force
+let force = b2 * vsupply
+alter vforce2 dc = $&force
+let force = b3 * vsupply
+alter vforce3 dc = $&force
+let force = b4 * vsupply
+alter vforce4 dc = $&force
+
+op
+let half = v(vdd) / 2
+let op_code = (v(xdut.fcode0) gt half) + 2*(v(xdut.fcode1) gt half) + 4*(v(xdut.fcode2) gt half)
++ + 8*(v(xdut.fcode3) gt half) + 16*(v(xdut.fcode4) gt half)
+let op_code_error = abs(op_code - $found_code)
+let op_supply_ua = -1e6 * i(vdd)
+echo "op_bank_levels = $&v(xdut.fcode4) $&v(xdut.fcode3) $&v(xdut.fcode2) $&v(xdut.fcode1) $&v(xdut.fcode0)"
+echo "op_code_error = $&op_code_error"
+echo "op_supply_ua = $&op_supply_ua"
+
+ac dec 100 1k 1meg
+let h = v(outp) - v(outn)
+let hdb = db(h)
+meas ac gain_dc_db find hdb at=1k
+let level = gain_dc_db - 3.0103
+meas ac f3db when hdb=level fall=1
+let f3db_khz = f3db / 1e3
+
+* ideal 0.5 dB Chebyshev, third order, on the measured edge
+let ripple_edge = f3db / 1.16749
+let x = real(frequency) / ripple_edge
+let chebyshev = 4*x*x*x - 3*x
+let ideal_db = -10 * log10(1 + 0.12202 * chebyshev * chebyshev)
+let deviation = abs(hdb - ideal_db) * (x le 0.8)
+let passband_db = vecmax(deviation)
+echo "f3db_khz = $&f3db_khz"
+echo "passband_db = $&passband_db"
+
+save all
+noise v(outp, outn) vinp dec 50 100 200k
+setplot noise2
+let noise_uvrms = 1e6 * onoise_total
+let dr_db = 20 * log10(0.283 / onoise_total)
+echo "noise_uvrms = $&noise_uvrms"
+echo "dr_db = $&dr_db"
+.endc
+
+.end
