@@ -7,7 +7,6 @@ STDCELL         := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY_TYPICAL := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON          ?= python3
 
-RTL_DIR   := build/rtl
 COSIM_DIR := build/cosim
 LOGIC_DIR := build/logic
 CONFIG    := signoff/posy_ladder.toml
@@ -23,16 +22,12 @@ all: rtl logic
 # Logic
 # ------------------------------------------------------------------------------
 
-rtl: $(RTL_DIR)/posy_search.vvp $(COSIM_DIR)/posy_search_cosim.so
-
-$(RTL_DIR)/posy_search.vvp: rtl/posy_search.sv
-	@mkdir -p $(RTL_DIR)
-	iverilog -g2012 -o $@ $<
-	verilator --lint-only -Wall $<
+rtl: $(COSIM_DIR)/posy_search_cosim.so
 
 # vlnggen names its library after the last .v argument and takes no .sv, so
 # it writes ".so", which is renamed here
 $(COSIM_DIR)/posy_search_cosim.so: rtl/posy_search.sv rtl/posy_search_cosim.sv
+	verilator --lint-only -Wall rtl/posy_search.sv
 	rm -rf $(COSIM_DIR) && mkdir -p $(COSIM_DIR)
 	cp $^ $(COSIM_DIR)/
 	cd $(COSIM_DIR) && ngspice vlnggen posy_search_cosim.sv posy_search.sv > vlnggen.log 2>&1

@@ -53,17 +53,17 @@ foreach code 0 1 13 15 16 30 31
     let on_drive = abs(v(xcode{$code}.{$plate}) - v(drive))
     let on_vg    = abs(v(xcode{$code}.{$plate}) - v(vg{$code}))
     let error    = vecmax((on_drive + on_vg - abs(on_drive - on_vg)) / 2)
-    if error > plate_error
+    if error gt plate_error
       let plate_error = error
     end
   end
   let current = i(vvg{$code})
   let conducted = abs(current[1] - current[0]) / 2
-  if conducted > leak
+  if conducted gt leak
     let leak = conducted
   end
   let mean = abs(current[1] + current[0]) / 2
-  if mean > gate_current
+  if mean gt gate_current
     let gate_current = mean
   end
 end
@@ -112,7 +112,7 @@ foreach plate lower0 lower1 lower2 lower3 upper upper0 upper1 upper2 upper3
   let across_switch = abs(v(xcode31.{$plate}) - v(vg31))
   let across_cap    = abs(v(drive) - v(xcode31.{$plate}))
   let time_constant = across_switch / across_cap / omega
-  if time_constant > ronc
+  if time_constant gt ronc
     let ronc = time_constant
   end
 end

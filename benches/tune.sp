@@ -77,7 +77,7 @@ save vdd vcm outp outn atest tune_done
 * Power-up and search, the first analysis so that the logic is live
 * ------------------------------------------------------------------------------
 
-tran 10n 150u 0 50n
+tran 10n 150u 0 20n
 
 meas tran vsupply find v(vdd) at=128u
 let half = vsupply / 2
@@ -133,14 +133,27 @@ meas tran idle_current avg i(vdd) from=126u to=129u
 let power_analog_mw = -1e3 * idle_current * vsupply
 let power_mw = power_analog_mw + logic_power_mw
 
-* test pad: the integrator during the search, then the reflected wave of L1
-let pad_int_error = v(atest) - v(xdut.intp)
+* test pad: the integrator during the last bit, one clock period at a time so
+* that the charge packets average out, then the reflected wave of L1
+meas tran pad_a avg v(atest) from=112.5u to=113.5u
+meas tran int_a avg v(xdut.intp) from=112.5u to=113.5u
+meas tran pad_b avg v(atest) from=116.5u to=117.5u
+meas tran int_b avg v(xdut.intp) from=116.5u to=117.5u
+meas tran pad_c avg v(atest) from=120.5u to=121.5u
+meas tran int_c avg v(xdut.intp) from=120.5u to=121.5u
+meas tran pad_d avg v(atest) from=123.5u to=124.5u
+meas tran int_d avg v(xdut.intp) from=123.5u to=124.5u
+meas tran int_swing pp v(xdut.intp) from=110u to=125u
+let pad_int_errors = vector(4)
+let pad_int_errors[0] = abs(pad_a - int_a)
+let pad_int_errors[1] = abs(pad_b - int_b)
+let pad_int_errors[2] = abs(pad_c - int_c)
+let pad_int_errors[3] = abs(pad_d - int_d)
+let atest_int_error_pct = 100 * vecmax(pad_int_errors) / int_swing
+
 let pad_wave_error = v(atest) - v(xdut.l1_b1p)
-meas tran int_error rms pad_int_error from=110u to=124u
-meas tran int_swing pp v(xdut.intp) from=110u to=124u
 meas tran wave_error rms pad_wave_error from=140u to=150u
 meas tran wave_swing pp v(xdut.l1_b1p) from=140u to=150u
-let atest_int_error_pct = 100 * int_error / int_swing
 let atest_wave_error_pct = 100 * wave_error / wave_swing
 
 echo "code = $&code"

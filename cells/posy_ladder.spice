@@ -84,7 +84,10 @@ Xmux vdd vss intp l1_b1p mux_sel0 mux_sel1 atest posy_mux
 * cannot restart when ngspice rebuilds the instance at the next analysis.
 * The logic is live in transient only; at an operating point its outputs
 * read 0, so test mode takes the code through the kit muxes below.
-.model posy_logic_in  adc_bridge in_low={vdd/2} in_high={vdd/2}
+* The input bridges keep a hysteresis: a single threshold let clk chatter
+* across it and stopped the transient at slow_cold. Verilator is two-state,
+* so the unknown level between the thresholds adds no clock edge.
+.model posy_logic_in  adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
 .model posy_logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .model posy_search d_cosim simulation="$ROOT/build/cosim/posy_search_cosim.so"
 

@@ -16,10 +16,12 @@
 * phase1 charges the banks while clk is high and phase2 dumps them while clk is
 * low. The dump of the cycle in which reset falls is therefore the first one
 * integrated, and the sixteenth lands before the strobe edge 16 cycles later.
+* With en low phase1 stays on, so that no bank plate floats while the master
+* is idle; a floating plate leaves the filter's operating point unsolvable.
 
 Xenable_b       en_b          en                       vdd vss sg13g2_inv_1
 Xclock_b        clk_b         clk                      vdd vss sg13g2_inv_1
-Xgate1          gate1_b       clk        en            vdd vss sg13g2_nand2_1
+Xgate1          gate1_b       clk        en_b          vdd vss sg13g2_nor2_1
 Xgate2          gate2_b       clk_b      en            vdd vss sg13g2_nand2_1
 
 * break before make

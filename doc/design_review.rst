@@ -125,8 +125,9 @@ later, and signoff/pending lists it.
 2. Second review
 ================
 
-A second reading of the plan found the cases below. Each was run on the bench
-named, at the typical corner first.
+A second reading of the plan found the cases below. Each case that a bench
+covers was first run on that bench at the typical corner, and its own row in
+signoff/posy_ladder.toml holds it at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -143,14 +144,17 @@ named, at the typical corner first.
      - serious
      - The tune transient compares the code lines at the banks with code_search
        after the search, in normal mode.
-     - tune.code_path_errors, own row code_path.
+     - tune.code_path_errors, own row code_path. The searched code at tt is 12
+       (01100), so a swap of bits 2 and 3 would not show there; codes at the
+       other corners differ.
    * - R2-2
      - Filter OTAs can rest with their outputs at vss after power-up, since the
        shunt two-port's inputs come only from OTA outputs.
      - serious
      - Bleed currents pull both first-stage outputs down while the input pair is
        off, so the output stage starts and the CMFB takes over.
-     - tune.ota_cm_error_mv over the search, own row ota_start.
+     - tune.ota_cm_error_mv over the search, own row ota_start, and the OTA
+       block bench with both input pairs off.
    * - R2-3
      - A search started with the supply ramp decides bit 4 before the bias has
        settled.

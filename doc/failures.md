@@ -15,15 +15,26 @@ Each entry is a failure met while designing posy-ladder, with its cause and its 
 | posy_bias | ramp bench blind to a missing start-up | the supply ramp starts the core through leakage and coupling in simulation | a second copy held at zero current by .ic on a steady supply |
 | posy_bank | vg switch of 3.2 kOhm at W = 10 um (ss, 0 C) | halo implant raises Vth at minimum L; narrow fingers are worse | L = 0.3 um with 2 um fingers a unit; Ron C 1.30 ns at slow_cold |
 | posy_wave_series, posy_wave_shunt | every DC gain -1 and every high-frequency sign inverted | inputs were cross-coupled relative to the OTA input instead of its output | each summing node takes its inputs from the side of the wave that matches the OTA output it feeds |
+| posy_comparator | 5 to 10 mV of systematic offset | a NAND latch wired straight to the StrongARM outputs loaded the two sides by its held state | one inverter on each core output, feeding a NOR latch; -0.125 mV |
+| posy_comparator | offset sigma of about 3.4 mV (4 samples) | 8u/1u input pair, 2u/0.5u latch | 16u/1u pair and 4u/1u latch; 2.3 mV sigma over 16 samples at tt |
+| posy_mux | 5.9 kOhm switch at mid-rail at slow_cold | 4u/8u transmission gates | 8u/16u, 2.9 kOhm |
+| posy_master | first trim balanced at code 11.9 instead of 13.5 | the bank's charging current through the reference taps adds about 5 % to the resistor's charge | a fixed rhigh-to-rhigh ratio, taken up by the trim |
+| posy_master | search at tt found code 13, edge 112.3 kHz, 3.8 % low | the trim had been set for code 13, while the filter's edge shifts put the best code near 11.5 | trim length 7.71 um, set from the whole filter at typical; code 12, 115.1 kHz |
+| posy_master | whole-filter operating point unsolvable at slow_cold | with en low both phases were off and the bank plates floated | phase1 stays on while en is low |
 | posy_wave_series, posy_wave_shunt | whole-filter operating point of 10 to 25 s | 258 rhigh instances in chains of 15 kOhm units, each a compact model with internal nodes | one rhigh instance per resistor in the schematic, drawn later as units; LVS merges series resistors |
 
 ## 2. Whole filter and benches
 
 | Part | Failure | Cause | Fix |
 |---|---|---|---|
-| posy_search in ngspice | every count ran twice as fast | adc_bridge with in_low below in_high passes 0 to X to 1, and Verilog counts 0 to X and X to 1 as two rising edges | in_low equal to in_high at vdd/2 |
+| posy_search in ngspice | every count ran twice as fast under Icarus | adc_bridge with in_low below in_high passes 0 to X to 1, and four-state Verilog counts 0 to X and X to 1 as two rising edges | the logic now runs in two-state Verilator, where the bridge's unknown level adds no edge |
+| tune bench | transient stopped at 67.5 us at slow_cold, fast_hot and one mismatch sample, timestep too small at node clk | a single bridge threshold (in_low equal to in_high) let clk chatter across it | bridge hysteresis from 0.3 to 0.7 of vdd, abstol=1e-10 and a 20 ns step cap |
 | posy_search in ngspice | ac and noise after the search warned of 0 co-simulator ports, which voids the run | a used Icarus VVP cannot restart when ngspice rebuilds d_cosim at the next analysis | Verilator library from vlnggen behind one input and one output vector |
 | tune bench | no noise analysis | a save list restricts the vectors, and .noise then saves nothing | save all before .noise |
 | tune bench | the logic's power was not added | a .param is not visible in .control | the generated power file uses .csparam |
 | stability bench | loop gain of 27 instead of about 500 at 10 kHz | the input's ac source stayed on during the injections | input ac magnitude set to 0 for the loop runs; the method was checked on an ideal amplifier loop |
-| steps bench | 26 minutes at tt | two operating points a code, each falling back to source stepping | noopiter, one operating point a code from the ac, gate levels checked at codes 0, 10, 21 and 31 |
+| steps bench | 26 minutes at tt | two operating points a code, each falling back to source stepping | one operating point a code from the ac, gate levels checked at codes 0, 10, 21 and 31 |
+| every bench | whole-filter operating point failed at slow_cold after gmin and source stepping, with NaN in the pseudo-transient of 10 us steps | stiff switch and rhigh nodes | optran with 10 ns steps over 10 us for every operating point (a 2 us run left the outputs 7 mV from the true point) |
+| tune bench | test_pad_integrator read 11.9 % with atest following intp | the rms error took in the charge-packet kicks that the pad's 100 ns RC smooths | the row compares one-clock-period averages of atest and intp |
+| master bench | timestep too small at slow_cold at clock edges | a node between rhigh segments and an internal branch of the rhigh model | abstol=1e-10 and a 20 ns step cap in the master bench |
+| comparator bench | every decision counted wrong | in a .control let, > redirects to a file | gt and lt |
