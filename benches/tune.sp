@@ -170,6 +170,13 @@ echo "atest_wave_error_pct = $&atest_wave_error_pct"
 * Test mode at the found code
 * ------------------------------------------------------------------------------
 
+* The operating point comes from a pseudo-transient, which reads each source
+* at t = 0, so the ramped sources are made flat at their final levels.
+alter @vdd[pwl] = [ 0 $&vsupply 1 $&vsupply ]
+alter @vrst[pwl] = [ 0 $&vsupply 1 $&vsupply ]
+alter @vstart[pwl] = [ 0 0 1 0 ]
+alter @vsel0[pwl] = [ 0 0 1 0 ]
+alter @vsel1[pwl] = [ 0 0 1 0 ]
 alter vtest dc = $&vsupply
 alter vsel0 dc = 0
 alter vsel1 dc = 0

@@ -35,6 +35,7 @@ Each entry is a failure met while designing posy-ladder, with its cause and its 
 | stability bench | loop gain of 27 instead of about 500 at 10 kHz | the input's ac source stayed on during the injections | input ac magnitude set to 0 for the loop runs; the method was checked on an ideal amplifier loop |
 | steps bench | 26 minutes at tt | two operating points a code, each falling back to source stepping | one operating point a code from the ac, gate levels checked at codes 0, 10, 21 and 31 |
 | every bench | whole-filter operating point failed at slow_cold after gmin and source stepping, with NaN in the pseudo-transient of 10 us steps | stiff switch and rhigh nodes | optran with 10 ns steps over 10 us for every operating point (a 2 us run left the outputs 7 mV from the true point) |
+| tune bench | test-mode edge of 83 kHz, passband 31 dB off and 0.9 uA of supply current | the pseudo-transient operating point reads each source at t = 0, where the supply ramp is at 0 V | the ramped sources are altered to flat PWLs at their final levels before the test-mode analyses |
 | tune bench | test_pad_integrator read 11.9 % with atest following intp | the rms error took in the charge-packet kicks that the pad's 100 ns RC smooths | the row compares one-clock-period averages of atest and intp |
 | master bench | timestep too small at slow_cold at clock edges | a node between rhigh segments and an internal branch of the rhigh model | abstol=1e-10 and a 20 ns step cap in the master bench |
 | comparator bench | every decision counted wrong | in a .control let, > redirects to a file | gt and lt |
