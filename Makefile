@@ -51,7 +51,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 tune: all
-	signoff sim $(CONFIG) tune --corner tt
+	signoff sim $(CONFIG) tune --corner tt --samples 0
 
 signoff: all
 	signoff run $(CONFIG)

@@ -35,7 +35,8 @@ later, and signoff/pending lists it.
      - Code mux of five sg13g2_mux2_1 in posy_ladder, code_force set from the
        searched code, every ramped source with a dc value.
      - tune.op_code_error and steps.code_errors print and check the bank gate
-       levels at every operating point.
+       levels at the operating points, and tune.op_supply_ua (own row
+       bias_alive) fails a bias resting at zero current.
    * - DR-3
      - The OTA's phase margin was budgeted at the typical load only, not at code
        31 and the fast_hot bandwidth.

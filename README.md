@@ -69,6 +69,8 @@ The table below is the spec table of one whole `signoff run signoff/posy_ladder.
 | atest against intp during the last bit, mux_sel 01, largest error of four one-period averages over the swing | at most 10 | 0.3659 | % | slow_cold | 0.050451 | 0.3659 | met on the schematic |
 | atest against B1 of L1 with a 100 kHz tone, mux_sel 10, rms error over the swing | at most 10 | 3.1371 | % | slow_cold | 2.1373 | 3.1371 | met on the schematic |
 
+The THD row asks for the extracted two-port in the filter. posy_wave_series is not drawn yet, so its THD figure is the schematic's, and the drawn two-port stands in signoff/pending (drawn_two_port). The noise figure is an estimate from .noise with the master idle.
+
 The searched codes of that run are 12 at tt, 0 at slow_cold, 28 at fast_hot and 11 in every mismatch sample. At slow_cold the search ends on code 0, so the range has no spare left at that end (the -3 dB frequency there is 113.1 kHz against a lower limit of 112.03 kHz).
 
 ## 3. Use
