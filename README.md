@@ -35,7 +35,7 @@ The cells are hand-written SPICE subcircuits in cells/, one block a file. The se
 
 ## 2. Results
 
-The table below is the spec table of one whole `signoff run signoff/posy_ladder.toml` in a clean clone (CI's .ci/run, 34 minutes on 8 cores, 219 CPU minutes). Every figure comes from the schematic, simulated on transistors with the kit's models; no layout is drawn yet, and nothing comes from a model. The mismatch run is eight fixed-seed samples at tt. That run ended SIGNOFF FAIL on one stale pending row (thd/schematic, under which nothing failed), since removed; every other item that failed is a part not built yet (model, logic bench, flow) and stands in signoff/pending.
+The table below is the spec table of a whole `signoff run signoff/posy_ladder.toml` made by .ci/run in a clean clone of commit 343410b (31 minutes on 8 cores, 188 CPU minutes), which ended SIGNOFF OPEN. Every figure comes from the schematic, simulated on transistors with the kit's models; no layout is drawn yet, and nothing comes from a model. The mismatch run is eight fixed-seed samples at tt. The items that failed are the parts not built yet (model, logic bench, flow), all in signoff/pending. The bias_alive row was added after that run; its figure there was 530 to 1099 uA over the corners.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -110,7 +110,7 @@ The ports of posy_ladder are listed below. Digital levels are vss and vdd.
 
 Every bench is a plain ngspice deck in benches/, except stability, which is a command (scripts/stability.py) because it inserts its injection sources into copies of the OTA and two-port netlists.
 
-The CPU time of each bench, from the same run, is given below (one run of ngspice a core).
+The CPU time of each bench is given below (one run of ngspice a core), from an earlier clean-clone run of the same benches that took 34 minutes.
 
 | Bench | Runs | CPU per run | What it does |
 |---|---|---|---|
@@ -120,7 +120,7 @@ The CPU time of each bench, from the same run, is given below (one run of ngspic
 | thd | 3 corners | 2 min | 5-step ac bisection of the code, then 300 us of a 10 kHz, 0.8 Vpp tone; scripts/thd.py takes the FFT of the last two periods |
 | startup | 3 corners, ramps of 1 us and 1 ms | 0.2 min | posy_bias, plus a copy held at zero current |
 
-The block benches (ota, bank, wave, comparator, mux, master) are in the same configuration for `signoff sim`; `signoff run` does not run them, since no row uses them. A whole `signoff run` takes about 34 minutes on 8 cores, beyond the 30-minute aim, mostly in the eleven tune transients.
+The block benches (ota, bank, wave, comparator, mux, master) are in the same configuration for `signoff sim`; `signoff run` does not run them, since no row uses them. A whole `signoff run` takes 31 to 34 minutes on 8 cores, at or beyond the 30-minute aim, mostly in the eleven tune transients.
 
 ## 6. Notes
 
