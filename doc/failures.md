@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing posy-ladder, with its cause and its fix.
+Each entry is a failure met while designing posy-ladder, with its cause and its fix. Every figure below comes from the schematic, from the bench of the block in its row (benches/NAME.sp, the whole-filter benches for the second table) run by `signoff sim` at tt unless a corner is named.
 
 ## 1. Blocks
 
