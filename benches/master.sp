@@ -5,11 +5,8 @@ posy_master integrator output at the strobe against code
 
 .include $ROOT/cells/posy_master.spice
 
-* The kit's rhigh model solves its own branch current, which can miss the
-* default abstol of 1 pA at clock edges at slow_cold and stop the transient
-* with timestep too small. 100 pA is small beside the uA in R_m, and the step
-* cap of 20 ns in every transient serves the same purpose.
-.option abstol=1e-10
+* The transients cap their step at 20 ns, which with the configuration's
+* abstol of 100 pA keeps the rhigh model converging at clock edges at slow_cold.
 
 * ------------------------------------------------------------------------------
 * Timing
