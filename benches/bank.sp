@@ -25,14 +25,14 @@ Vvg16    vg16  vcm    0
 Vvg30    vg30  vcm    0
 Vvg31    vg31  vcm    0
 
-*                         b0   b1   b2   b3   b4
-Xcode0   vdd 0 drive vg0  0    0    0    0    0    posy_bank
-Xcode1   vdd 0 drive vg1  vdd  0    0    0    0    posy_bank
-Xcode13  vdd 0 drive vg13 vdd  0    vdd  vdd  0    posy_bank
-Xcode15  vdd 0 drive vg15 vdd  vdd  vdd  vdd  0    posy_bank
-Xcode16  vdd 0 drive vg16 0    0    0    0    vdd  posy_bank
-Xcode30  vdd 0 drive vg30 0    vdd  vdd  vdd  vdd  posy_bank
-Xcode31  vdd 0 drive vg31 vdd  vdd  vdd  vdd  vdd  posy_bank
+*                         b0   b1   b2   b3   b4   b0_n b1_n b2_n b3_n b4_n
+Xcode0   vdd 0 drive vg0  0    0    0    0    0    vdd  vdd  vdd  vdd  vdd  posy_bank
+Xcode1   vdd 0 drive vg1  vdd  0    0    0    0    0    vdd  vdd  vdd  vdd  posy_bank
+Xcode13  vdd 0 drive vg13 vdd  0    vdd  vdd  0    0    vdd  0    0    vdd  posy_bank
+Xcode15  vdd 0 drive vg15 vdd  vdd  vdd  vdd  0    0    0    0    0    vdd  posy_bank
+Xcode16  vdd 0 drive vg16 0    0    0    0    vdd  vdd  vdd  vdd  vdd  0    posy_bank
+Xcode30  vdd 0 drive vg30 0    vdd  vdd  vdd  vdd  vdd  0    0    0    0    posy_bank
+Xcode31  vdd 0 drive vg31 vdd  vdd  vdd  vdd  vdd  0    0    0    0    0    posy_bank
 
 .control
 set noaskquit

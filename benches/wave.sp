@@ -41,14 +41,14 @@ Rshunt_a2n   shunt_a2n_source  shunt_a2n  100
 * Two-ports
 * ------------------------------------------------------------------------------
 
-* en high, code 13 on b0 to b4
+* en high, code 13 on b0 to b4, its complement on b0_n to b4_n
 Xseries vdd 0 series_a1p series_a1n series_a2p series_a2n
 + series_b1p series_b1n series_b2p series_b2n vcm series_ibias1 series_ibias2
-+ vdd vdd 0 vdd vdd 0 posy_wave_series
++ vdd vdd 0 vdd vdd 0 0 vdd 0 0 vdd posy_wave_series
 
 Xshunt vdd 0 shunt_a1p shunt_a1n shunt_a2p shunt_a2n
 + shunt_b1p shunt_b1n shunt_b2p shunt_b2n vcm shunt_ibias1 shunt_ibias2
-+ vdd vdd 0 vdd vdd 0 posy_wave_shunt
++ vdd vdd 0 vdd vdd 0 0 vdd 0 0 vdd posy_wave_shunt
 
 * ------------------------------------------------------------------------------
 * Next-stage loads

@@ -2,26 +2,15 @@
 * posy_bank.spice  Two-segment 5-bit MIM bank with virtual-ground switches
 * ==============================================================================
 
-.subckt posy_bank vdd vss drive vg b0 b1 b2 b3 b4
+.subckt posy_bank vdd vss drive vg b0 b1 b2 b3 b4 b0_n b1_n b2_n b3_n b4_n
 
 * Every bottom plate (MINUS) sits on drive and every top plate (PLUS) on the
 * switched side, so that the bottom plates' substrate parasitic loads the driven
 * node and not the virtual ground.
 
-* ------------------------------------------------------------------------------
-* Bit complements
-* ------------------------------------------------------------------------------
-
-XMinv0n b0_n b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static code, drives two small gates
-XMinv0p b0_n b0 vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static code, drives two small gates
-XMinv1n b1_n b1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static code, drives two small gates
-XMinv1p b1_n b1 vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static code, drives two small gates
-XMinv2n b2_n b2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static code, drives two small gates
-XMinv2p b2_n b2 vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static code, drives two small gates
-XMinv3n b3_n b3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static code, drives two small gates
-XMinv3p b3_n b3 vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static code, drives two small gates
-XMinv4n b4_n b4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static code, drives one small gate
-XMinv4p b4_n b4 vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static code, drives one small gate
+* The complements b0_n to b4_n come from one inverter a bit outside the bank
+* (posy_ladder for the 24 filter banks, posy_master for its two), so that no
+* bank repeats the same five static inverters.
 
 * ------------------------------------------------------------------------------
 * Lower segment: C0 and units Cu

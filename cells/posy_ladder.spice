@@ -24,15 +24,18 @@ XMspare ibias_spare ibias_spare vss vss sg13_lv_nmos w=2u l=2u ng=1
 
 * L1: A1 from the source, A2 from B1 of C2
 XL1 vdd vss inp inn c2_b1p c2_b1n l1_b1p l1_b1n l1_b2p l1_b2n vcm
-+ ibias_l1b1 ibias_l1b2 vdd fcode0 fcode1 fcode2 fcode3 fcode4 posy_wave_series
++ ibias_l1b1 ibias_l1b2 vdd fcode0 fcode1 fcode2 fcode3 fcode4
++ fcode0_n fcode1_n fcode2_n fcode3_n fcode4_n posy_wave_series
 
 * C2: A1 from B2 of L1, A2 from B1 of L3
 XC2 vdd vss l1_b2p l1_b2n l3_b1p l3_b1n c2_b1p c2_b1n c2_b2p c2_b2n vcm
-+ ibias_c2b1 ibias_c2b2 vdd fcode0 fcode1 fcode2 fcode3 fcode4 posy_wave_shunt
++ ibias_c2b1 ibias_c2b2 vdd fcode0 fcode1 fcode2 fcode3 fcode4
++ fcode0_n fcode1_n fcode2_n fcode3_n fcode4_n posy_wave_shunt
 
 * L3: A2 held at vcm, a matched load, so B2 is the output
 XL3 vdd vss c2_b2p c2_b2n vcm vcm l3_b1p l3_b1n outp outn vcm
-+ ibias_l3b1 ibias_l3b2 vdd fcode0 fcode1 fcode2 fcode3 fcode4 posy_wave_series
++ ibias_l3b1 ibias_l3b2 vdd fcode0 fcode1 fcode2 fcode3 fcode4
++ fcode0_n fcode1_n fcode2_n fcode3_n fcode4_n posy_wave_series
 
 * wave wiring between two-ports, about 100 um each
 Cwire_l1b2p l1_b2p vss 20f
@@ -60,6 +63,18 @@ Cwire_fcode1 fcode1 vss 100f
 Cwire_fcode2 fcode2 vss 100f
 Cwire_fcode3 fcode3 vss 100f
 Cwire_fcode4 fcode4 vss 100f
+
+* complements for the tie switches of every filter bank
+Xcode0_b fcode0_n fcode0 vdd vss sg13g2_inv_1
+Xcode1_b fcode1_n fcode1 vdd vss sg13g2_inv_1
+Xcode2_b fcode2_n fcode2 vdd vss sg13g2_inv_1
+Xcode3_b fcode3_n fcode3 vdd vss sg13g2_inv_1
+Xcode4_b fcode4_n fcode4 vdd vss sg13g2_inv_1
+Cwire_fcode0_n fcode0_n vss 100f
+Cwire_fcode1_n fcode1_n vss 100f
+Cwire_fcode2_n fcode2_n vss 100f
+Cwire_fcode3_n fcode3_n vss 100f
+Cwire_fcode4_n fcode4_n vss 100f
 
 * ------------------------------------------------------------------------------
 * Tuning master and comparator

@@ -52,6 +52,12 @@ Xreset_drive    reset_on      reset                    vdd vss sg13g2_buf_1
 Xreset_b        reset_b       reset                    vdd vss sg13g2_inv_1
 Xbit4_b         b4_b          b4                       vdd vss sg13g2_inv_1
 
+* code complements for the two banks, one inverter a bit
+Xbit0_b         b0_b          b0                       vdd vss sg13g2_inv_1
+Xbit1_b         b1_b          b1                       vdd vss sg13g2_inv_1
+Xbit2_b         b2_b          b2                       vdd vss sg13g2_inv_1
+Xbit3_b         b3_b          b3                       vdd vss sg13g2_inv_1
+
 * ------------------------------------------------------------------------------
 * Reference ladder
 * ------------------------------------------------------------------------------
@@ -112,8 +118,8 @@ XRm_n_trim    rm_n12      sum_n       vss  rhigh  w=1u  l={trim_length}    ; tri
 * phase1: drive_p at refn, drive_n at refp, both plates at refm.
 * phase2: both drives at refm, each plate on its summing node.
 
-Xbank_p   vdd vss drive_p plate_p b0 b1 b2 b3 b4 posy_bank
-Xbank_n   vdd vss drive_n plate_n b0 b1 b2 b3 b4 posy_bank
+Xbank_p   vdd vss drive_p plate_p b0 b1 b2 b3 b4 b0_b b1_b b2_b b3_b b4_b posy_bank
+Xbank_n   vdd vss drive_n plate_n b0 b1 b2 b3 b4 b0_b b1_b b2_b b3_b b4_b posy_bank
 
 XMcharge_drive_p_n  drive_p   phase1     refn       vss  sg13_lv_nmos  w=8u    l=0.13u  ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 3 kOhm at slow_cold, settles 9 pF in the half period
 XMcharge_drive_p_p  drive_p   phase1_b   refn       vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; twice the NMOS for weaker holes

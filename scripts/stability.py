@@ -3,6 +3,13 @@
 # stability.py  Loop gain of every OTA placement in the whole filter
 # ==============================================================================
 
+# Each OTA output is broken between its output stage and its pins by a series
+# port, and each pin carries a shunt port. One S-parameter run, on one
+# operating point, gives the Y matrix of the 8 ports of the two OTAs of one
+# two-port. Tian's voltage and current injections at each OTA, differential
+# and common mode, are then solved from that matrix with every other break
+# closed: the other OTA's ports by the algebra, all other OTAs whole.
+
 import os
 import re
 import subprocess
@@ -17,6 +24,10 @@ STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg
 TWO_PORTS = ("posy_wave_series", "posy_wave_shunt")
 LEAF_CELLS = ("posy_bank", "posy_bias", "posy_comparator", "posy_mux")
 EDGE_TARGET_HZ = 116.7e3
+# Series ports close each break at the operating point through 1 Ohm, against
+# loads of 165 kOhm and more; shunt ports hang 1 GOhm on each OTA output.
+SERIES_Z0 = 1.0
+SHUNT_Z0 = 1e9
 
 
 class StabilityError(RuntimeError):
@@ -60,13 +71,19 @@ def instance_nodes(line):
     return plain[:-1], plain[-1]
 
 
-def probe_ota(text, name="posy_ota", probe="posy_ota_probe", port_side="sense"):
+def probe_ota(text, ports, name="posy_ota", probe="posy_ota_probe", port_side="sense"):
     """The OTA with a break between its output stage and its output pins.
 
     Everything on outp and outn moves to outp_drv and outn_drv except the
     elements named *sense* (the CMFB sense), which stay on the pins with the
     load, so the break cuts the differential loop and the CMFB loop at once
-    and leaves the Miller loop whole."""
+    and leaves the Miller loop whole. ports holds four port numbers: the
+    series ports across the breaks (p, n) and the shunt ports on the pins
+    (p, n). At the operating point the series ports are 0 V sources behind
+    SERIES_Z0 and the shunt ports hang SHUNT_Z0 on the pins, so the loops
+    stay closed and unloaded."""
+    if len(ports) != 4:
+        raise StabilityError(f"{probe}: four port numbers needed, not {len(ports)}")
     body = subckt_body(text, name)
     header = body[0].split()
     if header[1:].count("outp") != 1 or header[1:].count("outn") != 1:
@@ -84,26 +101,36 @@ def probe_ota(text, name="posy_ota", probe="posy_ota_probe", port_side="sense"):
     if moved == 0:
         raise StabilityError(f"{name}: nothing drives outp or outn")
 
+    series_p, series_n, shunt_p, shunt_n = ports
     lines += [
-        "Vbreak_p outp outp_drv dc 0 ac 0",
-        "Vbreak_n outn outn_drv dc 0 ac 0",
-        "Iinject_p 0 outp dc 0 ac 0",
-        "Iinject_n 0 outn dc 0 ac 0",
+        f"Vbreak_p outp outp_drv dc 0 portnum {series_p} z0={SERIES_Z0:g}",
+        f"Vbreak_n outn outn_drv dc 0 portnum {series_n} z0={SERIES_Z0:g}",
+        f"Vshunt_p outp 0 dc 0 portnum {shunt_p} z0={SHUNT_Z0:g}",
+        f"Vshunt_n outn 0 dc 0 portnum {shunt_n} z0={SHUNT_Z0:g}",
         f".ends {probe}",
     ]
     return "\n".join(lines) + "\n"
 
 
-def use_probe(text, name, old="posy_ota", new="posy_ota_probe"):
-    """A cell whose OTA instances take the probed OTA; returns text and instances."""
+def use_probe(text, name, old="posy_ota", probe_for=None, rename=None):
+    """A cell whose OTA instances take probed OTAs; returns text and instances.
+
+    probe_for maps an OTA instance name to the probe it takes, and rename
+    gives the cell a name of its own, so that each placement in the filter
+    can carry its own port numbers."""
+    probe_for = probe_for or (lambda instance: "posy_ota_probe")
     lines, instances = [], []
     for line in subckt_body(text, name):
         words = line.split()
+        if words[0].lower() == ".subckt" and rename:
+            words[1] = rename
         if words[0][0] in "xX":
             nodes, master = instance_nodes(line)
             if master == old:
-                words[words.index(master, len(nodes) + 1)] = new
+                words[words.index(master, len(nodes) + 1)] = probe_for(words[0].lower())
                 instances.append(words[0].lower())
+        if words[0].lower() == ".ends" and rename:
+            words = [".ends", rename]
         lines.append(" ".join(words))
     return "\n".join(lines) + "\n", instances
 
@@ -208,27 +235,51 @@ def force_code(code, supply):
     return [f"alter vforce{bit} dc = {supply * ((code >> bit) & 1):g}" for bit in range(5)]
 
 
-def circuit_text(header, netlist):
+def circuit_text(header, netlist, ported=None):
+    """The whole filter; returns the deck's circuit and the probed placements.
+
+    The OTAs of the two-port instance named by ported (one of xl1, xc2, xl3)
+    are probed, each with its four ports numbered from 1; every other OTA
+    stays whole, its loops closed. ngspice's S-parameter run grows as the
+    factorial of its port count (8 ports: 3.5 s for 31 frequencies on a toy
+    circuit; 24 ports: no end after 17 minutes), so one two-port, 8 ports, is
+    probed at a time. With ported None no OTA is probed."""
     cells = ROOT / "cells"
     ota = (Path(netlist)).read_text()
     parts = [f"* posy-ladder loop gain\n.include {header}\n.include {STDCELL}\n"]
     parts.append(ota)
-    parts.append(probe_ota(ota))
     for leaf in LEAF_CELLS:
         parts.append((cells / f"{leaf}.spice").read_text())
-
-    placements = []
-    two_port_instances = {}
     for cell in TWO_PORTS:
-        text, instances = use_probe((cells / f"{cell}.spice").read_text(), cell)
-        parts.append(text)
-        two_port_instances[cell] = instances
+        parts.append((cells / f"{cell}.spice").read_text())
 
     ladder = (cells / "posy_ladder.spice").read_text().replace("$ROOT", str(ROOT))
-    for instance, cell in ladder_two_ports(ladder):
-        placements += [f"xdut.{instance}.{ota}" for ota in two_port_instances[cell]]
+    two_ports = dict(ladder_two_ports(ladder))
+    if ported is not None and ported not in two_ports:
+        raise StabilityError(f"posy_ladder has no two-port {ported}")
+    placements = []
+    lines = logical_lines(ladder)
+    if ported is not None:
+        cell = two_ports[ported]
+        copy = f"{cell}__{ported}"
+        text, otas = use_probe((cells / f"{cell}.spice").read_text(), cell,
+                               probe_for=lambda ota_instance: f"posy_ota_probe__{ota_instance}",
+                               rename=copy)
+        parts.append(text)
+        for ota_instance in otas:
+            first = 4 * len(placements) + 1
+            ports = (first, first + 1, first + 2, first + 3)
+            parts.append(probe_ota(ota, ports, probe=f"posy_ota_probe__{ota_instance}"))
+            placements.append((f"xdut.{ported}.{ota_instance}", ports))
+        # the probed two-port instance takes its copy
+        for index, line in enumerate(lines):
+            words = line.split()
+            if words[0].lower() == ported:
+                nodes, master = instance_nodes(line)
+                words[words.index(master, len(nodes) + 1)] = copy
+                lines[index] = " ".join(words)
     parts.append((cells / "posy_master.spice").read_text())
-    parts.append(ladder)
+    parts.append("\n".join(lines) + "\n")
     parts.append(BENCH)
     return "\n".join(parts), placements
 
@@ -269,72 +320,132 @@ def searched_code(circuit, directory, supply):
     return code if abs(lower - EDGE_TARGET_HZ) <= abs(upper - EDGE_TARGET_HZ) else code + 1
 
 
-def loop_runs(placements, codes, supply):
-    """Control lines: per code, placement and mode, one voltage and one current run."""
+def loop_runs(codes, supply, name):
+    """Control lines: per code, one S-parameter run over the probed ports."""
     lines = [".control", "alter @vinp[acmag] = 0", "alter @vinn[acmag] = 0"]
     for code in codes:
         lines += force_code(code, supply)
-        for placement in placements:
-            for mode, sign in (("dm", -1), ("cm", 1)):
-                base = f"{code}_{placement.replace('.', '_')}_{mode}"
-                source = f"@v.{placement}.vbreak"
-                inject = f"@i.{placement}.iinject"
-                lines += [f"alter {source}_p[acmag] = 1", f"alter {source}_n[acmag] = {sign}",
-                          "ac dec 10 100k 100meg",
-                          f"wrdata v_{base}.data v({placement}.outp_drv) v({placement}.outn_drv)",
-                          "destroy",
-                          f"alter {source}_p[acmag] = 0", f"alter {source}_n[acmag] = 0",
-                          f"alter {inject}_p[acmag] = 1", f"alter {inject}_n[acmag] = {sign}",
-                          "ac dec 10 100k 100meg",
-                          f"wrdata i_{base}.data i(v.{placement}.vbreak_p) i(v.{placement}.vbreak_n)",
-                          "destroy",
-                          f"alter {inject}_p[acmag] = 0", f"alter {inject}_n[acmag] = 0"]
+        lines += ["sp dec 10 100k 100meg", f"write {name}_{code}.raw", "destroy"]
     return lines + ["echo loop_runs_done", ".endc", ".end"]
 
 
-def read_pair(path):
-    """Frequency and two complex vectors from a wrdata file."""
+def read_raw(path):
+    """Vectors of a binary ngspice raw file, by lower-case name."""
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
+        data = path.read_bytes()
+    except OSError as error:
         raise StabilityError(f"{path.name}: {error}") from error
-    if data.shape[1] != 6 or data.shape[0] < 3:
-        raise StabilityError(f"{path.name}: {data.shape[1]} columns")
-    return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]
+    names, points, variables, complex_data, offset = [], 0, 0, False, None
+    position = 0
+    while position < len(data):
+        end = data.index(b"\n", position)
+        line = data[position:end].decode("latin-1")
+        position = end + 1
+        if line.startswith("Flags:"):
+            complex_data = "complex" in line
+        elif line.startswith("No. Variables:"):
+            variables = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Variables:"):
+            for _ in range(variables):
+                end = data.index(b"\n", position)
+                names.append(data[position:end].decode("latin-1").split()[1].lower())
+                position = end + 1
+        elif line.startswith("Binary:"):
+            offset = position
+            break
+    if offset is None or not complex_data or not names or points < 3:
+        raise StabilityError(f"{path.name}: no complex binary data")
+    width = 2 * len(names)
+    values = np.frombuffer(data, dtype=np.float64, count=points * width, offset=offset)
+    if values.size != points * width:
+        raise StabilityError(f"{path.name}: {values.size} numbers, not {points * width}")
+    values = values.reshape(points, width)
+    return {name: values[:, 2 * k] + 1j * values[:, 2 * k + 1] for k, name in enumerate(names)}
 
 
-def mode_loop_gain(directory, base, sign):
-    frequency, driver_p, driver_n = read_pair(directory / f"v_{base}.data")
-    _, break_p, break_n = read_pair(directory / f"i_{base}.data")
-    # ngspice counts a source's current from its + node (the load) through it,
-    # so the current from the driver into the load is its negative
-    current_p, current_n = -break_p, -break_n
+def port_admittance(vectors, count):
+    """Frequency and the Y matrix of the ports, one count by count matrix a frequency."""
+    frequency = np.real(vectors["frequency"])
+    matrix = np.empty((len(frequency), count, count), dtype=complex)
+    for row in range(count):
+        for column in range(count):
+            name = f"y_{row + 1}_{column + 1}"
+            if name not in vectors:
+                raise StabilityError(f"no {name} in the S-parameter run")
+            matrix[:, row, column] = vectors[name]
+    return frequency, matrix
+
+
+def tian_loop_gain(admittance, ports, series, shunt, sign):
+    """Tian's loop gain at one probed OTA from the Y matrix of every port.
+
+    series and shunt list the series and shunt port indices (from 0) of all
+    placements; ports holds this placement's four port numbers. The voltage
+    run drives its two series ports with 1 and sign, with every other series
+    port shorted and every shunt port open; the current run drives its two
+    shunt ports with 1 and sign, with every series port shorted. sign -1 gives
+    the differential loop, +1 the common-mode loop."""
+    series_p, series_n, shunt_p, shunt_n = (port - 1 for port in ports)
+    s_index, h_index = list(series), list(shunt)
+    y_sh = admittance[:, s_index][:, :, h_index]
+    y_hs = admittance[:, h_index][:, :, s_index]
+    y_hh = admittance[:, h_index][:, :, h_index]
+
+    v_series = np.zeros(len(s_index), dtype=complex)
+    v_series[s_index.index(series_p)] = 1.0
+    v_series[s_index.index(series_n)] = sign
+    v_shunt = -np.linalg.solve(y_hh, (y_hs @ v_series)[..., None])[..., 0]
+    driver_p = v_shunt[:, h_index.index(shunt_p)] - 1.0
+    driver_n = v_shunt[:, h_index.index(shunt_n)] - sign
+
+    i_shunt = np.zeros(len(h_index), dtype=complex)
+    i_shunt[h_index.index(shunt_p)] = 1.0
+    i_shunt[h_index.index(shunt_n)] = sign
+    right = np.broadcast_to(i_shunt, (admittance.shape[0], len(h_index)))[..., None]
+    v_shunt = np.linalg.solve(y_hh, right)[..., 0]
+    i_series = np.einsum("fij,fj->fi", y_sh, v_shunt)
+    current_p = i_series[:, s_index.index(series_p)]
+    current_n = i_series[:, s_index.index(series_n)]
+
     if sign < 0:
-        return frequency, return_ratio(driver_p - driver_n, 2.0, current_p - current_n, 2.0)
-    return frequency, return_ratio(driver_p + driver_n, 2.0, current_p + current_n, 2.0)
+        return return_ratio(driver_p - driver_n, 2.0, current_p - current_n, 2.0)
+    return return_ratio(driver_p + driver_n, 2.0, current_p + current_n, 2.0)
 
 
 def main():
     directory = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
-    circuit, placements = circuit_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
+    circuit, _ = circuit_text(header, netlist)
     code = searched_code(circuit, directory, supply)
     codes = sorted({code, 0, 31})
-    output = run_ngspice(circuit + "\n".join(loop_runs(placements, codes, supply)) + "\n",
-                         directory, "loops")
-    if "loop_runs_done" not in output:
-        raise StabilityError("loop runs stopped early, see loops.log")
 
+    ladder = (ROOT / "cells" / "posy_ladder.spice").read_text()
     worst = {"dm": (1e9, ""), "cm": (1e9, "")}
-    for code_value in codes:
-        for placement in placements:
-            for mode, sign in (("dm", -1), ("cm", 1)):
-                base = f"{code_value}_{placement.replace('.', '_')}_{mode}"
-                margin = phase_margin(*mode_loop_gain(directory, base, sign))
-                print(f"{mode} code {code_value:2d} {placement}: {margin:.1f} deg", file=sys.stderr)
-                if margin < worst[mode][0]:
-                    worst[mode] = (margin, f"{placement} at code {code_value}")
+    measured = 0
+    for instance, _ in ladder_two_ports(ladder):
+        circuit, placements = circuit_text(header, netlist, ported=instance)
+        name = f"ports_{instance}"
+        output = run_ngspice(circuit + "\n".join(loop_runs(codes, supply, name)) + "\n", directory, name)
+        if "loop_runs_done" not in output:
+            raise StabilityError(f"loop runs stopped early, see {name}.log")
+        count = 4 * len(placements)
+        series = [index for _, ports in placements for index in (ports[0] - 1, ports[1] - 1)]
+        shunt = [index for _, ports in placements for index in (ports[2] - 1, ports[3] - 1)]
+        for code_value in codes:
+            frequency, admittance = port_admittance(read_raw(directory / f"{name}_{code_value}.raw"), count)
+            for placement, ports in placements:
+                for mode, sign in (("dm", -1), ("cm", 1)):
+                    margin = phase_margin(frequency, tian_loop_gain(admittance, ports, series, shunt, sign))
+                    measured += 1
+                    print(f"{mode} code {code_value:2d} {placement}: {margin:.1f} deg", file=sys.stderr)
+                    if margin < worst[mode][0]:
+                        worst[mode] = (margin, f"{placement} at code {code_value}")
+    if measured != 2 * 6 * len(codes):
+        raise StabilityError(f"{measured} loop gains measured, not {2 * 6 * len(codes)}")
 
     print(f"code = {code}")
     print(f"pm_diff_deg = {worst['dm'][0]:.2f}")
@@ -347,6 +458,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (StabilityError, KeyError, subprocess.TimeoutExpired) as error:
+    except (StabilityError, KeyError, ValueError, np.linalg.LinAlgError, subprocess.TimeoutExpired) as error:
         print(f"stability: {error}", file=sys.stderr)
         sys.exit(1)

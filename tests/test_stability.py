@@ -93,18 +93,26 @@ XCc zp outp cap_cmim w=5u l=5u
 
 
 def test_probe_moves_the_driver_and_keeps_the_sense():
-    text = stability.probe_ota(OTA)
+    text = stability.probe_ota(OTA, (1, 2, 3, 4))
     lines = text.splitlines()
     assert lines[0] == ".subckt posy_ota_probe vdd vss inp inn outp outn vcm ibias en"
     assert "XMoutp outp_drv gp vdd vdd sg13_lv_pmos w=8u l=0.25u" in lines
     assert "XRsensep outp cms vss rhigh w=0.5u l=135u" in lines
     assert "XCc zp outp_drv cap_cmim w=5u l=5u" in lines
-    assert "Vbreak_p outp outp_drv dc 0 ac 0" in lines
+    assert "Vbreak_p outp outp_drv dc 0 portnum 1 z0=1" in lines
+    assert "Vbreak_n outn outn_drv dc 0 portnum 2 z0=1" in lines
+    assert "Vshunt_p outp 0 dc 0 portnum 3 z0=1e+09" in lines
+    assert "Vshunt_n outn 0 dc 0 portnum 4 z0=1e+09" in lines
+
+
+def test_probe_needs_four_ports():
+    with pytest.raises(stability.StabilityError):
+        stability.probe_ota(OTA, (1, 2, 3))
 
 
 def test_probe_of_a_cell_without_outputs_fails():
     with pytest.raises(stability.StabilityError):
-        stability.probe_ota(OTA.replace("outp", "out_p"))
+        stability.probe_ota(OTA.replace("outp", "out_p"), (1, 2, 3, 4))
 
 
 def test_two_port_takes_the_probed_ota():
@@ -117,3 +125,61 @@ Xbank vdd vss a b b0 b1 b2 b3 b4 posy_bank
     assert instances == ["xota1"]
     assert "XOTA1 vdd vss s1 s2 b1p b1n vcm i1 en posy_ota_probe" in text
     assert "posy_bank" in text
+
+
+def test_placement_takes_its_own_probe_and_name():
+    cell = """.subckt posy_wave_series a b
+XOTA1 vdd vss s1 s2 b1p b1n vcm i1 en posy_ota
+.ends posy_wave_series
+"""
+    text, instances = stability.use_probe(cell, "posy_wave_series", rename="posy_wave_series__xl1",
+                                          probe_for=lambda ota: f"posy_ota_probe__xl1__{ota}")
+    lines = text.splitlines()
+    assert lines[0] == ".subckt posy_wave_series__xl1 a b"
+    assert lines[1].endswith("posy_ota_probe__xl1__xota1")
+    assert lines[-1] == ".ends posy_wave_series__xl1"
+
+
+def side_admittance(gain, driver, load):
+    """Y of the series port (load side +) and shunt port (on the load) of one
+    side: a driver of gain G on the load voltage behind Zd, a load Zl."""
+    return np.array([[1 / driver, -(1 - gain) / driver],
+                     [-1 / driver, 1 / load + (1 - gain) / driver]])
+
+
+def test_tian_from_admittance_matches_the_return_ratio():
+    gain, driver, load = -50 + 20j, 1000 + 300j, 5000 - 2000j
+    expected = -gain * load / (load + driver)
+    side = side_admittance(gain, driver, load)
+    # ports: 1 series p, 2 series n, 3 shunt p, 4 shunt n; the sides are independent
+    admittance = np.zeros((1, 4, 4), dtype=complex)
+    for series, shunt in ((0, 2), (1, 3)):
+        admittance[0][np.ix_([series, shunt], [series, shunt])] = side
+    for sign in (-1, 1):
+        loop = stability.tian_loop_gain(admittance, (1, 2, 3, 4), [0, 1], [2, 3], sign)
+        assert loop[0] == pytest.approx(expected)
+
+
+def test_tian_from_admittance_sees_a_common_mode_only_loop():
+    # the n side's driver follows the p side's load too: a differential gain of
+    # G - G = 0 and a common-mode gain of 2 G split between the sides
+    gain, driver, load = -40.0, 1000.0, 5000.0
+    admittance = np.zeros((1, 4, 4), dtype=complex)
+    admittance[0][np.ix_([0, 2], [0, 2])] = side_admittance(gain, driver, load)
+    admittance[0][np.ix_([1, 3], [1, 3])] = side_admittance(gain, driver, load)
+    # cross terms: each driver also takes G times the other side's load voltage
+    admittance[0][0, 3] = gain / driver
+    admittance[0][2, 3] = -gain / driver
+    admittance[0][1, 2] = gain / driver
+    admittance[0][3, 2] = -gain / driver
+    differential = stability.tian_loop_gain(admittance, (1, 2, 3, 4), [0, 1], [2, 3], -1)
+    common = stability.tian_loop_gain(admittance, (1, 2, 3, 4), [0, 1], [2, 3], 1)
+    assert differential[0] == pytest.approx(0, abs=1e-9)
+    assert common[0] == pytest.approx(-2 * gain * load / (load + driver))
+
+
+def test_raw_without_data_fails(tmp_path):
+    path = tmp_path / "ports_0.raw"
+    path.write_text("Title: empty\nNo. Variables: 0\n")
+    with pytest.raises(stability.StabilityError):
+        stability.read_raw(path)

@@ -23,14 +23,14 @@ The cells are hand-written SPICE subcircuits in cells/, one block a file. The se
 | Cell | Function |
 |---|---|
 | posy_ota | two-stage Miller OTA, NMOS input pair with cascode, resistive CMFB, start-up bleeds, enable |
-| posy_bank | 5-bit two-segment cap_cmim bank, C = 1.6^b4 (3.5 pF + k 0.13 pF), NMOS switches to the virtual ground |
+| posy_bank | 5-bit two-segment cap_cmim bank, C = 1.6^b4 (3.5 pF + k 0.13 pF), NMOS switches to the virtual ground, code and its complement as inputs |
 | posy_wave_series | series-L wave two-port, R_L 240 kOhm, damping R_s of R/20 on each capacitive input |
 | posy_wave_shunt | shunt-C wave two-port, R_C 165 kOhm, capacitive inputs cross-coupled |
 | posy_master | R_m against a switched posy_bank, half-unit subtraction, chopper, phase generator, power-down |
 | posy_comparator | clocked StrongARM with SR latch |
 | posy_bias | constant-gm beta multiplier (rppd) with start-up, eight 10 uA outputs, vcm divider |
 | posy_mux | transmission-gate test mux with a series resistor to the pad |
-| posy_ladder | top level with the code mux and the logic |
+| posy_ladder | top level with the code mux, the code complements and the logic |
 | posy_search | SAR sequencer: 32 warm-up cycles, then 18 cycles a bit |
 
 ## 2. Results
