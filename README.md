@@ -35,21 +35,21 @@ The cells are hand-written SPICE subcircuits in cells/, one block a file. The se
 
 ## 2. Results
 
-The table below is the spec table of a whole `signoff run signoff/posy_ladder.toml` made by .ci/run in a clean clone of commit 343410b (31 minutes on 8 cores, 188 CPU minutes), which ended SIGNOFF OPEN. Every figure comes from the schematic, simulated on transistors with the kit's models; no layout is drawn yet, and nothing comes from a model. The mismatch run is eight fixed-seed samples at tt. The items that failed are the parts not built yet (model, logic bench, flow), all in signoff/pending. The bias_alive row was added after that run; its figure there was 530 to 1099 uA over the corners.
+The table below is the spec table of a whole `signoff run signoff/posy_ladder.toml` made by .ci/run in a clean clone of commit cc68791 (46 minutes on 8 cores), which ended SIGNOFF OPEN. Every figure comes from the schematic, simulated on transistors with the kit's models; no layout is drawn yet, and nothing comes from a model. The mismatch run is eight fixed-seed samples at tt. The items that failed are the parts not built yet (model, logic bench, flow), all in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | -3 dB frequency after the on-chip search, typical corner | at least 112.03, at most 121.37 | 115.11 | kHz | tt | 115.11 | 115.11 | met on the schematic |
 | -3 dB frequency after the on-chip search, every corner | at least 112.03, at most 121.37 | 113.12 | kHz | slow_cold | 113.12 | 118.21 | met on the schematic |
-| -3 dB frequency after the on-chip search, mismatch run | at least 112.03, at most 121.37 | 117.66 | kHz | tt sample 7 | 117.47 | 117.66 | met on the schematic |
-| largest deviation from the prototype scaled to the measured edge, up to 0.8 of the ripple edge, mismatch run | at most 0.4 | 0.15323 | dB | tt sample 2 | 0.05395 | 0.15323 | met on the schematic |
+| -3 dB frequency after the on-chip search, mismatch run | at least 112.03, at most 121.37 | 117.85 | kHz | tt sample 1 | 117.49 | 117.85 | met on the schematic |
+| largest deviation from the prototype scaled to the measured edge, up to 0.8 of the ripple edge, mismatch run | at most 0.4 | 0.20458 | dB | tt sample 6 | 0.066144 | 0.20458 | met on the schematic |
 | differential output noise from .noise, 100 Hz to 200 kHz | at most 120 | 111 | uVrms | slow_cold | 103.17 | 111 | met on the schematic |
 | 0.283 Vrms full scale over the output noise | at least 75 | 68.129 | dB | slow_cold | 68.129 | 68.764 | missed on the schematic (stretch) |
 | supply power with the master idle | at most 1.2 | 0.90944 | mW | tt | 0.90944 | 0.90944 | met on the schematic |
 | THD, 0.8 Vpp differential at 10 kHz, drawn two-port in the filter | at most -60 | -97.89 | dB | fast_hot | -99.98 | -97.89 | met on the schematic |
 | THD, 0.8 Vpp differential at 10 kHz | at most -70 | -97.89 | dB | fast_hot | -99.98 | -97.89 | met on the schematic (stretch) |
 | smallest -3 dB frequency step between forced codes | at least 1 | 2.2757 | % | fast_hot | 2.2757 | 2.3406 | met on the schematic |
-| largest -3 dB frequency step between forced codes | at most 4 | 3.5218 | % | tt | 3.4814 | 3.5218 | met on the schematic |
+| largest -3 dB frequency step between forced codes | at most 4 | 3.5219 | % | tt | 3.4814 | 3.5219 | met on the schematic |
 | worst differential phase margin of each OTA placement and each loop between two-ports, in the whole filter, at the searched code and codes 0 and 31 | at least 60 | 76.59 | deg | fast_hot | 76.59 | 86.41 | met on the schematic |
 | worst common-mode phase margin of each OTA placement, in the whole filter, at the searched code and codes 0 and 31 | at least 45 | 75.67 | deg | fast_hot | 75.67 | 78.31 | met on the schematic |
 | bias settled within 5 % after the supply ramp ends | at most 20 | 0.27577 | us | slow_cold ramp_us=1 | 0 | 0.27577 | met on the schematic |
@@ -60,14 +60,15 @@ The table below is the spec table of a whole `signoff run signoff/posy_ladder.to
 | worst hold slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | routing violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
 | tune_done high and master_en low after the search | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| code lines at the banks against code_search after the search, normal mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| code lines and their complements at the banks against code_search after the search, normal mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | bank gate levels at the test-mode operating point against the searched code | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| supply current at the test-mode operating point, so that a bias resting at zero current fails | at least 300 | 530.09 | uA | slow_cold | 530.09 | 1098.7 | met on the schematic |
 | bank gate levels against the forced code, codes 0, 10, 21 and 31 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | forced codes whose -3 dB frequency could not be measured | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | bisection steps whose -3 dB frequency could not be measured | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| largest output common-mode error of the six filter OTAs from 20 us after the ramp to the end of the search | at most 50 | 2.8725 | mV | slow_cold | 1.7383 | 2.8725 | met on the schematic |
-| atest against intp during the last bit, mux_sel 01, largest error of four one-period averages over the swing | at most 10 | 0.3659 | % | slow_cold | 0.050451 | 0.3659 | met on the schematic |
-| atest against B1 of L1 with a 100 kHz tone, mux_sel 10, rms error over the swing | at most 10 | 3.1371 | % | slow_cold | 2.1373 | 3.1371 | met on the schematic |
+| largest output common-mode error of the six filter OTAs from 20 us after the ramp to the end of the search | at most 50 | 2.8746 | mV | slow_cold | 1.7381 | 2.8746 | met on the schematic |
+| atest against intp during the last bit, mux_sel 01, largest error of four one-period averages over the swing | at most 10 | 0.32781 | % | slow_cold | 0.085514 | 0.32781 | met on the schematic |
+| atest against B1 of L1 with a 100 kHz tone, mux_sel 10, rms error over the swing | at most 10 | 3.1371 | % | slow_cold | 2.1372 | 3.1371 | met on the schematic |
 
 The THD row asks for the extracted two-port in the filter. posy_wave_series is not drawn yet, so its THD figure is the schematic's, and the drawn two-port stands in signoff/pending (drawn_two_port). The noise figure is an estimate from .noise with the master idle.
 
@@ -108,25 +109,26 @@ The ports of posy_ladder are listed below. Digital levels are vss and vdd.
 
 ## 5. Benches
 
-Every bench is a plain ngspice deck in benches/, except stability, which is a command (scripts/stability.py) because it inserts its injection sources into copies of the OTA and two-port netlists.
+Every bench is a plain ngspice deck in benches/, except stability, which is a command (scripts/stability.py) because it inserts its ports into copies of the OTA and two-port netlists. It breaks each OTA output with a series port and puts a shunt port on each output pin; one S-parameter run a code for each two-port (8 ports, one operating point) gives the port admittances, from which Tian's voltage and current injections are solved, differential and common mode, with every other loop closed. At tt (signoff sim) it gave the same margin, to 0.1 deg, on each of the 36 loops as 72 separate injection runs of ac, which took four times as long.
 
-The CPU time of each bench is given below (one run of ngspice a core), from an earlier clean-clone run of the same benches that took 34 minutes.
+The time of each run is given below, from the clean-clone run of section 2 (one run of ngspice a core, eight at once on 8 cores; a tune run alone on an idle machine took 16 minutes at slow_cold).
 
 | Bench | Runs | CPU per run | What it does |
 |---|---|---|---|
-| tune | 3 corners and 8 mismatch samples | 13 to 14 min | supply ramp, reset, tune_start at the end of the ramp, whole-circuit search with the logic live, idle power, test pad checks, then test mode at the found code: ac, noise |
-| stability | 3 corners | 11 to 15 min | loop gain of all six filter OTAs inside the whole filter by Tian's double injection, differential and common mode, at the searched code and codes 0 and 31, with the pad on B1 of L1 |
-| steps | 3 corners | 7 min | ac at the 32 forced codes |
-| thd | 3 corners | 2 min | 5-step ac bisection of the code, then 300 us of a 10 kHz, 0.8 Vpp tone; scripts/thd.py takes the FFT of the last two periods |
-| startup | 3 corners, ramps of 1 us and 1 ms | 0.2 min | posy_bias, plus a copy held at zero current |
+| tune | 3 corners and 8 mismatch samples | 20 to 27 min | supply ramp, reset, tune_start at the end of the ramp, whole-circuit search with the logic live, idle power, test pad checks, then test mode at the found code: ac, noise |
+| stability | 3 corners | 4.8 to 5.8 min | loop gain of all six filter OTAs inside the whole filter, from S-parameter ports and Tian's injections, differential and common mode, at the searched code and codes 0 and 31, with the pad on B1 of L1 |
+| steps | 3 corners | 9.8 to 11.1 min | ac at the 32 forced codes |
+| thd | 3 corners | 4.4 to 4.6 min | 5-step ac bisection of the code, then 300 us of a 10 kHz, 0.8 Vpp tone; scripts/thd.py takes the FFT of the last two periods |
+| startup | 3 corners, ramps of 1 us and 1 ms | under 1 min | posy_bias, plus a copy held at zero current |
 
-The block benches (ota, bank, wave, comparator, mux, master) are in the same configuration for `signoff sim`; `signoff run` does not run them, since no row uses them. A whole `signoff run` takes 31 to 34 minutes on 8 cores, at or beyond the 30-minute aim, mostly in the eleven tune transients.
+The block benches (ota, bank, wave, comparator, mux, master) are in the same configuration for `signoff sim`; `signoff run` does not run them, since no row uses them. The whole `signoff run` of section 2 took 46 minutes on 8 cores, beyond the 30-minute aim, mostly in the eleven tune transients, which run about 125 us of the master's switching each (about 160 time points a microsecond). An earlier try with the trtol that ngspice sets for XSPICE circuits and 10 us pseudo-transients ran past its 40-minute time-out in every tune run, and failed CI after 90 minutes (doc/failures.md).
 
 ## 6. Notes
 
 - The logic's supply power is not in the transistor current, since d_cosim draws none. tune.power_mw adds the logic's power at 1 MHz from the typical Liberty of sg13g2_stdcell (build/logic/power.spice, made by scripts/logic_power.tcl from the Yosys netlist), and tune.power_analog_mw is the transistor part alone.
 - ngspice has no periodic noise analysis. tune.noise_uvrms is .noise at the operating point in test mode with the master idle, so the noise of the clocked master is not in it.
 - The logic runs in a Verilator library made by vlnggen (build/cosim), because an Icarus VVP cannot restart when ngspice rebuilds d_cosim at the next analysis. Its outputs read 0 at every operating point, so test mode takes the code through the kit muxes in posy_ladder.
-- Every operating point is found by a pseudo-transient of 10 us in 10 ns steps (optran in the configuration's spice init), because gmin and source stepping fail on the whole filter at slow_cold. The pseudo-transient reads each source at t = 0, so the tune bench flattens its ramped sources before the test-mode analyses.
+- Every operating point is found by a pseudo-transient of 5 us in 10 ns steps (optran in the configuration's spice init), because gmin and source stepping fail on the whole filter at slow_cold; at fast_hot its outputs sit 15 uV from those of a 10 us run. The pseudo-transient reads each source at t = 0, so the tune bench flattens its ramped sources before the test-mode analyses.
+- The XSPICE bridges and the logic make ngspice cut its truncation-error factor trtol from 7 to 1 in every run of the whole filter, which doubled the time points; the configuration sets xtrtol = 7. The search transient also takes a charge tolerance of 0.1 pC against the default 0.01 pC: on the master bench at tt this moved the balance point from code 12.098 to 12.101 and each integrator level at the strobe by less than 1 mV, at about 40 % fewer time points (tune deck cut at 6 us, tt: 881 against 1551).
 - The master's trim (trim_length in posy_master) was set once at typical from the whole filter, so that the search lands on the code nearest 116.7 kHz there.
 - The resistors of the two-ports are single rhigh instances in the schematic, each of the length of its 15 kOhm units in series; the layout draws them as units.

@@ -41,5 +41,5 @@ Each entry is a failure met while designing posy-ladder, with its cause and its 
 | comparator bench | every decision counted wrong | in a .control let, > redirects to a file | gt and lt |
 | stability bench | 33 minutes at tt (signoff sim, tt, with the bank complements outside the banks) | 72 ac runs of Tian's injections, each with its own 10 us pseudo-transient operating point | one S-parameter run a code for each two-port, with a series port across each OTA break and a shunt port on each OTA output; Tian's injections are solved from the port admittances; 8 minutes at tt, every margin equal to that of the 72 runs to 0.1 deg (83.41 deg differential, 77.18 deg common mode) |
 | stability bench | S-parameter run over all 24 ports of the six OTAs had not ended after 17 minutes | ngspice's S-parameter run grows as the factorial of its port count (8 ports: 3.5 s for 31 frequencies on a toy circuit) | the two OTAs of one two-port, 8 ports, a run |
-| signoff run in CI | every tune run stopped at its 40-minute time-out, and CI failed after 90 minutes | the XSPICE bridges and the logic made ngspice cut trtol from 7 to 1, so the search transient took about 650 time points a microsecond (tune deck cut at 30 us, tt: 19468 points, 12.5 minutes); every operating point was a 10 us pseudo-transient in 10 ns steps (about 30 s on the whole filter at slow_cold) | xtrtol = 7 in the configuration, a charge tolerance of 0.1 pC for the search transient alone, and the bank complements made once outside the 26 banks (260 fewer MOS); about 160 points a microsecond (tune deck cut at 60 us, tt) |
+| signoff run in CI | every tune run stopped at its 40-minute time-out, and CI failed after 90 minutes | the XSPICE bridges and the logic made ngspice cut trtol from 7 to 1, so the search transient took about 650 time points a microsecond (tune deck cut at 30 us, tt: 19468 points, 12.5 minutes); every operating point was a 10 us pseudo-transient in 10 ns steps (about 30 s on the whole filter at slow_cold) | xtrtol = 7 in the configuration, a charge tolerance of 0.1 pC for the search transient alone, and the bank complements made once outside the 26 banks (260 fewer MOS); about 160 points a microsecond (tune deck cut at 60 us, tt); the clean-clone run of commit cc68791 took 46 minutes, its tune runs 20 to 27 minutes each with eight at once |
 | every bench | pseudo-transient operating point in 20 ns steps (to halve its time) stopped with timestep too small at the stability bench's first code at tt; 50 ns steps stopped the master bench | the larger step misses the switch and rhigh nodes' fast settling | steps stay at 10 ns, over 5 us instead of 10 us (outputs 15 uV from the 10 us point at fast_hot, op of the steps bench's circuit) |
