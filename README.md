@@ -111,9 +111,9 @@ The ports of posy_ladder are listed below. Digital levels are vss and vdd.
 
 Every bench is a plain ngspice deck in benches/, except stability, which is a command (scripts/stability.py) because it inserts its ports into copies of the OTA and two-port netlists. It breaks each OTA output with a series port and puts a shunt port on each output pin; one S-parameter run a code for each two-port (8 ports, one operating point) gives the port admittances, from which Tian's voltage and current injections are solved, differential and common mode, with every other loop closed. At tt (signoff sim) it gave the same margin, to 0.1 deg, on each of the 36 loops as 72 separate injection runs of ac, which took four times as long.
 
-The time of each run is given below, from the clean-clone run of section 2 (one run of ngspice a core, eight at once on 8 cores; a tune run alone on an idle machine took 16 minutes at slow_cold).
+The time of each run is given below, from the clean-clone run of section 2 (wall time of each run, one run of ngspice a core, eight at once on 8 cores).
 
-| Bench | Runs | CPU per run | What it does |
+| Bench | Runs | Time per run | What it does |
 |---|---|---|---|
 | tune | 3 corners and 8 mismatch samples | 20 to 27 min | supply ramp, reset, tune_start at the end of the ramp, whole-circuit search with the logic live, idle power, test pad checks, then test mode at the found code: ac, noise |
 | stability | 3 corners | 4.8 to 5.8 min | loop gain of all six filter OTAs inside the whole filter, from S-parameter ports and Tian's injections, differential and common mode, at the searched code and codes 0 and 31, with the pad on B1 of L1 |
