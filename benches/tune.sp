@@ -79,8 +79,9 @@ save vdd vcm outp outn atest tune_done
 * ------------------------------------------------------------------------------
 
 * The switched master's charges are a few pC, so a charge tolerance of 0.1 pC
-* in the time-step control keeps its integrator within 0.5 mV of the default
-* (master bench: balance at code 12.101 against 12.098) at 40 % fewer points.
+* in the time-step control keeps its integrator within 1.3 mV of the default
+* at the strobe (master bench at tt, codes 11 to 15; balance at code 12.101
+* against 12.098) at about 40 % fewer points.
 option chgtol=1e-13
 tran 10n 150u 0 20n
 option chgtol=1e-14
