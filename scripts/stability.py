@@ -71,6 +71,14 @@ def instance_nodes(line):
     return plain[:-1], plain[-1]
 
 
+def with_master(line, master):
+    """An X line with its master replaced, its nodes and parameters kept."""
+    words = line.split()
+    nodes, old = instance_nodes(line)
+    words[words.index(old, len(nodes) + 1)] = master
+    return " ".join(words)
+
+
 def probe_ota(text, ports, name="posy_ota", probe="posy_ota_probe", port_side="sense"):
     """The OTA with a break between its output stage and its output pins.
 
@@ -124,11 +132,9 @@ def use_probe(text, name, old="posy_ota", probe_for=None, rename=None):
         words = line.split()
         if words[0].lower() == ".subckt" and rename:
             words[1] = rename
-        if words[0][0] in "xX":
-            nodes, master = instance_nodes(line)
-            if master == old:
-                words[words.index(master, len(nodes) + 1)] = probe_for(words[0].lower())
-                instances.append(words[0].lower())
+        if words[0][0] in "xX" and instance_nodes(line)[1] == old:
+            words = with_master(line, probe_for(words[0].lower())).split()
+            instances.append(words[0].lower())
         if words[0].lower() == ".ends" and rename:
             words = [".ends", rename]
         lines.append(" ".join(words))
@@ -272,12 +278,8 @@ def circuit_text(header, netlist, ported=None):
             parts.append(probe_ota(ota, ports, probe=f"posy_ota_probe__{ota_instance}"))
             placements.append((f"xdut.{ported}.{ota_instance}", ports))
         # the probed two-port instance takes its copy
-        for index, line in enumerate(lines):
-            words = line.split()
-            if words[0].lower() == ported:
-                nodes, master = instance_nodes(line)
-                words[words.index(master, len(nodes) + 1)] = copy
-                lines[index] = " ".join(words)
+        lines = [with_master(line, copy) if line.split()[0].lower() == ported else line
+                 for line in lines]
     parts.append((cells / "posy_master.spice").read_text())
     parts.append("\n".join(lines) + "\n")
     parts.append(BENCH)
