@@ -171,8 +171,18 @@ def return_ratio(v_driver, v_inject, i_break, i_inject):
     return (t_voltage * t_current - 1) / (t_voltage + t_current + 2)
 
 
+def wrap_degrees(angle):
+    """An angle in degrees, brought into (-180, 180]."""
+    return angle - 360.0 * np.ceil((angle - 180.0) / 360.0)
+
+
 def phase_margin(frequency, loop_gain):
-    """Worst phase margin over every unity crossing of the loop gain."""
+    """Worst phase margin over every unity crossing of the loop gain.
+
+    The loop must be negative feedback at its lowest frequency, where the
+    loop gain lies within 90 deg of the positive real axis; otherwise the
+    margin has no meaning and the loop fails. The phase is unwrapped from
+    there, and each margin is brought into (-180, 180] deg."""
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
     if frequency.shape != loop_gain.shape or len(frequency) < 3 or np.any(np.diff(frequency) <= 0):
@@ -184,12 +194,14 @@ def phase_margin(frequency, loop_gain):
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     if magnitude[0] <= 0:
         raise StabilityError("loop gain is below one at the lowest frequency")
+    if abs(phase[0]) >= 90:
+        raise StabilityError(f"loop gain phase {phase[0]:.1f} deg at {frequency[0]:g} Hz is not negative feedback")
 
     margins = []
     for index in np.nonzero(np.sign(magnitude[:-1]) != np.sign(magnitude[1:]))[0]:
         share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
         crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
-        margins.append(180.0 + crossing_phase)
+        margins.append(wrap_degrees(180.0 + crossing_phase))
     if not margins:
         raise StabilityError("loop gain never crosses one")
     return min(margins)
@@ -327,7 +339,7 @@ def loop_runs(codes, supply, name):
     lines = [".control", "alter @vinp[acmag] = 0", "alter @vinn[acmag] = 0"]
     for code in codes:
         lines += force_code(code, supply)
-        lines += ["sp dec 10 100k 100meg", f"write {name}_{code}.raw", "destroy"]
+        lines += ["sp dec 10 10 100meg", f"write {name}_{code}.raw", "destroy"]
     return lines + ["echo loop_runs_done", ".endc", ".end"]
 
 

@@ -46,9 +46,42 @@ def test_worst_crossing_wins_in_either_order():
     # a loop that crosses one twice: down, up, down again, with its phase set by hand
     magnitude = np.where(FREQUENCY < 1e5, 10.0, np.where(FREQUENCY < 1e7, 0.1, np.where(FREQUENCY < 1e8, 10.0, 0.1)))
     for first, second in ((low, high), (high, low)):
-        phase = np.where(FREQUENCY < 3e6, -first, -second)
+        # negative feedback at the lowest frequencies, as a real loop
+        phase = np.where(FREQUENCY < 1e4, -10, np.where(FREQUENCY < 3e6, -first, -second))
         loop = magnitude * np.exp(1j * np.radians(phase))
         assert stability.phase_margin(FREQUENCY, loop) == pytest.approx(180 - max(first, second), abs=1e-6)
+
+
+def three_pole(gain, pole):
+    s = 2j * np.pi * FREQUENCY
+    return gain / (1 + s / (2 * np.pi * pole)) ** 3
+
+
+def test_negated_loop_fails():
+    # positive feedback at low frequency: its phase starts at 180 deg, where
+    # an unchecked margin read 245.6 or 114.4 deg
+    for loop in (-two_pole(1000, 10e3, 20e6), -two_pole(1000, 10e3, 20e6).conj()):
+        with pytest.raises(stability.StabilityError, match="not negative feedback"):
+            stability.phase_margin(FREQUENCY, loop)
+
+
+def test_unstable_three_pole_loop_has_negative_margin():
+    # three equal poles: the phase passes -180 deg at sqrt(3) times the pole,
+    # where the gain of 1000 is still 1000/8, so the loop is unstable
+    gain, pole = 1000.0, 1e5
+    crossing = pole * np.sqrt(gain ** (2 / 3) - 1)
+    exact = 180 - 3 * np.degrees(np.arctan(crossing / pole))
+    margin = stability.phase_margin(FREQUENCY, three_pole(gain, pole))
+    assert margin == pytest.approx(exact, abs=0.5)
+    assert margin < 0
+
+
+def test_margin_is_wrapped():
+    assert stability.wrap_degrees(180) == 180
+    assert stability.wrap_degrees(-180) == 180
+    assert stability.wrap_degrees(245.6) == pytest.approx(-114.4)
+    assert stability.wrap_degrees(-200) == pytest.approx(160)
+    assert stability.wrap_degrees(45) == 45
 
 
 def test_loop_below_one_fails():
