@@ -5,24 +5,50 @@
 PDK_ROOT        ?= /opt/pdk
 STDCELL         := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY_TYPICAL := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-PYTHON          ?= python3
+
+# Debian's python3 carries numpy and pytest; a python3 earlier on the PATH
+# may not, and the sign-off benches call python3 by name.
+export PATH := /usr/local/bin:/usr/bin:$(PATH)
+PYTHON ?= /usr/bin/python3
 
 COSIM_DIR := build/cosim
 LOGIC_DIR := build/logic
 CONFIG    := signoff/posy_ladder.toml
+CROSSINGS := crossings/posy_crossings.toml
 
-export LIBERTY_TYPICAL LOGIC_DIR
+# the code that the search finds at slow_cold, forced in the out-of-band tone
+# runs of make crossings
+OOB_CODE  ?= 2
+
+DEB_PACKAGES := make patch g++ python3-numpy python3-pytest
+
+export LIBERTY_TYPICAL LOGIC_DIR PDK_ROOT
 export TMPDIR := /tmp
 
-.PHONY: all rtl logic test tune signoff check clean
+.PHONY: all packages rtl logic test tune signoff check crossings clean
 
 all: rtl logic
+
+# ------------------------------------------------------------------------------
+# Packages
+# ------------------------------------------------------------------------------
+# vlnggen compiles the logic with g++, the faults are applied with patch, and
+# the tests need numpy and pytest. Only what is missing is installed.
+
+packages:
+	@missing=$$(for package in $(DEB_PACKAGES); do \
+	    dpkg -s $$package >/dev/null 2>&1 || echo $$package; done); \
+	if [ -n "$$missing" ]; then \
+	    echo "installing $$missing"; \
+	    apt-get update -qq && DEBIAN_FRONTEND=noninteractive \
+	    apt-get install -y -qq --no-install-recommends $$missing >/dev/null; \
+	fi
 
 # ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------
 
-rtl: $(COSIM_DIR)/posy_search_cosim.so
+rtl: packages $(COSIM_DIR)/posy_search_cosim.so
 
 # vlnggen names its library after the last .v argument and takes no .sv, so
 # it writes ".so", which is renamed here
@@ -44,19 +70,42 @@ $(LOGIC_DIR)/power.spice: $(LOGIC_DIR)/posy_search.v scripts/logic_power.tcl
 	sta -no_init -no_splash -exit scripts/logic_power.tcl
 
 # ------------------------------------------------------------------------------
+# Main job: the whole filter tunes itself at the typical corner
+# ------------------------------------------------------------------------------
+
+tune: all
+	@echo "posy-ladder: power-up, on-chip search, then ac and noise in test mode,"
+	@echo "on transistors at tt (1.2 V, 27 C). This takes about 15 minutes."
+	@start=$$(date +%s); \
+	signoff sim $(CONFIG) tune --corner tt --samples 0 --out build/tune -j 1 > build/tune.log 2>&1; \
+	status=$$?; \
+	log=build/tune/spec/tune/tt/run.log; \
+	echo; echo "== summary (schematic, tt) =="; \
+	for figure in code f3db_khz noise_uvrms power_mw; do \
+	    grep -m1 "^$$figure = " $$log 2>/dev/null || echo "$$figure: not measured"; \
+	done; \
+	echo "run time = $$(( ($$(date +%s) - start) / 60 )) min"; \
+	echo "full log: build/tune.log and $$log"; \
+	exit $$status
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test:
+test: packages
 	$(PYTHON) -m pytest -q tests
-
-tune: all
-	signoff sim $(CONFIG) tune --corner tt --samples 0
 
 signoff: all
 	signoff run $(CONFIG)
 
 check: all test signoff
+
+# ------------------------------------------------------------------------------
+# Crossings, outside CI
+# ------------------------------------------------------------------------------
+
+crossings: all
+	$(PYTHON) scripts/crossings.py --config $(CROSSINGS) --out build/crossings --report doc/crossings.md --oob-code $(OOB_CODE)
 
 clean:
 	rm -rf build

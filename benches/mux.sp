@@ -52,6 +52,8 @@ let bw2_mhz         = 0
 let isolation1_db   = 0
 let isolation2_db   = 0
 let crosstalk_db    = 0
+let isolation11_db  = 0
+let coupling11_db   = 0
 
 * on-resistance across the signal range
 alterparam select1 = 1
@@ -113,6 +115,18 @@ ac dec 50 1k 100meg
 meas ac isolation2 find vdb(out) at=1meg
 let isolation2_db = isolation2
 
+* both selects high must turn both paths off
+alterparam select1 = 1
+alterparam select2 = 1
+alterparam drive1 = 1
+alterparam drive2 = 0
+reset
+ac dec 50 1k 100meg
+meas ac isolation11 find vdb(out) at=1meg
+meas ac coupling11 find vdb(in2) at=1k
+let isolation11_db = isolation11
+let coupling11_db = coupling11
+
 echo "ron_path1_kohm = $&ron_path1_kohm"
 echo "ron_path2_kohm = $&ron_path2_kohm"
 echo "ron_switch1_ohm = $&ron_switch1_ohm"
@@ -122,6 +136,8 @@ echo "bw2_mhz = $&bw2_mhz"
 echo "isolation1_db = $&isolation1_db"
 echo "isolation2_db = $&isolation2_db"
 echo "crosstalk_db = $&crosstalk_db"
+echo "isolation11_db = $&isolation11_db"
+echo "coupling11_db = $&coupling11_db"
 .endc
 
 .end

@@ -18,11 +18,14 @@
 * integrated, and the sixteenth lands before the strobe edge 16 cycles later.
 * With en low phase1 stays on, so that no bank plate floats while the master
 * is idle; a floating plate leaves the filter's operating point unsolvable.
+* With reset high phase1 stays on too: a dump into the shorted integrator is
+* lost anyway, and it would hang the whole bank on the OTA output at unity
+* feedback (56.7 deg at code 31, tt).
 
 Xenable_b       en_b          en                       vdd vss sg13g2_inv_1
 Xclock_b        clk_b         clk                      vdd vss sg13g2_inv_1
-Xgate1          gate1_b       clk        en_b          vdd vss sg13g2_nor2_1
-Xgate2          gate2_b       clk_b      en            vdd vss sg13g2_nand2_1
+Xgate1          gate1_b       clk        en_b   reset_on  vdd vss sg13g2_nor3_1
+Xgate2          gate2_b       clk_b      en     reset_b   vdd vss sg13g2_nand3_1
 
 * break before make
 Xphase1_raw     phase1_raw    gate1_b    phase2_late   vdd vss sg13g2_nor2_1
