@@ -139,11 +139,11 @@ let held_ua = held_final*1e6
 echo "held_ua = $&held_ua"
 echo "held_start_us = $&held_start_us"
 
-* the copy without start-up must stay where it was let go
+* the copy without start-up must stay where it was let go, over the same
+* 40 us at every ramp
 let dead_current = -i(vdead) - i(vkill)
-meas tran dead_supply max dead_current from=0 to=$stop_time
-meas tran dead_output max i(vdeadsense) from=0 to=$stop_time
-meas tran dead_vcm_end find v(dead_vcm) at=$stop_time
+meas tran dead_supply max dead_current from=0 to=40u
+meas tran dead_output max i(vdeadsense) from=0 to=40u
 let dead_supply_ua = dead_supply*1e6
 let dead_output_ua = dead_output*1e6
 echo "dead_supply_ua = $&dead_supply_ua"
