@@ -117,6 +117,7 @@ save xp xn yp yn inp inn vcm xdut.cms vprobep#branch vproben#branch
 
 * operating point
 op
+set op_run = $curplot
 let supply_ua = (-i(vsupply) + i(vibias))*1e6
 let ibias_ua = i(vibias)*1e6
 let output_cm_error_mv = 1000*((v(xp) + v(xn))/2 - v(vcm))
@@ -169,12 +170,32 @@ echo "pm_diff_deg = $&pm_diff_deg"
 
 * common-mode loop, forced at the sense node
 * The positive loop through the tail stays closed, so this loop gain is
-* negative at DC and its magnitude is the CMFB margin over that loop.
+* negative at DC and its magnitude is the CMFB margin over that loop. With
+* that loop's pole in the right half-plane, 180 deg plus the phase at the
+* crossing is still the margin, the lag that would put the crossing on -1.
 alter iprobep acmag = 0
 alter iproben acmag = 0
 alter cforce capacitance = 1
 alter vforce acmag = 1
+
+* Cforce is open at DC only in a Newton operating point. The configuration's
+* pseudo-transient cannot charge 1 F in 5 us, so it held the sense node near
+* 0 V, turned the sense pair off and left a loop gain of about -79 dB with no
+* crossing. This run therefore starts from Newton iteration, checked against
+* the first operating point, and the pseudo-transient is restored after it.
+optran 1 1 1 10n 5u 0
+op
+let cm_op_shift_mv = 1000*abs(v(xdut.cms) - {$op_run}.v(xdut.cms))
+let cm_op_supply_ua = (-i(vsupply) + i(vibias))*1e6
+let cm_op_supply_shift = abs(cm_op_supply_ua - {$op_run}.supply_ua) / {$op_run}.supply_ua
+set cm_op_ok = 1
+if (cm_op_shift_mv gt 1) + (cm_op_supply_shift gt 0.01)
+  set cm_op_ok = 0
+  echo "common-mode loop not measured: Newton operating point differs from the first"
+end
+echo "cm_op_shift_mv = $&cm_op_shift_mv"
 ac dec 20 1 1g
+optran 0 0 0 10n 5u 0
 
 let tc = -(v(xp) + v(xn))/2/v(xdut.cms)
 let tcdb = db(tc)
@@ -189,9 +210,11 @@ let pm_cm_deg = 180 + cm_phase
 if cm_phase > 0
   let pm_cm_deg = cm_phase - 180
 end
-echo "cm_loop_gain_db = $&cm_loop_gain_db"
-echo "cm_ugb_mhz = $&cm_ugb_mhz"
-echo "pm_cm_deg = $&pm_cm_deg"
+if $cm_op_ok
+  echo "cm_loop_gain_db = $&cm_loop_gain_db"
+  echo "cm_ugb_mhz = $&cm_ugb_mhz"
+  echo "pm_cm_deg = $&pm_cm_deg"
+end
 
 * gain at full swing, each output 0.26 V off vcm
 alter vforce acmag = 0
