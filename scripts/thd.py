@@ -25,8 +25,8 @@ def read_record(path):
     return data[:, 0], data[:, 1]
 
 
-def thd_db(time, value, frequency, periods, harmonics=9):
-    """THD of the last whole periods of a uniformly sampled record."""
+def spectrum_of_record(time, value, frequency, periods):
+    """Magnitude spectrum of the last whole periods of a uniformly sampled record."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.shape != value.shape or not np.all(np.isfinite(value)):
@@ -36,13 +36,32 @@ def thd_db(time, value, frequency, periods, harmonics=9):
     if np.any(step <= 0) or np.ptp(step) > 1e-6 * step.mean():
         raise RecordError("samples are not uniform in time")
 
-    samples = int(round(periods / (frequency * step.mean())))
-    if samples > len(value) or samples < 4 * harmonics * periods:
+    # A window that is no whole number of periods spreads the fundamental over
+    # every bin and reads as distortion, so such a grid is refused.
+    exact = periods / (frequency * step.mean())
+    samples = int(round(exact))
+    if abs(exact - samples) > 1e-3:
+        raise RecordError(f"{periods} periods span {exact:.4f} samples, not a whole number")
+    if samples > len(value):
         raise RecordError(f"{samples} samples needed, {len(value)} recorded")
 
-    # whole periods only, so every harmonic falls on a bin and no window is needed
     window = value[-samples:] - value[-samples:].mean()
-    spectrum = np.abs(np.fft.rfft(window))
+    return np.abs(np.fft.rfft(window)), samples
+
+
+def fundamental_vpp(time, value, frequency, periods):
+    """Peak-to-peak amplitude of the fundamental."""
+    spectrum, samples = spectrum_of_record(time, value, frequency, periods)
+    return 4 * spectrum[periods] / samples
+
+
+def thd_db(time, value, frequency, periods, harmonics=9):
+    """THD of the last whole periods of a uniformly sampled record."""
+    spectrum, samples = spectrum_of_record(time, value, frequency, periods)
+    if samples < 4 * harmonics * periods:
+        raise RecordError(f"{samples} samples hold too few points a period for {harmonics} harmonics")
+
+    # whole periods only, so every harmonic falls on a bin and no window is needed
     fundamental = spectrum[periods]
     if fundamental <= 0:
         raise RecordError("no fundamental")
@@ -64,10 +83,12 @@ def main():
     try:
         time, value = read_record(path)
         result = thd_db(time, value, arguments.frequency, arguments.periods, arguments.harmonics)
+        amplitude = fundamental_vpp(time, value, arguments.frequency, arguments.periods)
     except RecordError as error:
         print(f"thd: {error}", file=sys.stderr)
         return 1
     print(f"thd_db = {result:.2f}")
+    print(f"fundamental_vpp = {amplitude:.4f}")
     return 0
 
 

@@ -18,11 +18,11 @@ FREQUENCY = 10e3
 PERIODS = 4
 
 
-def tone(second=0.0, third=0.0, sign=1.0, samples_per_period=400, settle_periods=2):
-    count = (PERIODS + settle_periods) * samples_per_period
+def tone(second=0.0, third=0.0, sign=1.0, samples_per_period=400, settle_periods=2, peak=0.4):
+    count = int((PERIODS + settle_periods) * samples_per_period)
     time = np.arange(count) / (FREQUENCY * samples_per_period)
     phase = 2 * np.pi * FREQUENCY * time
-    value = 0.4 * np.sin(phase) + sign * 0.4 * (second * np.sin(2 * phase) + third * np.sin(3 * phase))
+    value = peak * np.sin(phase) + sign * peak * (second * np.sin(2 * phase) + third * np.sin(3 * phase))
     return time, value + 0.6
 
 
@@ -75,6 +75,46 @@ def test_non_number_fails():
         thd.thd_db(time, value, FREQUENCY, PERIODS)
 
 
+# ------------------------------------------------------------------------------
+# Fundamental amplitude
+# ------------------------------------------------------------------------------
+
+def test_fundamental_of_full_scale():
+    time, value = tone(third=1e-3)
+    assert thd.fundamental_vpp(time, value, FREQUENCY, PERIODS) == pytest.approx(0.8, abs=1e-6)
+
+
+def test_halved_and_tiny_tones_read_their_own_amplitude():
+    # THD is a ratio and reads the same for both, so only the amplitude shows them
+    time, half = tone(second=1e-3, peak=0.2)
+    _, tiny = tone(second=1e-3, peak=0.5e-3)
+    assert thd.fundamental_vpp(time, half, FREQUENCY, PERIODS) == pytest.approx(0.4, abs=1e-6)
+    assert thd.fundamental_vpp(time, tiny, FREQUENCY, PERIODS) == pytest.approx(1e-3, abs=1e-9)
+    assert thd.thd_db(time, half, FREQUENCY, PERIODS) == pytest.approx(
+        thd.thd_db(time, tiny, FREQUENCY, PERIODS), abs=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Time grid against the period
+# ------------------------------------------------------------------------------
+
+def test_grid_of_no_whole_number_of_periods_fails():
+    # 4 periods span 1600.12 samples; the window of 1600 leaks the fundamental
+    # into the harmonics and would read -76.8 dB for the true -92 dB
+    third = 10 ** (-92 / 20)
+    time, value = tone(third=third, samples_per_period=400.03)
+    with pytest.raises(thd.RecordError, match="not a whole number"):
+        thd.thd_db(time, value, FREQUENCY, PERIODS)
+    with pytest.raises(thd.RecordError, match="not a whole number"):
+        thd.fundamental_vpp(time, value, FREQUENCY, PERIODS)
+
+
+def test_grid_of_whole_periods_at_another_step_passes():
+    third = 10 ** (-92 / 20)
+    time, value = tone(third=third, samples_per_period=400.25)
+    assert thd.thd_db(time, value, FREQUENCY, PERIODS) == pytest.approx(-92.0, abs=0.01)
+
+
 def run_command(tmp_path, text):
     record = tmp_path / "thd.data"
     record.write_text(text)
@@ -85,12 +125,30 @@ def run_command(tmp_path, text):
         capture_output=True, text=True)
 
 
-def test_command_prints_the_figure(tmp_path):
+def record_text(time, value):
+    return "\n".join(f" {t:.9e}  {v:.9e}" for t, v in zip(time, value)) + "\n"
+
+
+def test_command_prints_the_figures(tmp_path):
     time, value = tone(second=1e-2)
-    lines = "\n".join(f" {t:.9e}  {v:.9e}" for t, v in zip(time, value))
-    result = run_command(tmp_path, lines + "\n")
+    result = run_command(tmp_path, record_text(time, value))
     assert result.returncode == 0
-    assert result.stdout.strip() == "thd_db = -40.00"
+    assert result.stdout.splitlines() == ["thd_db = -40.00", "fundamental_vpp = 0.8000"]
+
+
+def test_command_prints_a_halved_tone(tmp_path):
+    time, value = tone(second=1e-2, peak=0.2)
+    result = run_command(tmp_path, record_text(time, value))
+    assert result.returncode == 0
+    assert "fundamental_vpp = 0.4000" in result.stdout.splitlines()
+
+
+def test_command_fails_on_a_grid_of_no_whole_number_of_periods(tmp_path):
+    time, value = tone(third=10 ** (-92 / 20), samples_per_period=400.03)
+    result = run_command(tmp_path, record_text(time, value))
+    assert result.returncode != 0
+    assert "not a whole number" in result.stderr
+    assert result.stdout == ""
 
 
 def test_command_fails_on_a_missing_record(tmp_path):
