@@ -95,11 +95,7 @@ dowhile code < 32
   end
 
   ac dec 50 1k 1meg
-  let hdb = db(v(outp) - v(outn))
-  let f3db = 0
-  meas ac gain_dc_db find hdb at=1k
-  let level = gain_dc_db - 3.0103
-  meas ac f3db when hdb=level fall=1
+  .include $ROOT/benches/measure_edge.inc
   set edge = "$&f3db"
   destroy
 
@@ -115,10 +111,7 @@ dowhile code < 32
   let code = code + 1
 end
 
-* a step is positive when the edge moves the way the code should move it
-let steps = 100 * (edges[0,30] - edges[1,31]) / edges[0,30]
-let step_min_pct = vecmin(steps)
-let step_max_pct = vecmax(steps)
+.include $ROOT/benches/measure_steps.inc
 let f3db_code0_khz = edges[0] / 1e3
 let f3db_code31_khz = edges[31] / 1e3
 
@@ -127,8 +120,6 @@ echo "f3db_code0_khz = $&f3db_code0_khz"
 echo "f3db_code31_khz = $&f3db_code31_khz"
 echo "code_errors = $&code_errors"
 echo "failed_measures = $&failed_measures"
-echo "step_min_pct = $&step_min_pct"
-echo "step_max_pct = $&step_max_pct"
 .endc
 
 .end

@@ -95,11 +95,7 @@ dowhile step < 7
   alter vforce4 dc = $&force
 
   ac dec 50 10k 1meg
-  let hdb = db(v(outp) - v(outn))
-  let f3db = 0
-  meas ac gain_dc_db find hdb at=10k
-  let level = gain_dc_db - 3.0103
-  meas ac f3db when hdb=level fall=1
+  .include $ROOT/benches/measure_edge.inc
   set edge = "$&f3db"
   destroy
 

@@ -217,30 +217,15 @@ echo "op_code_error = $&op_code_error"
 echo "op_supply_ua = $&op_supply_ua"
 
 ac dec 100 1k 1meg
-let h = v(outp) - v(outn)
-let hdb = db(h)
-meas ac gain_dc_db find hdb at=1k
-let level = gain_dc_db - 3.0103
-meas ac f3db when hdb=level fall=1
+.include $ROOT/benches/measure_edge.inc
 let f3db_khz = f3db / 1e3
-
-* ideal 0.5 dB Chebyshev, third order, on the measured edge
-let ripple_edge = f3db / 1.16749
-let x = real(frequency) / ripple_edge
-let chebyshev = 4*x*x*x - 3*x
-let ideal_db = -10 * log10(1 + 0.12202 * chebyshev * chebyshev)
-let deviation = abs(hdb - ideal_db) * (x le 0.8)
-let passband_db = vecmax(deviation)
 echo "f3db_khz = $&f3db_khz"
-echo "passband_db = $&passband_db"
+.include $ROOT/benches/measure_passband.inc
 
 save all
 noise v(outp, outn) vinp dec 50 100 200k
 setplot noise2
-let noise_uvrms = 1e6 * onoise_total
-let dr_db = 20 * log10(0.283 / onoise_total)
-echo "noise_uvrms = $&noise_uvrms"
-echo "dr_db = $&dr_db"
+.include $ROOT/benches/measure_noise.inc
 .endc
 
 .end
