@@ -56,9 +56,15 @@ let isolation11_db  = 0
 let coupling11_db   = 0
 
 * on-resistance across the signal range
+* A dc sweep first runs a Newton iteration of its own, whatever optran says.
+* Where that diverges (slow_cold, fast_hot), the pseudo-transient starts from
+* the diverged voltages and stops with timestep too small, so the sweeps take
+* gmin and source stepping, which start from zero. A reset restores the
+* configured optran, so optran follows it.
 alterparam select1 = 1
 alterparam select2 = 0
 reset
+optran 0 1 1 10n 5u 0
 alter iload dc = 10u
 dc vin1 0.25 0.85 0.15
 let ron_path1_kohm  = vecmax(v(in1) - v(out))/10u/1000
@@ -67,6 +73,7 @@ let ron_switch1_ohm = vecmax(v(in1) - v(xdut.tap))/10u
 alterparam select1 = 0
 alterparam select2 = 1
 reset
+optran 0 1 1 10n 5u 0
 alter iload dc = 10u
 dc vin2 0.25 0.85 0.15
 let ron_path2_kohm  = vecmax(v(in2) - v(out))/10u/1000
