@@ -245,12 +245,12 @@ end
 * which adds 1 % to the resistor's charge against the same packets.
 
 if balance lt 16
-  let balance_pf = 3.5 + 0.13*balance - 0.065
+  let balance_pf = 3.25 + 0.1284*balance - 0.0642
 else
-  let balance_pf = 1.6*(3.5 + 0.13*(balance - 16) - 0.065)
+  let balance_pf = 1.64*(3.25 + 0.1284*(balance - 16) - 0.0642)
 end
 let run_code   = 0
-let run_period = period_s*(3.5 - 0.065)/balance_pf
+let run_period = period_s*(3.25 - 0.0642)/balance_pf
   let bits = run_code
   let static_0 = bits - 2*floor(bits/2)
   let bits = floor(bits/2)

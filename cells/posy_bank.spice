@@ -21,88 +21,88 @@
 * 0.9 ns at slow_cold). The shared diffusion (drain) faces vg.
 
 * fixed part
-XCfixed     vg     drive cap_cmim w=48.25u l=48.25u  ; C0 3.5 pF with its edge
+XCfixed     vg     drive cap_cmim w=46.51u l=46.51u  ; C0 3.25 pF with its edge, centres the corners' codes
 
 * bit 0
-XClower0a   lower0 drive cap_cmim w=9.26u l=9.26u  ; Cu 0.13 pF with its edge
+XClower0a   lower0 drive cap_cmim w=9.2u  l=9.2u   ; Cu 0.128 pF with its edge, 3.95 % of C0
 XMlower0    vg     b0    lower0 vss sg13_lv_nmos w=2u  l=0.3u  ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; one 2 um finger a unit
 XMlower0n   lower0 b0_n  drive  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; carries only junction charge
 XMlower0p   lower0 b0    drive  vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; carries only junction charge
 
 * bit 1
-XClower1a   lower1 drive cap_cmim w=9.26u l=9.26u  ; Cu 0.13 pF with its edge
-XClower1b   lower1 drive cap_cmim w=9.26u l=9.26u  ; Cu 0.13 pF with its edge
+XClower1a   lower1 drive cap_cmim w=9.2u  l=9.2u   ; Cu 0.128 pF with its edge, 3.95 % of C0
+XClower1b   lower1 drive cap_cmim w=9.2u  l=9.2u   ; Cu 0.128 pF with its edge, 3.95 % of C0
 XMlower1    vg     b1    lower1 vss sg13_lv_nmos w=4u  l=0.3u  ng=2 as=1.36p ad=0.76p ps=9.36u  pd=4.76u   ; one 2 um finger a unit
 XMlower1n   lower1 b1_n  drive  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; carries only junction charge
 XMlower1p   lower1 b1    drive  vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; carries only junction charge
 
 * bit 2
-XClower2a   lower2 drive cap_cmim w=9.26u l=9.26u  ; Cu 0.13 pF with its edge
-XClower2b   lower2 drive cap_cmim w=9.26u l=9.26u  ; Cu 0.13 pF with its edge
-XClower2c   lower2 drive cap_cmim w=9.26u l=9.26u  ; Cu 0.13 pF with its edge
-XClower2d   lower2 drive cap_cmim w=9.26u l=9.26u  ; Cu 0.13 pF with its edge
+XClower2a   lower2 drive cap_cmim w=9.2u  l=9.2u   ; Cu 0.128 pF with its edge, 3.95 % of C0
+XClower2b   lower2 drive cap_cmim w=9.2u  l=9.2u   ; Cu 0.128 pF with its edge, 3.95 % of C0
+XClower2c   lower2 drive cap_cmim w=9.2u  l=9.2u   ; Cu 0.128 pF with its edge, 3.95 % of C0
+XClower2d   lower2 drive cap_cmim w=9.2u  l=9.2u   ; Cu 0.128 pF with its edge, 3.95 % of C0
 XMlower2    vg     b2    lower2 vss sg13_lv_nmos w=8u  l=0.3u  ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u   ; one 2 um finger a unit
 XMlower2n   lower2 b2_n  drive  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; carries only junction charge
 XMlower2p   lower2 b2    drive  vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; carries only junction charge
 
 * bit 3
-XClower3a   lower3 drive cap_cmim w=9.26u l=9.26u  ; Cu 0.13 pF with its edge
-XClower3b   lower3 drive cap_cmim w=9.26u l=9.26u  ; Cu 0.13 pF with its edge
-XClower3c   lower3 drive cap_cmim w=9.26u l=9.26u  ; Cu 0.13 pF with its edge
-XClower3d   lower3 drive cap_cmim w=9.26u l=9.26u  ; Cu 0.13 pF with its edge
-XClower3e   lower3 drive cap_cmim w=9.26u l=9.26u  ; Cu 0.13 pF with its edge
-XClower3f   lower3 drive cap_cmim w=9.26u l=9.26u  ; Cu 0.13 pF with its edge
-XClower3g   lower3 drive cap_cmim w=9.26u l=9.26u  ; Cu 0.13 pF with its edge
-XClower3h   lower3 drive cap_cmim w=9.26u l=9.26u  ; Cu 0.13 pF with its edge
+XClower3a   lower3 drive cap_cmim w=9.2u  l=9.2u   ; Cu 0.128 pF with its edge, 3.95 % of C0
+XClower3b   lower3 drive cap_cmim w=9.2u  l=9.2u   ; Cu 0.128 pF with its edge, 3.95 % of C0
+XClower3c   lower3 drive cap_cmim w=9.2u  l=9.2u   ; Cu 0.128 pF with its edge, 3.95 % of C0
+XClower3d   lower3 drive cap_cmim w=9.2u  l=9.2u   ; Cu 0.128 pF with its edge, 3.95 % of C0
+XClower3e   lower3 drive cap_cmim w=9.2u  l=9.2u   ; Cu 0.128 pF with its edge, 3.95 % of C0
+XClower3f   lower3 drive cap_cmim w=9.2u  l=9.2u   ; Cu 0.128 pF with its edge, 3.95 % of C0
+XClower3g   lower3 drive cap_cmim w=9.2u  l=9.2u   ; Cu 0.128 pF with its edge, 3.95 % of C0
+XClower3h   lower3 drive cap_cmim w=9.2u  l=9.2u   ; Cu 0.128 pF with its edge, 3.95 % of C0
 XMlower3    vg     b3    lower3 vss sg13_lv_nmos w=16u l=0.3u  ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  ; one 2 um finger a unit
 XMlower3n   lower3 b3_n  drive  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; carries only junction charge
 XMlower3p   lower3 b3    drive  vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; carries only junction charge
 
 * ------------------------------------------------------------------------------
-* Upper segment: (m - 1) C0 and units (m - 1) Cu, m = 1.6
+* Upper segment: (m - 1) C0 and units (m - 1) Cu, m = 1.64
 * ------------------------------------------------------------------------------
 * The units switch to the common plate upper, which b4 connects to vg. With b4
 * low, upper is tied to drive, so that a unit whose bit is high still holds no
 * charge.
 
 * segment switch
-XCupper     upper  drive cap_cmim w=37.36u l=37.36u  ; (m - 1) C0 2.1 pF with its edge
-XMupper     vg     b4    upper  vss sg13_lv_nmos w=40u l=0.3u  ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; carries up to 3.3 pF, Ron C 0.7 ns at slow_cold
+XCupper     upper  drive cap_cmim w=37.2u  l=37.2u   ; (m - 1) C0 2.08 pF with its edge, m = 1.64
+XMupper     vg     b4    upper  vss sg13_lv_nmos w=40u l=0.3u  ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; carries up to 3.3 pF, Ron C 0.75 ns at slow_cold
 XMuppern    upper  b4_n  drive  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; carries only junction charge
 XMupperp    upper  b4    drive  vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; carries only junction charge
 
 * bit 0
-XCupper0a   upper0 drive cap_cmim w=7.16u l=7.16u  ; (m - 1) Cu 0.078 pF with its edge
-XMupper0    upper  b0    upper0 vss sg13_lv_nmos w=2u  l=0.3u  ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; one 2 um finger a unit, 0.5 ns
+XCupper0a   upper0 drive cap_cmim w=7.35u l=7.35u  ; (m - 1) Cu 0.082 pF with its edge, 0.64 Cu
+XMupper0    upper  b0    upper0 vss sg13_lv_nmos w=2u  l=0.3u  ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; one 2 um finger a unit, 0.6 ns
 XMupper0n   upper0 b0_n  drive  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; carries only junction charge
 XMupper0p   upper0 b0    drive  vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; carries only junction charge
 
 * bit 1
-XCupper1a   upper1 drive cap_cmim w=7.16u l=7.16u  ; (m - 1) Cu 0.078 pF with its edge
-XCupper1b   upper1 drive cap_cmim w=7.16u l=7.16u  ; (m - 1) Cu 0.078 pF with its edge
-XMupper1    upper  b1    upper1 vss sg13_lv_nmos w=4u  l=0.3u  ng=2 as=1.36p ad=0.76p ps=9.36u  pd=4.76u   ; one 2 um finger a unit, 0.5 ns
+XCupper1a   upper1 drive cap_cmim w=7.35u l=7.35u  ; (m - 1) Cu 0.082 pF with its edge, 0.64 Cu
+XCupper1b   upper1 drive cap_cmim w=7.35u l=7.35u  ; (m - 1) Cu 0.082 pF with its edge, 0.64 Cu
+XMupper1    upper  b1    upper1 vss sg13_lv_nmos w=4u  l=0.3u  ng=2 as=1.36p ad=0.76p ps=9.36u  pd=4.76u   ; one 2 um finger a unit, 0.6 ns
 XMupper1n   upper1 b1_n  drive  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; carries only junction charge
 XMupper1p   upper1 b1    drive  vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; carries only junction charge
 
 * bit 2
-XCupper2a   upper2 drive cap_cmim w=7.16u l=7.16u  ; (m - 1) Cu 0.078 pF with its edge
-XCupper2b   upper2 drive cap_cmim w=7.16u l=7.16u  ; (m - 1) Cu 0.078 pF with its edge
-XCupper2c   upper2 drive cap_cmim w=7.16u l=7.16u  ; (m - 1) Cu 0.078 pF with its edge
-XCupper2d   upper2 drive cap_cmim w=7.16u l=7.16u  ; (m - 1) Cu 0.078 pF with its edge
-XMupper2    upper  b2    upper2 vss sg13_lv_nmos w=8u  l=0.3u  ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u   ; one 2 um finger a unit, 0.5 ns
+XCupper2a   upper2 drive cap_cmim w=7.35u l=7.35u  ; (m - 1) Cu 0.082 pF with its edge, 0.64 Cu
+XCupper2b   upper2 drive cap_cmim w=7.35u l=7.35u  ; (m - 1) Cu 0.082 pF with its edge, 0.64 Cu
+XCupper2c   upper2 drive cap_cmim w=7.35u l=7.35u  ; (m - 1) Cu 0.082 pF with its edge, 0.64 Cu
+XCupper2d   upper2 drive cap_cmim w=7.35u l=7.35u  ; (m - 1) Cu 0.082 pF with its edge, 0.64 Cu
+XMupper2    upper  b2    upper2 vss sg13_lv_nmos w=8u  l=0.3u  ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u   ; one 2 um finger a unit, 0.6 ns
 XMupper2n   upper2 b2_n  drive  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; carries only junction charge
 XMupper2p   upper2 b2    drive  vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; carries only junction charge
 
 * bit 3
-XCupper3a   upper3 drive cap_cmim w=7.16u l=7.16u  ; (m - 1) Cu 0.078 pF with its edge
-XCupper3b   upper3 drive cap_cmim w=7.16u l=7.16u  ; (m - 1) Cu 0.078 pF with its edge
-XCupper3c   upper3 drive cap_cmim w=7.16u l=7.16u  ; (m - 1) Cu 0.078 pF with its edge
-XCupper3d   upper3 drive cap_cmim w=7.16u l=7.16u  ; (m - 1) Cu 0.078 pF with its edge
-XCupper3e   upper3 drive cap_cmim w=7.16u l=7.16u  ; (m - 1) Cu 0.078 pF with its edge
-XCupper3f   upper3 drive cap_cmim w=7.16u l=7.16u  ; (m - 1) Cu 0.078 pF with its edge
-XCupper3g   upper3 drive cap_cmim w=7.16u l=7.16u  ; (m - 1) Cu 0.078 pF with its edge
-XCupper3h   upper3 drive cap_cmim w=7.16u l=7.16u  ; (m - 1) Cu 0.078 pF with its edge
-XMupper3    upper  b3    upper3 vss sg13_lv_nmos w=16u l=0.3u  ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  ; one 2 um finger a unit, 0.5 ns
+XCupper3a   upper3 drive cap_cmim w=7.35u l=7.35u  ; (m - 1) Cu 0.082 pF with its edge, 0.64 Cu
+XCupper3b   upper3 drive cap_cmim w=7.35u l=7.35u  ; (m - 1) Cu 0.082 pF with its edge, 0.64 Cu
+XCupper3c   upper3 drive cap_cmim w=7.35u l=7.35u  ; (m - 1) Cu 0.082 pF with its edge, 0.64 Cu
+XCupper3d   upper3 drive cap_cmim w=7.35u l=7.35u  ; (m - 1) Cu 0.082 pF with its edge, 0.64 Cu
+XCupper3e   upper3 drive cap_cmim w=7.35u l=7.35u  ; (m - 1) Cu 0.082 pF with its edge, 0.64 Cu
+XCupper3f   upper3 drive cap_cmim w=7.35u l=7.35u  ; (m - 1) Cu 0.082 pF with its edge, 0.64 Cu
+XCupper3g   upper3 drive cap_cmim w=7.35u l=7.35u  ; (m - 1) Cu 0.082 pF with its edge, 0.64 Cu
+XCupper3h   upper3 drive cap_cmim w=7.35u l=7.35u  ; (m - 1) Cu 0.082 pF with its edge, 0.64 Cu
+XMupper3    upper  b3    upper3 vss sg13_lv_nmos w=16u l=0.3u  ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  ; one 2 um finger a unit, 0.6 ns
 XMupper3n   upper3 b3_n  drive  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; carries only junction charge
 XMupper3p   upper3 b3    drive  vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; carries only junction charge
 

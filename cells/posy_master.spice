@@ -8,7 +8,7 @@
 * trim_length, in the filter's own unit geometry. The trim is set from the whole
 * filter at typical, where it puts the search between codes 11 and 12 at
 * mid-step (edge 115.3 kHz at code 12, 118.2 kHz at code 11).
-.param trim_length = 7.71u
+.param trim_length = 8.12u
 
 * ------------------------------------------------------------------------------
 * Phase generator
@@ -147,16 +147,16 @@ XMdump_plate_n_p    plate_n   phase2_b   sum_n      vdd  sg13_lv_pmos  w=16u   l
 * and (m - 1) Cu/2 more with b4. Decisions then fall at mid-step and the
 * search rounds to the nearest code.
 
-XChalf_p      plate_p   drive_n   cap_cmim  w=6.53u  l=6.53u    ; Cu/2 = 65 fF with its edge
-XChalf_n      plate_n   drive_p   cap_cmim  w=6.53u  l=6.53u    ; Cu/2 = 65 fF with its edge
+XChalf_p      plate_p   drive_n   cap_cmim  w=6.49u  l=6.49u    ; Cu/2 = 64 fF with its edge
+XChalf_n      plate_n   drive_p   cap_cmim  w=6.49u  l=6.49u    ; Cu/2 = 64 fF with its edge
 
-XChalf4_p     half4_p   drive_n   cap_cmim  w=5.05u  l=5.05u    ; (m - 1) Cu/2 = 39 fF with its edge
-XMselect_half4_p    plate_p   b4         half4_p    vss  sg13_lv_nmos  w=1u    l=0.3u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 39 fF needs little, as the bank switches
+XChalf4_p     half4_p   drive_n   cap_cmim  w=5.18u  l=5.18u    ; (m - 1) Cu/2 = 41 fF with its edge
+XMselect_half4_p    plate_p   b4         half4_p    vss  sg13_lv_nmos  w=1u    l=0.3u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 41 fF needs little, as the bank switches
 XMpark_half4_p_n    half4_p   b4_b       drive_n    vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; parks the plate, junction charge only
 XMpark_half4_p_p    half4_p   b4         drive_n    vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; parks the plate, junction charge only
 
-XChalf4_n     half4_n   drive_p   cap_cmim  w=5.05u  l=5.05u    ; (m - 1) Cu/2 = 39 fF with its edge
-XMselect_half4_n    plate_n   b4         half4_n    vss  sg13_lv_nmos  w=1u    l=0.3u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 39 fF needs little, as the bank switches
+XChalf4_n     half4_n   drive_p   cap_cmim  w=5.18u  l=5.18u    ; (m - 1) Cu/2 = 41 fF with its edge
+XMselect_half4_n    plate_n   b4         half4_n    vss  sg13_lv_nmos  w=1u    l=0.3u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 41 fF needs little, as the bank switches
 XMpark_half4_n_n    half4_n   b4_b       drive_p    vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; parks the plate, junction charge only
 XMpark_half4_n_p    half4_n   b4         drive_p    vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; parks the plate, junction charge only
 
