@@ -68,7 +68,8 @@ later, and signoff/pending lists it.
      - A 5 mV sigma comparator costs 0.5 to 0.8 % of edge error.
      - minor
      - 0.3 V reference, 3 mV sigma comparator, 30 mV per 1 % of balance.
-     - comparator block bench. Not yet: its mismatch run.
+     - comparator block bench, 16 fixed-seed samples at tt: offset sigma
+       2.39 mV (largest 4.375 mV).
    * - DR-8
      - Start-up and phase margin were budgeted exactly at their limits.
      - minor
@@ -126,7 +127,7 @@ later, and signoff/pending lists it.
 2. Second review
 ================
 
-A second reading of the plan found the cases below. Each case that a bench
+A second reading of the plan found the cases below, numbered SR-n. Each case that a bench
 covers was first run on that bench at the typical corner, and its own row in
 signoff/posy_ladder.toml holds it at every corner.
 
@@ -139,7 +140,7 @@ signoff/posy_ladder.toml holds it at every corner.
      - Severity
      - Fix
      - Test or run
-   * - R2-1
+   * - SR-1
      - Two code bits swapped between code_search and the filter banks pass every
        test-mode bench, while the chip is mistuned in normal use.
      - serious
@@ -148,7 +149,7 @@ signoff/posy_ladder.toml holds it at every corner.
      - tune.code_path_errors, own row code_path. The searched code at tt is 12
        (01100), so a swap of bits 2 and 3 would not show there; codes at the
        other corners differ.
-   * - R2-2
+   * - SR-2
      - Filter OTAs can rest with their outputs at vss after power-up, since the
        shunt two-port's inputs come only from OTA outputs.
      - serious
@@ -156,21 +157,163 @@ signoff/posy_ladder.toml holds it at every corner.
        off, so the output stage starts and the CMFB takes over.
      - tune.ota_cm_error_mv over the search, own row ota_start, and the OTA
        block bench with both input pairs off.
-   * - R2-3
+   * - SR-3
      - A search started with the supply ramp decides bit 4 before the bias has
        settled.
      - serious
      - 32 warm-up cycles; the tune bench raises tune_start 0.2 us after the ramp.
      - tune.f3db_khz.
-   * - R2-4
+   * - SR-4
      - tune_done stays high during a repeated search.
      - minor
      - tune_done falls when a tune_start edge is taken and rises with the new
        code, after master_en has fallen.
      - posy_search. Not yet: the logic bench with a second search.
-   * - R2-5
+   * - SR-5
      - No bench reads what the test mux brings to the pad.
      - serious
      - The tune transient selects the integrator during the search and B1 of L1
        with a tone afterwards, with 10 pF on the pad.
      - tune.atest_int_ratio and tune.atest_wave_ratio, own rows.
+
+3. Review of the first whole filter
+===================================
+
+The first whole filter on transistors was read at a design review, with runs of
+its benches. The table below keeps each finding (R2-n), its fix and the test or
+run that covers it. Each repaired check was first seen to fail on the case named
+in the last column, on a planted slip or on a known-bad input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R2-1
+     - At slow_cold the search ended on code 0, the bank's floor, with the edge
+       3.1 % low; the corners alone needed 2.42:1 of the bank's 2.49:1.
+     - serious
+     - @BANK_FIX@
+     - Own rows code_margin (every corner) and code_margin_mismatch (eight
+       samples) hold tune.code between 1 and 30; on the former bank
+       code_margin reads 0 at slow_cold. The rounding crossing (rhigh bcs,
+       cap_cmim wcs, 27 C) runs the whole tune bench in make crossings.
+   * - R2-2
+     - The startup row passed with the start-up device's gate tied to vss, and
+       the held copy started from a .ic with uic, which is no equilibrium.
+     - serious
+     - The start-up bench releases two copies from zero current on a steady
+       supply, with .ic and no uic, so that every other node starts from its
+       own equilibrium. A copy with kick held at vss (start-up removed) stays
+       at zero current at slow_cold; startup.start_us is the later of the
+       ramp's settling and the real copy's release.
+     - Rows startup, startup_released and startup_needed (slow_cold). The
+       planted fault tests/faults/startup_gate_at_vss.patch fails the startup
+       row at slow_cold (216 us at the 1 ms ramp, against 20 us).
+   * - R2-3
+     - A negated two-pole loop read 245.6 or 114.4 deg, and the sweep started
+       at 100 kHz.
+     - serious
+     - The loop gain must lie within 90 deg of the positive real axis at the
+       lowest frequency, margins are wrapped into (-180, 180] deg, and the
+       filter's sweep starts at 10 Hz.
+     - tests/test_stability.py: a negated loop must raise, an unstable
+       three-pole loop reads its negative margin, the wrap has known answers.
+       The negated case did not raise on the former script.
+   * - R2-4
+     - The master OTA's loop was never measured.
+     - medium
+     - scripts/master_stability.py probes the master OTA in every static state
+       (reset on and off, phase 1 and 2, codes 0 and 31, chopper straight and
+       crossed). It found 56.7 deg at tt with the reset on in phase 2 at code
+       31, where the whole bank hung on the OTA output at unity feedback; phase
+       1 now stays on while the reset is high.
+     - Rows master_loop_differential (at least 60 deg) and
+       master_loop_common_mode (at least 45 deg) at every corner.
+   * - R2-5
+     - thd.py returned a ratio only, so a halved source passed; a record of no
+       whole number of periods read wrong with no error.
+     - medium
+     - thd.py prints the differential fundamental and stops on a record whose
+       periods do not fall on whole samples.
+     - Own row thd_fundamental (0.76 to 0.84 Vpp); tests/test_thd.py. A copy of
+       thd.sp with the source halved failed the row at 0.3964 Vpp.
+   * - R2-6
+     - The edge, the ideal Chebyshev, the passband mask, the signed steps and
+       the dynamic range had no known-answer test.
+     - medium
+     - One copy of the measurement lines (benches/measure_*.inc) serves the
+       benches and the test; the edge is taken only for a positive
+       low-frequency gain.
+     - tests/test_measure.py runs a passive 0.5 dB Chebyshev ladder
+       (tests/cases/chebyshev_ladder.cir) through ngspice: edge within 0.3 %
+       of the value from its elements, passband within 0.02 dB, noise against
+       4kT Re(Z_out). The ladder scaled by 2, a swapped output sign and a step
+       sequence out of order must fail, and nine planted slips in copies of
+       the lines each failed a test.
+   * - R2-7
+     - The edge drift after a search and a code change under signal are not
+       characterised.
+     - medium
+     - Not yet: the re-search interval and the code-change transient come with
+       the datasheet.
+     - Not yet.
+   * - R2-8
+     - The master trim also absorbs terms that extraction will move.
+     - medium
+     - Not yet: the trim is derived again with the drawn two-port.
+     - Not yet.
+   * - R2-9
+     - make check stopped in a fresh shell, .ci/run did not install the C++
+       compiler, make tune was silent for 20 minutes.
+     - medium
+     - The Makefile installs the missing Debian packages and calls Debian's
+       python3; make tune states its duration and ends with a summary; .ci/run
+       installs make, patch, g++, numpy and pytest.
+     - .ci/run in a clean clone with an empty HOME.
+   * - R2-10
+     - The whole run took about 300 CPU minutes.
+     - medium
+     - @CPU_FIX@
+     - The CPU time that .ci/run prints, quoted in the README.
+   * - R2-11
+     - The OTA bench's common-mode loop read -72.6 dB with no crossing.
+     - minor
+     - The forcing capacitor could not charge in the pseudo-transient operating
+       point, so the sense pair was off; that run now starts from a Newton
+       operating point, checked against the first.
+     - ota bench at the three corners: 77.0, 77.7 and 75.4 deg. With the
+       pseudo-transient restored in a copy the figure was not measured.
+   * - R2-12
+     - vcm is a bare divider offered to the ADC.
+     - minor
+     - Not yet: the datasheet gives its allowed load.
+     - Not yet.
+   * - R2-13
+     - rst_n's release is not synchronised to clk.
+     - minor
+     - Not yet: it comes with the rest of the logic.
+     - Not yet.
+   * - R2-14
+     - A full-scale tone above the band swings B1 of L1 at full input.
+     - minor
+     - Characterised, no change.
+     - make crossings: 0.8 Vpp differential bursts at 1 and 3 MHz at slow_cold,
+       with the residue, every OTA output's headroom and the recovery in
+       doc/crossings.md.
+   * - R2-15
+     - THD is only simulated on a matched circuit.
+     - minor
+     - Not yet: THD over the mismatch samples comes with the datasheet.
+     - Not yet.
+   * - R2-16
+     - Noise was 111 uVrms at slow_cold and rises with a wider bank; 75 dB of
+       range needs about five times the capacitance and about 4 mW.
+     - minor
+     - The noise stays within its row with the wider bank. The dynamic range
+       row is a stretch row and stays missed at this power, about 68 dB.
+     - noise row at every corner; dynamic_range printed.
