@@ -197,7 +197,14 @@ in the last column, on a planted slip or on a known-bad input.
      - At slow_cold the search ended on code 0, the bank's floor, with the edge
        3.1 % low; the corners alone needed 2.42:1 of the bank's 2.49:1.
      - serious
-     - @BANK_FIX@
+     - The bank keeps its two segments and decoder and is widened to 2.61:1:
+       C0 3.25 pF, Cu 0.128 pF (3.95 % of C0), m = 1.64, so that the step from
+       code 15 to 16 (3.0 %) lies inside the segments' own steps. The master's
+       half units follow the new unit and the trim is 8.12 um. The steps bench
+       puts 116.7 kHz at code 1.06 (slow_cold), 13.52 (tt) and 29.62
+       (fast_hot), with steps of 2.38 to 3.74 %. A three-bit bank with decoded
+       multipliers was not taken, since it adds about 18 switch MOS to each of
+       the 26 banks.
      - Own rows code_margin (every corner) and code_margin_mismatch (eight
        samples) hold tune.code between 1 and 30; on the former bank
        code_margin reads 0 at slow_cold. The rounding crossing (rhigh bcs,
@@ -278,7 +285,9 @@ in the last column, on a planted slip or on a known-bad input.
    * - R2-10
      - The whole run took about 300 CPU minutes.
      - medium
-     - @CPU_FIX@
+     - Open. No change that cuts the search transient was measured and
+       taken in this round; the figures of earlier attempts are in
+       doc/failures.md. The CPU time is reported, not yet within 200 minutes.
      - The CPU time that .ci/run prints, quoted in the README.
    * - R2-11
      - The OTA bench's common-mode loop read -72.6 dB with no crossing.

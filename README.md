@@ -23,19 +23,44 @@ The cells are hand-written SPICE subcircuits in cells/, one block a file. The se
 | Cell | Function |
 |---|---|
 | posy_ota | two-stage Miller OTA, NMOS input pair with cascode, resistive CMFB, start-up bleeds, enable |
-| posy_bank | 5-bit two-segment cap_cmim bank, C = 1.6^b4 (3.5 pF + k 0.13 pF), NMOS switches to the virtual ground, code and its complement as inputs |
+| posy_bank | 5-bit two-segment cap_cmim bank, C = 1.64^b4 (3.25 pF + k 0.128 pF), 2.61:1, NMOS switches to the virtual ground, code and its complement as inputs |
 | posy_wave_series | series-L wave two-port, R_L 240 kOhm, damping R_s of R/20 on each capacitive input |
 | posy_wave_shunt | shunt-C wave two-port, R_C 165 kOhm, capacitive inputs cross-coupled |
-| posy_master | R_m against a switched posy_bank, half-unit subtraction, chopper, phase generator, power-down |
+| posy_master | R_m against a switched posy_bank, half-unit subtraction, chopper, phase generator (phase 1 held during reset), power-down |
 | posy_comparator | clocked StrongARM with SR latch |
 | posy_bias | constant-gm beta multiplier (rppd) with start-up, eight 10 uA outputs, vcm divider |
-| posy_mux | transmission-gate test mux with a series resistor to the pad |
+| posy_mux | transmission-gate test mux with a series resistor to the pad, each path decoded from both selects |
 | posy_ladder | top level with the code mux, the code complements and the logic |
 | posy_search | SAR sequencer: 32 warm-up cycles, then 18 cycles a bit |
 
 ## 2. Results
 
-The table below is the spec table of a whole `signoff run signoff/posy_ladder.toml` made by .ci/run in a clean clone of commit cc68791 (46 minutes on 8 cores), which ended SIGNOFF OPEN. Every figure comes from the schematic, simulated on transistors with the kit's models; no layout is drawn yet, and nothing comes from a model. The mismatch run is eight fixed-seed samples at tt. The items that failed are the parts not built yet (model, logic bench, flow), all in signoff/pending.
+### 2.1 This revision
+
+This revision widens the bank to 2.61:1 and repairs the checks named in doc/design_review.rst section 3. The whole `signoff run` of this revision (commit b6e8947) was started by .ci/run in a clean clone, and its figures are not quoted here. The figures below come from single-bench runs of `signoff sim` on the schematic, each named by its bench and corner.
+
+| Figure | Run | Value |
+|---|---|---|
+| searched code and -3 dB frequency | tune, tt | code 14, 115.34 kHz |
+| searched code and -3 dB frequency | tune, slow_cold | code 1, 117.01 kHz |
+| searched code and -3 dB frequency | tune, fast_hot | code 29, 118.57 kHz |
+| output noise | tune, tt, slow_cold, fast_hot | 105.96, 112.02, 103.27 uVrms |
+| supply power, master idle | tune, tt | 0.909 mW |
+| code at 116.7 kHz, from forced codes | steps, slow_cold, tt, fast_hot | 1.06, 13.52, 29.62 |
+| forced-code steps | steps, three corners | 2.38 to 3.74 % |
+| master OTA phase margin, differential and common mode | master_loop, three corners | 82.4 deg and 81.9 deg worst |
+| bias start after release from zero current | startup, slow_cold | 0.49 us |
+| supply current of a copy without start-up, 40 us after release | startup, slow_cold | 3.2 uA (divider included) |
+| THD and fundamental, 0.8 Vpp at 10 kHz | thd, tt | -99.98 dB, 0.7927 Vpp |
+| comparator offset sigma, 16 samples | comparator, tt | 2.39 mV |
+| filter OTA phase margin from 10 Hz | stability, tt | 83.41 deg differential, 77.18 deg common mode |
+
+The tune runs above were made while the master trim stood between 8.12 and 8.30 um (8.12 um is committed); the search lands on the same codes at both. The start-up fault (tests/faults/startup_gate_at_vss.patch) was caught by `signoff run --only faults`: the startup row failed at slow_cold with 216 us at the 1 ms ramp.
+
+### 2.2 Former bank
+
+
+The table below is the spec table of a whole `signoff run signoff/posy_ladder.toml` made by .ci/run in a clean clone of commit cc68791, on the former 2.49:1 bank (46 minutes on 8 cores), which ended SIGNOFF OPEN. Every figure comes from the schematic, simulated on transistors with the kit's models; no layout is drawn yet, and nothing comes from a model. The mismatch run is eight fixed-seed samples at tt. The items that failed are the parts not built yet (model, logic bench, flow), all in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -72,20 +97,22 @@ The table below is the spec table of a whole `signoff run signoff/posy_ladder.to
 
 The THD row asks for the extracted two-port in the filter. posy_wave_series is not drawn yet, so its THD figure is the schematic's, and the drawn two-port stands in signoff/pending (drawn_two_port). The noise figure is an estimate from .noise with the master idle.
 
-The searched codes of that run are 12 at tt, 0 at slow_cold, 28 at fast_hot and 11 in every mismatch sample. At slow_cold the search ends on code 0, so the range has no spare left at that end (the -3 dB frequency there is 113.1 kHz against a lower limit of 112.03 kHz).
+The searched codes of that run are 12 at tt, 0 at slow_cold, 28 at fast_hot and 11 in every mismatch sample. At slow_cold the search ended on code 0, with no spare left at that end, which the wider bank of section 2.1 repairs.
 
 ## 3. Use
 
 The project needs the `signoff` sign-off tool, ngspice 45 with Verilator and vlnggen, Yosys, OpenSTA and the ihp-sg13g2 kit under PDK_ROOT. `signoff run` judges every row of the specification over the corners and the mismatch run, and its last line is the verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-Two commands do all the work:
+Two commands do all the work, as root in a fresh shell. Each first installs the Debian packages that are missing (make, patch, g++ for vlnggen, python3-numpy, python3-pytest) and calls Debian's python3.
 
 | Command | What it does |
 |---|---|
-| `make tune` | the whole filter on transistors at the typical corner: power-up, on-chip search, then ac and noise in test mode at the found code; prints the code, the -3 dB frequency, the noise and the power |
+| `make tune` | the whole filter on transistors at the typical corner: power-up, on-chip search, then ac and noise in test mode at the found code. It states its duration (about 15 to 20 minutes) and ends with a summary of the code, the -3 dB frequency, the noise, the power and the run time |
 | `make check` | builds the logic library and its power figure, runs the tests of the measurement routines, then `signoff run signoff/posy_ladder.toml` |
 
-.ci/run installs the Debian packages that the tests use and calls `make check`.
+.ci/run installs the same packages, calls `make check` under bash's `time`, which prints the wall and CPU time of the whole run, and prints signoff/pending. `make crossings` runs the block benches at the crossings of the corners and writes doc/crossings.md; it is not part of CI.
+
+The last whole run that ended, of commit cc68791, took 46 minutes on 8 cores and about 300 CPU minutes, above the 200 CPU minutes that a 2-core CI machine needs to stay within 120 minutes. Cutting the search transient is open (doc/design_review.rst, R2-10).
 
 ## 4. Ports
 
@@ -104,8 +131,12 @@ The ports of posy_ladder are listed below. Digital levels are vss and vdd.
 | test_mode | in | high: the filter banks take code_force |
 | code_force0..4 | in | code forced in test mode |
 | code_search0..4 | out | searched code, readable in either mode |
-| mux_sel0, mux_sel1 | in | 00 off, 01 master integrator (intp), 10 B1 of L1 (positive side) |
+| mux_sel0, mux_sel1 | in | 00 off, 01 master integrator (intp), 10 B1 of L1 (positive side), 11 off |
 | atest | analog out | test pad |
+
+A search runs as follows. rst_n is released first, with the supply up, and a rising edge of tune_start is taken after two clock cycles of synchronisation. The search then takes 32 warm-up cycles and 18 cycles a bit (reset, 16 cycles of integration, decision), about 125 us at 1 MHz, after which master_en falls and tune_done rises with the new code. rst_n's release is not yet synchronised to clk.
+
+The master trim (trim_length in posy_master) is a design constant. It was set at typical from the master bench's balance point and the steps bench's code at 116.7 kHz, so that the search lands on the code nearest 116.7 kHz with the decision at mid-step (balance at code 14.06 with 8.12 um, against 13.52 needed at tt).
 
 ## 5. Benches
 
@@ -119,7 +150,8 @@ The time of each run is given below, from the clean-clone run of section 2 (wall
 | stability | 3 corners | 4.8 to 5.8 min | loop gain of all six filter OTAs inside the whole filter, from S-parameter ports and Tian's injections, differential and common mode, at the searched code and codes 0 and 31, with the pad on B1 of L1 |
 | steps | 3 corners | 9.8 to 11.1 min | ac at the 32 forced codes |
 | thd | 3 corners | 4.4 to 4.6 min | 5-step ac bisection of the code, then 300 us of a 10 kHz, 0.8 Vpp tone; scripts/thd.py takes the FFT of the last two periods |
-| startup | 3 corners, ramps of 1 us and 1 ms | under 1 min | posy_bias, plus a copy held at zero current |
+| startup | 3 corners, ramps of 1 us and 1 ms | under 2 min | posy_bias after a ramp, plus two copies released from zero current on a steady supply, one without its start-up |
+| master_loop | 3 corners | about 1 min | loop gain of the master OTA in every static state from S-parameter ports (scripts/master_stability.py) |
 
 The block benches (ota, bank, wave, comparator, mux, master) are in the same configuration for `signoff sim`; `signoff run` does not run them, since no row uses them. The whole `signoff run` of section 2 took 46 minutes on 8 cores, beyond the 30-minute aim, mostly in the eleven tune transients, which run about 125 us of the master's switching each (about 160 time points a microsecond). An earlier try with the trtol that ngspice sets for XSPICE circuits and 10 us pseudo-transients ran past its 40-minute time-out in every tune run, and failed CI after 90 minutes (doc/failures.md).
 

@@ -13,11 +13,16 @@ Each entry is a failure met while designing posy-ladder, with its cause and its 
 | posy_ota | outputs stayed at vss after enable with both input pairs off (CM error -540 mV) | PMOS loads hold the first stage high and the CMFB acts only through them | bleeds of 0.7 uA pull both first-stage outputs down; error -2 mV |
 | posy_bias | 18.8 uA instead of 10 uA | moderate inversion needs about 88 mV across the resistor, not 47 mV | 15 kOhm rppd, 10.1 uA at tt |
 | posy_bias | ramp bench blind to a missing start-up | the supply ramp starts the core through leakage and coupling in simulation | a second copy held at zero current by .ic on a steady supply |
+| posy_bias | the held copy started in 0.04 us with or without start-up | its .ic with uic is no equilibrium, and the configuration's pseudo-transient operating point ignores .ic and .nodeset | copies released by .ic without uic from a Newton operating point; a copy without start-up stays at 3.2 uA (divider included) at slow_cold, while leakage lifts it after about 13 us at tt and 0.8 us at fast_hot |
+| posy_bias | .nodeset on the copy without start-up led its operating point to the live state at tt | the zero-current state of a beta multiplier is not stable where leakage flows | the zero state is held by .ic without uic and released at t = 0 |
 | posy_bank | vg switch of 3.2 kOhm at W = 10 um (ss, 0 C) | halo implant raises Vth at minimum L; narrow fingers are worse | L = 0.3 um with 2 um fingers a unit; Ron C 1.30 ns at slow_cold |
 | posy_wave_series, posy_wave_shunt | every DC gain -1 and every high-frequency sign inverted | inputs were cross-coupled relative to the OTA input instead of its output | each summing node takes its inputs from the side of the wave that matches the OTA output it feeds |
 | posy_comparator | 5 to 10 mV of systematic offset | a NAND latch wired straight to the StrongARM outputs loaded the two sides by its held state | one inverter on each core output, feeding a NOR latch; -0.125 mV |
 | posy_comparator | offset sigma of about 3.4 mV (4 samples) | 8u/1u input pair, 2u/0.5u latch | 16u/1u pair and 4u/1u latch; 2.3 mV sigma over 16 samples at tt |
 | posy_mux | 5.9 kOhm switch at mid-rail at slow_cold | 4u/8u transmission gates | 8u/16u, 2.9 kOhm |
+| posy_mux | mux_sel 11 turned both transmission gates on and tied intp to B1 of L1 | each select drove its own gate alone | each path is decoded from both selects, so 11 turns both off (mux bench at tt: -135 dB to the pad, -235 dB between the inputs) |
+| posy_master | master OTA at 56.7 deg with the reset on in phase 2 at code 31 (master_loop bench, tt) | the dump into the shorted integrator hung the whole bank on the OTA output at unity feedback | phase 1 stays on while the reset is high; 82.4 deg worst over the three corners; the master bench's balance at tt moved from code 12.098 to 12.146 with the former bank |
+| posy_bank | search ended on code 0 at slow_cold, edge 3.1 % low | the bank spanned 2.49:1 against 2.42:1 for the corners alone | C0 3.25 pF, Cu 3.95 % of C0, m = 1.64, 2.61:1; the steps bench puts 116.7 kHz at code 1.06 at slow_cold and 29.62 at fast_hot |
 | posy_master | first trim balanced at code 11.9 instead of 13.5 | the bank's charging current through the reference taps adds about 5 % to the resistor's charge | a fixed rhigh-to-rhigh ratio, taken up by the trim |
 | posy_master | search at tt found code 13, edge 112.3 kHz, 3.8 % low | the trim had been set for code 13, while the filter's edge shifts put the best code near 11.5 | trim length 7.71 um, set from the whole filter at typical; code 12, 115.1 kHz |
 | posy_master | whole-filter operating point unsolvable at slow_cold | with en low both phases were off and the bank plates floated | phase1 stays on while en is low |
@@ -42,4 +47,8 @@ Each entry is a failure met while designing posy-ladder, with its cause and its 
 | stability bench | 33 minutes at tt (signoff sim, tt, with the bank complements outside the banks) | 72 ac runs of Tian's injections, each with its own 10 us pseudo-transient operating point | one S-parameter run a code for each two-port, with a series port across each OTA break and a shunt port on each OTA output; Tian's injections are solved from the port admittances; 8 minutes at tt, every margin equal to that of the 72 runs to 0.1 deg (83.41 deg differential, 77.18 deg common mode) |
 | stability bench | S-parameter run over all 24 ports of the six OTAs had not ended after 17 minutes | ngspice's S-parameter run grows as the factorial of its port count (8 ports: 3.5 s for 31 frequencies on a toy circuit) | the two OTAs of one two-port, 8 ports, a run |
 | signoff run in CI | every tune run stopped at its 40-minute time-out, and CI failed after 90 minutes | the XSPICE bridges and the logic made ngspice cut trtol from 7 to 1, so the search transient took about 650 time points a microsecond (tune deck cut at 30 us, tt: 19468 points, 12.5 minutes); every operating point was a 10 us pseudo-transient in 10 ns steps (about 30 s on the whole filter at slow_cold) | xtrtol = 7 in the configuration, a charge tolerance of 0.1 pC for the search transient alone, and the bank complements made once outside the 26 banks (260 fewer MOS); about 160 points a microsecond (tune deck cut at 60 us, tt); the clean-clone run of commit cc68791 took 46 minutes, its tune runs 20 to 27 minutes each with eight at once |
+| ota bench | common-mode loop at -72.6 to -78.9 dB with no crossing | the 1 F forcing capacitor cannot charge in the pseudo-transient operating point, so the sense pair was off | Newton operating point for that run, checked against the first; 77.0, 77.7 and 75.4 deg at tt, slow_cold and fast_hot |
+| thd.py | a 1 mV tone read -319 dB; an off-grid record read -76.8 dB for -92 dB | THD is a ratio, and the window was rounded without a check | the fundamental is printed and held by a row; an off-grid record stops the script |
+| measurement lines | an inverted output passed every edge and passband figure | the lines read the magnitude only | the edge is taken only for a positive low-frequency gain |
+| mux bench | op failed with timestep too small at 1.08 V and 1.32 V | a dc sweep's own Newton iteration diverged and the pseudo-transient started from there | the sweeps take gmin and source stepping after each reset |
 | every bench | pseudo-transient operating point in 20 ns steps (to halve its time) stopped with timestep too small at the stability bench's first code at tt; 50 ns steps stopped the master bench | the larger step misses the switch and rhigh nodes' fast settling | steps stay at 10 ns, over 5 us instead of 10 us (outputs 15 uV from the 10 us point at fast_hot, op of the steps bench's circuit) |
