@@ -287,7 +287,7 @@ in the last column, on a planted slip or on a known-bad input.
      - medium
      - Open. No change that cuts the search transient was measured and
        taken in this round; the figures of earlier attempts are in
-       doc/failures.md. The CPU time is reported, not yet within 200 minutes.
+       doc/failures.md. The clean-clone run of commit b6e8947 took 233.5 CPU minutes, not yet within 200.
      - The CPU time that .ci/run prints, quoted in the README.
    * - R2-11
      - The OTA bench's common-mode loop read -72.6 dB with no crossing.

@@ -37,25 +37,49 @@ The cells are hand-written SPICE subcircuits in cells/, one block a file. The se
 
 ### 2.1 This revision
 
-This revision widens the bank to 2.61:1 and repairs the checks named in doc/design_review.rst section 3. The whole `signoff run` of this revision (commit b6e8947) was started by .ci/run in a clean clone, and its figures are not quoted here. The figures below come from single-bench runs of `signoff sim` on the schematic, each named by its bench and corner.
+The table below is the spec table of a whole `signoff run signoff/posy_ladder.toml` made by .ci/run in a clean clone of commit b6e8947 beside ../shared, with an empty HOME. It ended SIGNOFF OPEN (every failed item listed in signoff/pending) in 36 minutes on 8 cores, with 233.5 CPU minutes (user 233.0, system 0.5, from bash's time). Every figure comes from the schematic, simulated on transistors with the kit's models; nothing comes from a model or a layout. The mismatch run is eight fixed-seed samples at tt, and the start-up fault (tests/faults/startup_gate_at_vss.patch) was caught in the same run.
 
-| Figure | Run | Value |
-|---|---|---|
-| searched code and -3 dB frequency | tune, tt | code 14, 115.34 kHz |
-| searched code and -3 dB frequency | tune, slow_cold | code 1, 117.01 kHz |
-| searched code and -3 dB frequency | tune, fast_hot | code 29, 118.57 kHz |
-| output noise | tune, tt, slow_cold, fast_hot | 105.96, 112.02, 103.27 uVrms |
-| supply power, master idle | tune, tt | 0.909 mW |
-| code at 116.7 kHz, from forced codes | steps, slow_cold, tt, fast_hot | 1.06, 13.52, 29.62 |
-| forced-code steps | steps, three corners | 2.38 to 3.74 % |
-| master OTA phase margin, differential and common mode | master_loop, three corners | 82.4 deg and 81.9 deg worst |
-| bias start after release from zero current | startup, slow_cold | 0.49 us |
-| supply current of a copy without start-up, 40 us after release | startup, slow_cold | 3.2 uA (divider included) |
-| THD and fundamental, 0.8 Vpp at 10 kHz | thd, tt | -99.98 dB, 0.7927 Vpp |
-| comparator offset sigma, 16 samples | comparator, tt | 2.39 mV |
-| filter OTA phase margin from 10 Hz | stability, tt | 83.41 deg differential, 77.18 deg common mode |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| -3 dB frequency after the on-chip search, typical corner | at least 112.03, at most 121.37 | 115.34 | kHz | tt | 115.34 | 115.34 | met on the schematic |
+| -3 dB frequency after the on-chip search, every corner | at least 112.03, at most 121.37 | 118.57 | kHz | fast_hot | 115.34 | 118.57 | met on the schematic |
+| -3 dB frequency after the on-chip search, mismatch run | at least 112.03, at most 121.37 | 118.05 | kHz | tt sample 2 | 117.69 | 118.05 | met on the schematic |
+| largest deviation from the prototype scaled to the measured edge, up to 0.8 of the ripple edge, mismatch run | at most 0.4 | 0.20363 | dB | tt sample 6 | 0.065291 | 0.20363 | met on the schematic |
+| differential output noise from .noise, 100 Hz to 200 kHz | at most 120 | 112.02 | uVrms | slow_cold | 103.27 | 112.02 | met on the schematic |
+| 0.283 Vrms full scale over the output noise | at least 75 | 68.05 | dB | slow_cold | 68.05 | 68.757 | missed on the schematic (stretch) |
+| supply power with the master idle | at most 1.2 | 0.90947 | mW | tt | 0.90947 | 0.90947 | met on the schematic |
+| THD, 0.8 Vpp differential at 10 kHz, drawn two-port in the filter | at most -60 | -97.89 | dB | fast_hot | -99.98 | -97.89 | met on the schematic |
+| THD, 0.8 Vpp differential at 10 kHz | at most -70 | -97.89 | dB | fast_hot | -99.98 | -97.89 | met on the schematic (stretch) |
+| smallest -3 dB frequency step between forced codes | at least 1 | 2.3815 | % | tt | 2.3815 | 2.4411 | met on the schematic |
+| largest -3 dB frequency step between forced codes | at most 4 | 3.7369 | % | tt | 3.7056 | 3.7369 | met on the schematic |
+| worst differential phase margin of each OTA placement and each loop between two-ports, in the whole filter, at the searched code and codes 0 and 31 | at least 60 | 75.04 | deg | fast_hot | 75.04 | 83.86 | met on the schematic |
+| worst common-mode phase margin of each OTA placement, in the whole filter, at the searched code and codes 0 and 31 | at least 45 | 75.64 | deg | fast_hot | 75.64 | 78.34 | met on the schematic |
+| bias settled within 5 % after the supply ramp ends | at most 20 | 0.48664 | us | slow_cold ramp_us=1 | 0.33099 | 0.48664 | met on the schematic |
+| model against transistors, -3 dB frequency after the search | at most 2 |  | % |  |  |  | not measured |
+| self-checking bench around the model, Icarus and Verilator | at most 0 |  |  |  |  |  | not measured |
+| outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| routing violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| tune_done high and master_en low after the search | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| searched code, at least one code of the bank spare at each end | at least 1, at most 30 | 1 |  | slow_cold | 1 | 29 | met on the schematic |
+| searched code, at least one code of the bank spare at each end, mismatch run | at least 1, at most 30 | 13 |  | tt sample 1 | 13 | 13 | met on the schematic |
+| code lines and their complements at the banks against code_search after the search, normal mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| bank gate levels at the test-mode operating point against the searched code | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| supply current at the test-mode operating point, so that a bias resting at zero current fails | at least 300 | 530.09 | uA | slow_cold | 530.09 | 1098.7 | met on the schematic |
+| bank gate levels against the forced code, codes 0, 10, 21 and 31 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| forced codes whose -3 dB frequency could not be measured | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| bisection steps whose -3 dB frequency could not be measured | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| differential fundamental at the output of the THD run, 0.8 Vpp in at 10 kHz | at least 0.76, at most 0.84 | 0.791 | Vpp | fast_hot | 0.791 | 0.7936 | met on the schematic |
+| largest output common-mode error of the six filter OTAs from 20 us after the ramp to the end of the search | at most 50 | 2.8683 | mV | slow_cold | 1.7437 | 2.8683 | met on the schematic |
+| atest against intp during the last bit, mux_sel 01, largest error of four one-period averages over the swing | at most 10 | 0.49676 | % | slow_cold | 0.12108 | 0.49676 | met on the schematic |
+| atest against B1 of L1 with a 100 kHz tone, mux_sel 10, rms error over the swing | at most 10 | 3.251 | % | slow_cold | 2.1443 | 3.251 | met on the schematic |
+| bias settled within 5 % after release from zero current on a steady supply | at most 20 | 0.48664 | us | slow_cold | 0.33105 | 0.48664 | met on the schematic |
+| largest supply current of a copy without start-up in 40 us after release from zero current, vcm divider included (a live copy draws about 96 uA) | at most 10 | 3.241 | uA | slow_cold | 3.241 | 3.241 | met on the schematic |
+| worst differential phase margin of the master OTA, reset on and off, phase 1 and 2, codes 0 and 31, chopper straight and crossed | at least 60 | 82.39 | deg | slow_cold | 82.39 | 91.95 | met on the schematic |
+| worst common-mode phase margin of the master OTA in the same states | at least 45 | 81.86 | deg | fast_hot | 81.86 | 84.52 | met on the schematic |
 
-The tune runs above were made while the master trim stood between 8.12 and 8.30 um (8.12 um is committed); the search lands on the same codes at both. The start-up fault (tests/faults/startup_gate_at_vss.patch) was caught by `signoff run --only faults`: the startup row failed at slow_cold with 216 us at the 1 ms ramp.
+The searched codes of that run are 14 at tt, 1 at slow_cold, 29 at fast_hot and 13 in every mismatch sample. The 233.5 CPU minutes are above the 200 that a 2-core CI machine needs to stay within its 120 minutes.
 
 ### 2.2 Former bank
 
@@ -112,7 +136,7 @@ Two commands do all the work, as root in a fresh shell. Each first installs the 
 
 .ci/run installs the same packages, calls `make check` under bash's `time`, which prints the wall and CPU time of the whole run, and prints signoff/pending. `make crossings` runs the block benches at the crossings of the corners and writes doc/crossings.md; it is not part of CI.
 
-The last whole run that ended, of commit cc68791, took 46 minutes on 8 cores and about 300 CPU minutes, above the 200 CPU minutes that a 2-core CI machine needs to stay within 120 minutes. Cutting the search transient is open (doc/design_review.rst, R2-10).
+The clean-clone run of commit b6e8947 took 36 minutes on 8 cores and 233.5 CPU minutes, above the 200 CPU minutes that a 2-core CI machine needs to stay within 120 minutes. Cutting the search transient is open (doc/design_review.rst, R2-10).
 
 ## 4. Ports
 
