@@ -54,10 +54,20 @@ let worst_ns   = 0
 let missing    = 0
 
 * decisions at several common modes
+* From 0 V the configured pseudo-transient can lead the PSP model to a square
+* root of a negative number at a Newton trial point, and the NaN stops the run
+* with timestep too small (sample 1 at 0.25 of vdd). Gmin and source stepping
+* go first in that run only, with the pseudo-transient as the fallback. Used in
+* every run, they shift the start of each transient, and sample 7 then met the
+* same NaN in its transient at 0.5 of vdd. A reset restores the configured
+* optran, so optran follows it.
 foreach frac 0.25 0.375 0.5 0.625 0.75
   alterparam cmfrac = $frac
   alterparam ramp = 0
   reset
+  if $frac eq 0.25
+    optran 0 1 1 10n 5u 0
+  end
   tran 0.5n 1.8u
   let k = 0
   let previous_right = 0

@@ -52,3 +52,4 @@ Each entry is a failure met while designing posy-ladder, with its cause and its 
 | measurement lines | an inverted output passed every edge and passband figure | the lines read the magnitude only | the edge is taken only for a positive low-frequency gain |
 | mux bench | op failed with timestep too small at 1.08 V and 1.32 V | a dc sweep's own Newton iteration diverged and the pseudo-transient started from there | the sweeps take gmin and source stepping after each reset |
 | every bench | pseudo-transient operating point in 20 ns steps (to halve its time) stopped with timestep too small at the stability bench's first code at tt; 50 ns steps stopped the master bench | the larger step misses the switch and rhigh nodes' fast settling | steps stay at 10 ns, over 5 us instead of 10 us (outputs 15 uV from the 10 us point at fast_hot, op of the steps bench's circuit) |
+| comparator bench | operating point of the decision run at 0.25 of vdd failed with timestep too small in mismatch sample 1 of 16 | the pseudo-transient from 0 V led the PSP model to the square root of a negative number (1 - x, x above 1 by 2.5e-9 to 3.7e-8) in four transistors at a Newton trial point, and the NaN reached every node, so each shorter step failed as well (9 ns or 11 ns steps pass) | that run takes gmin and source stepping first, with the pseudo-transient as the fallback; the same in all five decision runs moved the NaN into the transient of sample 7 at 0.5 of vdd; all 16 samples complete, offset sigma 2.39 mV |
