@@ -16,9 +16,9 @@ LOGIC_DIR := build/logic
 CONFIG    := signoff/posy_ladder.toml
 CROSSINGS := crossings/posy_crossings.toml
 
-# the code that the search finds at slow_cold, forced in the out-of-band tone
-# runs of make crossings
-OOB_CODE  ?= 2
+# the code that the search found at slow_cold in the last whole run, forced in
+# the out-of-band tone runs of make crossings
+OOB_CODE  ?= 1
 
 DEB_PACKAGES := make patch g++ python3-numpy python3-pytest
 

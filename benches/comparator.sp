@@ -52,6 +52,7 @@ let half_vdd   = supply/2
 let wrong      = 0
 let worst_ns   = 0
 let missing    = 0
+let timed      = 0
 
 * decisions at several common modes
 * From 0 V the configured pseudo-transient can lead the PSP model to a square
@@ -89,6 +90,7 @@ foreach frac 0.25 0.375 0.5 0.625 0.75
       if delay lt 0
         let missing = missing + 1
       else
+        let timed = timed + 1
         if delay*1e9 gt worst_ns
           let worst_ns = delay*1e9
         end
@@ -120,7 +122,12 @@ let offset_mv = offset*1000
 
 echo "wrong_decisions = $&wrong"
 echo "missed_decisions = $&missing"
-echo "delay_ns = $&worst_ns"
+* a delay is timed only after two right decisions in a row, which a sample
+* whose offset exceeds the 1 mV steps never makes
+echo "delays_timed = $&timed"
+if timed gt 0
+  echo "delay_ns = $&worst_ns"
+end
 echo "offset_mv = $&offset_mv"
 .endc
 

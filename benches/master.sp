@@ -101,6 +101,9 @@ Xmux       vdd 0 intp 0 0 0 atest posy_mux
 Cpad       atest 0 10p
 
 .control
+* gmin and source stepping before the pseudo-transient, which stops with
+* timestep too small at vcm at ff, 1.2 V, 0 C with slow passives
+optran 0 1 1 10n 5u 0
 save v(intp) v(intn) v(strobe) v(decision) i(vdd_master)
 
 let half_vdd        = supply/2

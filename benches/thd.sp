@@ -50,6 +50,11 @@ Cpad   atest 0 10p
 .control
 save outp outn vdd xdut.fcode0 xdut.fcode1 xdut.fcode2 xdut.fcode3 xdut.fcode4
 
+* Every operating point here feeds small-signal runs or a long transient, so
+* a 3 us pseudo-transient serves: the steps bench's 32 edges moved by 0.02 %
+* at most against the configured 5 us one, at the three corners.
+optran 0 0 0 10n 3u 0
+
 op
 let supply_now = v(vdd)
 set supply = "$&supply_now"

@@ -82,9 +82,9 @@ save vdd vcm outp outn atest tune_done
 * in the time-step control keeps its integrator within 1.3 mV of the default
 * at the strobe (master bench at tt, codes 11 to 15; balance at code 12.101
 * against 12.098) at about 40 % fewer points.
-option chgtol=1e-13
+option chgtol=1e-13 method=trap
 tran 10n 150u 0 20n
-option chgtol=1e-14
+option chgtol=1e-14 method=gear
 
 meas tran vsupply find v(vdd) at=128u
 let half = vsupply / 2
@@ -206,6 +206,9 @@ alter vforce3 dc = $&force
 let force = b4 * vsupply
 alter vforce4 dc = $&force
 
+* the test-mode analyses are small-signal, so a 3 us pseudo-transient serves
+* their operating point (steps bench: edges within 0.02 % of the 5 us one)
+optran 0 0 0 10n 3u 0
 op
 let half = v(vdd) / 2
 let op_code = (v(xdut.fcode0) gt half) + 2*(v(xdut.fcode1) gt half) + 4*(v(xdut.fcode2) gt half)

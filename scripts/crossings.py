@@ -9,6 +9,7 @@ import datetime
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,6 +22,47 @@ CROSSINGS = {
     "rounding": "tt, 1.20 V, 27 C, rhigh bcs, cap_cmim wcs",
 }
 BLOCK_BENCHES = ("ota", "bank", "wave", "comparator", "mux", "master", "master_loop", "startup")
+TONE_FIGURES = ("residue_db", "headroom_top_mv", "headroom_bottom_mv", "recover_us", "final_error_mv")
+
+
+def rows_of(config):
+    """Rows of a configuration and of the files it includes, by name."""
+    data = tomllib.loads((ROOT / config).read_text())
+    rows = {}
+    included = data.get("include", [])
+    for path in [included] if isinstance(included, str) else included:
+        rows.update(rows_of(path))
+    for row in data.get("spec", []):
+        rows[row["name"]] = row
+    return rows
+
+
+def misses(lines, rows):
+    """Missed rows of a run, each with the corners or goal that bound it."""
+    found = []
+    for line in lines:
+        if not line.startswith("row ") or ", missed" not in line:
+            continue
+        name = line[4:].split(",", 1)[0]
+        row = rows.get(name, {})
+        if row.get("stretch"):
+            found.append(f"{name} (stretch goal)")
+        elif "corners" in row:
+            found.append(f"{name} (held at {', '.join(row['corners'])} only: {row.get('reason', 'no reason given')})")
+        else:
+            found.append(f"{name} (binding)")
+    return found
+
+
+def tone_figures(out, name):
+    """Figures echoed by a tone_oob run, read from its ngspice log."""
+    figures = {}
+    for log in (out / name).glob("spec/tone_oob/*/run.log"):
+        for line in log.read_text(errors="replace").splitlines():
+            key, _, value = line.partition(" = ")
+            if key.strip() in TONE_FIGURES:
+                figures[key.strip()] = value.strip()
+    return figures
 
 
 def plan(oob_code):
@@ -56,7 +98,7 @@ def verdicts(lines):
     return counts
 
 
-def report(results, path, config):
+def report(results, path, config, out):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
@@ -86,7 +128,36 @@ def report(results, path, config):
         counts = verdicts(lines)
         text.append(f"| {bench} | {corner} | {' '.join(at) or '-'} | {code} | {minutes:.1f} | "
                     f"{counts['met']} | {counts['missed']} | {counts['not measured']} |")
-    text += ["", "## 3. Printed figures", "",
+    rows = rows_of(config)
+    text += ["", "Each missed row is listed below with the corners or goal that bound it. A binding row "
+             "missed at a crossing is a failure of the design there.", ""]
+    missed_any = False
+    for bench, corner, at, code, minutes, lines, _ in results:
+        for item in misses(lines, rows):
+            text.append(f"- {bench} at {corner}: {item}")
+            missed_any = True
+        if code != 0 and not misses(lines, rows):
+            text.append(f"- {bench} at {corner}: the run did not end cleanly (exit {code}), see section 4")
+            missed_any = True
+    if not missed_any:
+        text.append("- none")
+    text += ["", "## 3. Out-of-band tone", "",
+             "A 0.8 Vpp differential tone at the input from 5 us to 35 us, at the code forced in the run. "
+             "The residue is the output's amplitude at the tone against the input's. The headroom is the "
+             "least distance of any wave node to a rail during the burst, and the recovery is the time after "
+             "the burst until the output stays within 2 mV of its level before it.", "",
+             "| Tone | Corner | Code | Residue (dB) | Headroom top (mV) | Headroom bottom (mV) | "
+             "Recovery (us) | Error at 60 us (mV) |", "|---|---|---|---|---|---|---|---|"]
+    for bench, corner, at, code, minutes, lines, command in results:
+        if bench != "tone_oob":
+            continue
+        name = Path(command.split("--out ")[1].split()[0]).name
+        figures = tone_figures(out, name)
+        values = [figures.get(key, "not measured") for key in TONE_FIGURES]
+        settings = dict(item.split("=") for item in at)
+        text.append(f"| {settings.get('tone', '-')} | {corner} | {settings.get('code', '-')} | "
+                    + " | ".join(values) + " |")
+    text += ["", "## 4. Printed figures", "",
              "Each run's output from signoff, as printed.", ""]
     for bench, corner, at, code, minutes, lines, command in results:
         text += [f"### {bench} at {corner} {' '.join(at)}".rstrip(), "", "```", f"$ {command}"]
@@ -110,9 +181,13 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
         futures = [pool.submit(run_one, arguments.config, out, *run) for run in runs]
         results = [future.result() for future in futures]
-    report(results, ROOT / arguments.report, arguments.config)
+    report(results, ROOT / arguments.report, arguments.config, out)
 
     failed = [f"{bench} at {corner}" for bench, corner, _, code, _, _, _ in results if code != 0]
+    for bench, corner, at, code, minutes, lines, command in results:
+        name = Path(command.split("--out ")[1].split()[0]).name
+        if bench == "tone_oob" and len(tone_figures(out, name)) != len(TONE_FIGURES):
+            failed.append(f"{bench} at {corner} {' '.join(at)} (figures missing)")
     for bench, corner, at, code, minutes, lines, _ in results:
         print(f"{bench} {corner} {' '.join(at)}: exit {code}, {minutes:.1f} min, {verdicts(lines)}")
     if failed:

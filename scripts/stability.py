@@ -24,6 +24,11 @@ STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg
 TWO_PORTS = ("posy_wave_series", "posy_wave_shunt")
 LEAF_CELLS = ("posy_bank", "posy_bias", "posy_comparator", "posy_mux")
 EDGE_TARGET_HZ = 116.7e3
+
+# The runs here are small-signal, so a 3 us pseudo-transient serves their
+# operating points (the configured one runs 5 us; the steps bench's edges
+# moved by 0.02 % at most between the two).
+OP_SHORT = "optran 0 0 0 10n 3u 0"
 # Series ports close each break at the operating point through 1 Ohm, against
 # loads of 165 kOhm and more; shunt ports hang 1 GOhm on each OTA output.
 SERIES_Z0 = 1.0
@@ -310,7 +315,7 @@ def run_ngspice(deck_text, directory, name):
 
 
 def edge_at(circuit, directory, code, supply):
-    control = [".control", *force_code(code, supply), "ac dec 50 10k 1meg",
+    control = [".control", OP_SHORT, *force_code(code, supply), "ac dec 50 10k 1meg",
                "let hdb = db(v(outp) - v(outn))", "meas ac gain_dc find hdb at=10k",
                "let level = gain_dc - 3.0103", "meas ac edge when hdb=level fall=1",
                'echo "edge_hz = $&edge"', ".endc", ".end"]
@@ -336,7 +341,7 @@ def searched_code(circuit, directory, supply):
 
 def loop_runs(codes, supply, name):
     """Control lines: per code, one S-parameter run over the probed ports."""
-    lines = [".control", "alter @vinp[acmag] = 0", "alter @vinn[acmag] = 0"]
+    lines = [".control", OP_SHORT, "alter @vinp[acmag] = 0", "alter @vinn[acmag] = 0"]
     for code in codes:
         lines += force_code(code, supply)
         lines += ["sp dec 10 10 100meg", f"write {name}_{code}.raw", "destroy"]
