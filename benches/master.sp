@@ -102,7 +102,8 @@ Cpad       atest 0 10p
 
 .control
 * gmin and source stepping before the pseudo-transient, which stops with
-* timestep too small at vcm at ff, 1.2 V, 0 C with slow passives
+* timestep too small at vcm at ff, 1.2 V, 0 C with slow passives. A reset
+* restores the configured optran, so optran follows every reset.
 optran 0 1 1 10n 5u 0
 save v(intp) v(intn) v(strobe) v(decision) i(vdd_master)
 
@@ -216,6 +217,7 @@ while (high_code - low_code gt 1) and (low_code ge 0) and (steps lt 6)
   alterparam static3 = $&static_3
   alterparam static4 = $&static_4
   reset
+  optran 0 1 1 10n 5u 0
   let t_stop = 23*run_period
   tran 10n $&t_stop 0 20n
   let t_search = 21.5*run_period
@@ -273,6 +275,7 @@ let run_period = period_s*(3.25 - 0.0642)/balance_pf
   alterparam static3 = $&static_3
   alterparam static4 = $&static_4
   reset
+  optran 0 1 1 10n 5u 0
   let t_stop = 23*run_period
   tran 10n $&t_stop 0 20n
   let t_search = 21.5*run_period
@@ -304,6 +307,7 @@ let run_period = 1.01*run_period
   alterparam static3 = $&static_3
   alterparam static4 = $&static_4
   reset
+  optran 0 1 1 10n 5u 0
   let t_stop = 23*run_period
   tran 10n $&t_stop 0 20n
   let t_search = 21.5*run_period

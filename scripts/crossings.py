@@ -22,6 +22,8 @@ CROSSINGS = {
     "rounding": "tt, 1.20 V, 27 C, rhigh bcs, cap_cmim wcs",
 }
 BLOCK_BENCHES = ("ota", "bank", "wave", "comparator", "mux", "master", "master_loop", "startup")
+EDGE_TARGET_KHZ = 116.7
+EDGE_WINDOW_PCT = 4.0
 TONE_FIGURES = ("residue_db", "headroom_top_mv", "headroom_bottom_mv", "recover_us", "final_error_mv")
 
 
@@ -54,15 +56,19 @@ def misses(lines, rows):
     return found
 
 
-def tone_figures(out, name):
-    """Figures echoed by a tone_oob run, read from its ngspice log."""
+def echoed(out, name, bench, keys):
+    """Figures echoed by a run, read from its ngspice log."""
     figures = {}
-    for log in (out / name).glob("spec/tone_oob/*/run.log"):
+    for log in (out / name).glob(f"spec/{bench}/*/run.log"):
         for line in log.read_text(errors="replace").splitlines():
             key, _, value = line.partition(" = ")
-            if key.strip() in TONE_FIGURES:
+            if key.strip() in keys:
                 figures[key.strip()] = value.strip()
     return figures
+
+
+def tone_figures(out, name):
+    return echoed(out, name, "tone_oob", TONE_FIGURES)
 
 
 def plan(oob_code):
@@ -137,11 +143,26 @@ def report(results, path, config, out):
             text.append(f"- {bench} at {corner}: {item}")
             missed_any = True
         if code != 0 and not misses(lines, rows):
-            text.append(f"- {bench} at {corner}: the run did not end cleanly (exit {code}), see section 4")
+            text.append(f"- {bench} at {corner}: the run did not end cleanly (exit {code}), see section 5")
             missed_any = True
     if not missed_any:
         text.append("- none")
-    text += ["", "## 3. Out-of-band tone", "",
+    text += ["", "## 3. Rounding case", "",
+             f"The whole tune run at the rounding crossing must put the edge within {EDGE_WINDOW_PCT:g} % of "
+             f"{EDGE_TARGET_KHZ:g} kHz.", ""]
+    for bench, corner, at, code, minutes, lines, command in results:
+        if bench != "tune":
+            continue
+        name = Path(command.split("--out ")[1].split()[0]).name
+        figures = echoed(out, name, "tune", ("code", "f3db_khz"))
+        if "f3db_khz" in figures and "code" in figures:
+            error = 100 * (float(figures["f3db_khz"]) / EDGE_TARGET_KHZ - 1)
+            verdict = "within" if abs(error) <= EDGE_WINDOW_PCT else "outside"
+            text.append(f"At {corner} the search ended on code {figures['code']} with the edge at "
+                        f"{float(figures['f3db_khz']):.2f} kHz, {error:+.2f} % from the target, {verdict} the window.")
+        else:
+            text.append(f"At {corner} the code or the edge was not measured.")
+    text += ["", "## 4. Out-of-band tone", "",
              "A 0.8 Vpp differential tone at the input from 5 us to 35 us, at the code forced in the run. "
              "The residue is the output's amplitude at the tone against the input's. The headroom is the "
              "least distance of any wave node to a rail during the burst, and the recovery is the time after "
@@ -157,7 +178,7 @@ def report(results, path, config, out):
         settings = dict(item.split("=") for item in at)
         text.append(f"| {settings.get('tone', '-')} | {corner} | {settings.get('code', '-')} | "
                     + " | ".join(values) + " |")
-    text += ["", "## 4. Printed figures", "",
+    text += ["", "## 5. Printed figures", "",
              "Each run's output from signoff, as printed.", ""]
     for bench, corner, at, code, minutes, lines, command in results:
         text += [f"### {bench} at {corner} {' '.join(at)}".rstrip(), "", "```", f"$ {command}"]
@@ -188,6 +209,10 @@ def main():
         name = Path(command.split("--out ")[1].split()[0]).name
         if bench == "tone_oob" and len(tone_figures(out, name)) != len(TONE_FIGURES):
             failed.append(f"{bench} at {corner} {' '.join(at)} (figures missing)")
+        if bench == "tune":
+            figures = echoed(out, name, "tune", ("f3db_khz",))
+            if "f3db_khz" not in figures or abs(float(figures["f3db_khz"]) / EDGE_TARGET_KHZ - 1) * 100 > EDGE_WINDOW_PCT:
+                failed.append(f"tune at {corner} (edge missing or outside the window)")
     for bench, corner, at, code, minutes, lines, _ in results:
         print(f"{bench} {corner} {' '.join(at)}: exit {code}, {minutes:.1f} min, {verdicts(lines)}")
     if failed:
