@@ -53,3 +53,22 @@ Each entry is a failure met while designing posy-ladder, with its cause and its 
 | mux bench | op failed with timestep too small at 1.08 V and 1.32 V | a dc sweep's own Newton iteration diverged and the pseudo-transient started from there | the sweeps take gmin and source stepping after each reset |
 | every bench | pseudo-transient operating point in 20 ns steps (to halve its time) stopped with timestep too small at the stability bench's first code at tt; 50 ns steps stopped the master bench | the larger step misses the switch and rhigh nodes' fast settling | steps stay at 10 ns, over 5 us instead of 10 us (outputs 15 uV from the 10 us point at fast_hot, op of the steps bench's circuit) |
 | comparator bench | operating point of the decision run at 0.25 of vdd failed with timestep too small in mismatch sample 1 of 16 | the pseudo-transient from 0 V led the PSP model to the square root of a negative number (1 - x, x above 1 by 2.5e-9 to 3.7e-8) in four transistors at a Newton trial point, and the NaN reached every node, so each shorter step failed as well (9 ns or 11 ns steps pass) | that run takes gmin and source stepping first, with the pseudo-transient as the fallback; the same in all five decision runs moved the NaN into the transient of sample 7 at 0.5 of vdd; all 16 samples complete, offset sigma 2.39 mV |
+| comparator bench | delay_ns read 0 in five of 16 mismatch samples | no delay is timed in a sample whose offset exceeds the 1 mV steps, since the output never makes two right decisions in a row, and the worst delay kept its start value | the bench prints delays_timed, and delay_ns only when a delay was timed |
+
+## 3. Run time
+
+The whole run's CPU time is set mostly by the search transient of the tune bench, which runs eleven times (three corners and eight mismatch samples). Each change below was tried on its own against the configuration as it stood, with the tune deck cut after the search (127 us) or after the first decision (60 us) at tt, `rusage all` for its counts, and the master bench at tt for its accuracy (balance point and integrator levels at the strobe, codes 11 to 15, against the default charge tolerance: balance at code 14.103).
+
+| Change | Effect on time | Effect on accuracy | Outcome |
+|---|---|---|---|
+| as it stood: gear, reltol 1e-4, chgtol 0.1 pC, 20 ns step cap | 60 us deck: 7036 time points, 930 rejected, 30446 Newton iterations, 234 s; 127 us deck: 18829 points, 2882 rejected, 738 s | balance 14.106, levels within 0.8 mV of the default | reference |
+| itl4 = 30 | 60 us deck: the same counts to the point | none | dropped: the rejected points come from the truncation error, not from Newton failures |
+| chgtol 1 pC | 127 us deck: 11008 points, 412 s (44 % less) | balance 14.123; levels at codes 11, 13 and 15 moved by 23 to 27 mV (about 0.7 % of the edge), and the tune deck's first strobe by 34 mV | dropped: the error sits on the small units of the bank and would move the code at another corner |
+| reltol 1e-3 | 60 us deck: 4611 points, 131 s (44 % less) | balance 14.124; levels at codes 12, 13 and 15 moved by 19 to 26 mV | dropped, for the same reason |
+| trapezoidal integration | 127 us deck: 14818 points, 621 s (16 % less); whole tune at tt 634 s of CPU against 803 s | balance 14.104, levels within 0.9 mV; code and edge unchanged at tt, slow_cold and fast_hot (14, 1 and 29; 115.34, 117.01 and 118.57 kHz) | taken for the search transient |
+| trapezoidal integration without the step cap | 60 us deck: 8608 time points against 5785 with the cap | not checked | dropped |
+| trapezoidal integration with chgtol 1 pC | not timed | balance 14.110, levels moved by up to 25 mV | dropped |
+| operating point with the first Newton iteration skipped (optran 1 0 0) | 237 s against 8.3 s | NaN at every node | dropped |
+| 3 us pseudo-transient for the operating points of small-signal runs (steps, thd, stability, the tune bench's test mode) | steps bench 332 s against 437 s at tt, 431 against 578 at slow_cold, 359 against 514 at fast_hot; stability 260 against 313 s and thd 202 against 225 s at tt | every edge of the steps bench within 0.02 % at the three corners; margins within 0.02 deg; THD, fundamental, tune code, edge and noise unchanged at tt | taken |
+
+Each figure comes from the schematic at tt unless a corner is named, CPU seconds from `time` around one `signoff sim` run beside other runs on the 8 cores, so the times compare only roughly; the counts of points and iterations do not depend on the load.
