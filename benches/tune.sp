@@ -82,9 +82,9 @@ save vdd vcm outp outn atest tune_done
 * in the time-step control keeps its integrator within 1.3 mV of the default
 * at the strobe (master bench at tt, codes 11 to 15; balance at code 12.101
 * against 12.098) at about 40 % fewer points.
-option chgtol=1e-13 method=trap
+option chgtol=1e-13
 tran 10n 150u 0 20n
-option chgtol=1e-14 method=gear
+option chgtol=1e-14
 
 meas tran vsupply find v(vdd) at=128u
 let half = vsupply / 2

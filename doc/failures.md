@@ -65,7 +65,7 @@ The whole run's CPU time is set mostly by the search transient of the tune bench
 | itl4 = 30 | 60 us deck: the same counts to the point | none | dropped: the rejected points come from the truncation error, not from Newton failures |
 | chgtol 1 pC | 127 us deck: 11008 points, 412 s (44 % less) | balance 14.123; levels at codes 11, 13 and 15 moved by 23 to 27 mV (about 0.7 % of the edge), and the tune deck's first strobe by 34 mV | dropped: the error sits on the small units of the bank and would move the code at another corner |
 | reltol 1e-3 | 60 us deck: 4611 points, 131 s (44 % less) | balance 14.124; levels at codes 12, 13 and 15 moved by 19 to 26 mV | dropped, for the same reason |
-| trapezoidal integration | 127 us deck: 14818 points, 621 s (16 % less); whole tune at tt 634 s of CPU against 803 s | balance 14.104, levels within 0.9 mV; code and edge unchanged at tt, slow_cold and fast_hot (14, 1 and 29; 115.34, 117.01 and 118.57 kHz) | taken for the search transient |
+| trapezoidal integration | 127 us deck: 14818 points, 621 s (16 % less); whole tune at tt 634 s of CPU against 803 s | balance 14.104, levels within 0.9 mV; code and edge unchanged at tt, slow_cold and fast_hot (14, 1 and 29; 115.34, 117.01 and 118.57 kHz) | taken, then dropped: in the clean-clone run of commit 7c69233 the search transient of mismatch sample 8 at tt stopped at 102 us with timestep too small, which gear integration had passed, and the whole run still took 232 CPU minutes with other runs on the machine |
 | trapezoidal integration without the step cap | 60 us deck: 8608 time points against 5785 with the cap | not checked | dropped |
 | trapezoidal integration with chgtol 1 pC | not timed | balance 14.110, levels moved by up to 25 mV | dropped |
 | operating point with the first Newton iteration skipped (optran 1 0 0) | 237 s against 8.3 s | NaN at every node | dropped |
