@@ -206,9 +206,6 @@ alter vforce3 dc = $&force
 let force = b4 * vsupply
 alter vforce4 dc = $&force
 
-* the test-mode analyses are small-signal, so a 3 us pseudo-transient serves
-* their operating point (steps bench: edges within 0.02 % of the 5 us one)
-optran 0 0 0 10n 3u 0
 op
 let half = v(vdd) / 2
 let op_code = (v(xdut.fcode0) gt half) + 2*(v(xdut.fcode1) gt half) + 4*(v(xdut.fcode2) gt half)

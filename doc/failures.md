@@ -69,6 +69,6 @@ The whole run's CPU time is set mostly by the search transient of the tune bench
 | trapezoidal integration without the step cap | 60 us deck: 8608 time points against 5785 with the cap | not checked | dropped |
 | trapezoidal integration with chgtol 1 pC | not timed | balance 14.110, levels moved by up to 25 mV | dropped |
 | operating point with the first Newton iteration skipped (optran 1 0 0) | 237 s against 8.3 s | NaN at every node | dropped |
-| 3 us pseudo-transient for the operating points of small-signal runs (steps, thd, stability, the tune bench's test mode) | steps bench 332 s against 437 s at tt, 431 against 578 at slow_cold, 359 against 514 at fast_hot; stability 260 against 313 s and thd 202 against 225 s at tt | every edge of the steps bench within 0.02 % at the three corners; margins within 0.02 deg; THD, fundamental, tune code, edge and noise unchanged at tt | taken |
+| 3 us pseudo-transient for the operating points of small-signal runs (steps, thd, stability; the tune bench keeps the configured 5 us, with which all its mismatch samples passed in the clean-clone run of commit b6e8947) | steps bench 332 s against 437 s at tt, 431 against 578 at slow_cold, 359 against 514 at fast_hot; stability 260 against 313 s and thd 202 against 225 s at tt | every edge of the steps bench within 0.02 % at the three corners; margins within 0.02 deg; THD, fundamental, tune code, edge and noise unchanged at tt | taken |
 
 Each figure comes from the schematic at tt unless a corner is named, CPU seconds from `time` around one `signoff sim` run beside other runs on the 8 cores, so the times compare only roughly; the counts of points and iterations do not depend on the load.
