@@ -285,9 +285,16 @@ in the last column, on a planted slip or on a known-bad input.
    * - R2-10
      - The whole run took about 300 CPU minutes.
      - medium
-     - Open. No change that cuts the search transient was measured and
-       taken in this round; the figures of earlier attempts are in
-       doc/failures.md. The clean-clone run of commit b6e8947 took 233.5 CPU minutes, not yet within 200.
+     - Not met. The search transient's rejected points come from the
+       truncation error, not from Newton failures. Looser charge or relative
+       tolerances cut it by 44 % but moved the master's integrator levels by
+       up to 27 mV; trapezoidal integration cut it by 16 % at equal accuracy
+       but stopped one mismatch sample; skipping the first Newton iteration of
+       an operating point gave NaN. Taken: 3 us pseudo-transients for the
+       operating points of small-signal runs (steps bench 24 % less at tt).
+       Each attempt is in doc/failures.md, section 3. The best clean-clone
+       figure is 233.5 CPU minutes (commit b6e8947); the run of commit
+       7c69233 took 232.2 with other runs on the machine.
      - The CPU time that .ci/run prints, quoted in the README.
    * - R2-11
      - The OTA bench's common-mode loop read -72.6 dB with no crossing.
@@ -310,10 +317,11 @@ in the last column, on a planted slip or on a known-bad input.
    * - R2-14
      - A full-scale tone above the band swings B1 of L1 at full input.
      - minor
-     - Characterised, no change.
-     - make crossings: 0.8 Vpp differential bursts at 1 and 3 MHz at slow_cold,
-       with the residue, every OTA output's headroom and the recovery in
-       doc/crossings.md.
+     - Characterised, no change. At code 1, slow_cold, the output's residue is
+       -59.0 dB at 1 MHz and -75.4 dB at 3 MHz, every wave node stays at least
+       344 mV from the rails, and the output recovers within 2 mV in 10.3 us
+       and 6.0 us after the burst (schematic).
+     - make crossings, doc/crossings.md (run of commit b665b20).
    * - R2-15
      - THD is only simulated on a matched circuit.
      - minor

@@ -79,49 +79,11 @@ The table below is the spec table of a whole `signoff run signoff/posy_ladder.to
 | worst differential phase margin of the master OTA, reset on and off, phase 1 and 2, codes 0 and 31, chopper straight and crossed | at least 60 | 82.39 | deg | slow_cold | 82.39 | 91.95 | met on the schematic |
 | worst common-mode phase margin of the master OTA in the same states | at least 45 | 81.86 | deg | fast_hot | 81.86 | 84.52 | met on the schematic |
 
-The searched codes of that run are 14 at tt, 1 at slow_cold, 29 at fast_hot and 13 in every mismatch sample. The 233.5 CPU minutes are above the 200 that a 2-core CI machine needs to stay within its 120 minutes.
+The searched codes of that run are 14 at tt, 1 at slow_cold, 29 at fast_hot and 13 in every mismatch sample. The 233.5 CPU minutes are above the 200 that a 2-core CI machine needs to stay within its 120 minutes. Since that run, the steps, thd and stability benches find their small-signal operating points by a 3 us pseudo-transient instead of 5 us, which moved every edge of the steps bench by 0.02 % at most and every margin by 0.02 deg at most (signoff sim at the three corners); the tune bench is unchanged. doc/failures.md, section 3, keeps each attempt to cut the run time (R2-10): the clean-clone run of commit 7c69233 took 232.2 CPU minutes with other runs on the machine, and ended SIGNOFF FAIL because its search transient, then on trapezoidal integration, stopped in mismatch sample 8, which gear integration, restored since, had passed.
 
-### 2.2 Former bank
+### 2.2 Crossings
 
-
-The table below is the spec table of a whole `signoff run signoff/posy_ladder.toml` made by .ci/run in a clean clone of commit cc68791, on the former 2.49:1 bank (46 minutes on 8 cores), which ended SIGNOFF OPEN. Every figure comes from the schematic, simulated on transistors with the kit's models; no layout is drawn yet, and nothing comes from a model. The mismatch run is eight fixed-seed samples at tt. The items that failed are the parts not built yet (model, logic bench, flow), all in signoff/pending.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| -3 dB frequency after the on-chip search, typical corner | at least 112.03, at most 121.37 | 115.11 | kHz | tt | 115.11 | 115.11 | met on the schematic |
-| -3 dB frequency after the on-chip search, every corner | at least 112.03, at most 121.37 | 113.12 | kHz | slow_cold | 113.12 | 118.21 | met on the schematic |
-| -3 dB frequency after the on-chip search, mismatch run | at least 112.03, at most 121.37 | 117.85 | kHz | tt sample 1 | 117.49 | 117.85 | met on the schematic |
-| largest deviation from the prototype scaled to the measured edge, up to 0.8 of the ripple edge, mismatch run | at most 0.4 | 0.20458 | dB | tt sample 6 | 0.066144 | 0.20458 | met on the schematic |
-| differential output noise from .noise, 100 Hz to 200 kHz | at most 120 | 111 | uVrms | slow_cold | 103.17 | 111 | met on the schematic |
-| 0.283 Vrms full scale over the output noise | at least 75 | 68.129 | dB | slow_cold | 68.129 | 68.764 | missed on the schematic (stretch) |
-| supply power with the master idle | at most 1.2 | 0.90944 | mW | tt | 0.90944 | 0.90944 | met on the schematic |
-| THD, 0.8 Vpp differential at 10 kHz, drawn two-port in the filter | at most -60 | -97.89 | dB | fast_hot | -99.98 | -97.89 | met on the schematic |
-| THD, 0.8 Vpp differential at 10 kHz | at most -70 | -97.89 | dB | fast_hot | -99.98 | -97.89 | met on the schematic (stretch) |
-| smallest -3 dB frequency step between forced codes | at least 1 | 2.2757 | % | fast_hot | 2.2757 | 2.3406 | met on the schematic |
-| largest -3 dB frequency step between forced codes | at most 4 | 3.5219 | % | tt | 3.4814 | 3.5219 | met on the schematic |
-| worst differential phase margin of each OTA placement and each loop between two-ports, in the whole filter, at the searched code and codes 0 and 31 | at least 60 | 76.59 | deg | fast_hot | 76.59 | 86.41 | met on the schematic |
-| worst common-mode phase margin of each OTA placement, in the whole filter, at the searched code and codes 0 and 31 | at least 45 | 75.67 | deg | fast_hot | 75.67 | 78.31 | met on the schematic |
-| bias settled within 5 % after the supply ramp ends | at most 20 | 0.27577 | us | slow_cold ramp_us=1 | 0 | 0.27577 | met on the schematic |
-| model against transistors, -3 dB frequency after the search | at most 2 |  | % |  |  |  | not measured |
-| self-checking bench around the model, Icarus and Verilator | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| routing violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| tune_done high and master_en low after the search | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| code lines and their complements at the banks against code_search after the search, normal mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| bank gate levels at the test-mode operating point against the searched code | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| supply current at the test-mode operating point, so that a bias resting at zero current fails | at least 300 | 530.09 | uA | slow_cold | 530.09 | 1098.7 | met on the schematic |
-| bank gate levels against the forced code, codes 0, 10, 21 and 31 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| forced codes whose -3 dB frequency could not be measured | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| bisection steps whose -3 dB frequency could not be measured | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| largest output common-mode error of the six filter OTAs from 20 us after the ramp to the end of the search | at most 50 | 2.8746 | mV | slow_cold | 1.7381 | 2.8746 | met on the schematic |
-| atest against intp during the last bit, mux_sel 01, largest error of four one-period averages over the swing | at most 10 | 0.32781 | % | slow_cold | 0.085514 | 0.32781 | met on the schematic |
-| atest against B1 of L1 with a 100 kHz tone, mux_sel 10, rms error over the swing | at most 10 | 3.1371 | % | slow_cold | 2.1372 | 3.1371 | met on the schematic |
-
-The THD row asks for the extracted two-port in the filter. posy_wave_series is not drawn yet, so its THD figure is the schematic's, and the drawn two-port stands in signoff/pending (drawn_two_port). The noise figure is an estimate from .noise with the master idle.
-
-The searched codes of that run are 12 at tt, 0 at slow_cold, 28 at fast_hot and 11 in every mismatch sample. At slow_cold the search ended on code 0, with no spare left at that end, which the wider bank of section 2.1 repairs.
+`make crossings` ran each block's shortest bench at the crossings of the corners, the whole tune run at the rounding case of DR-1 and two out-of-band bursts, outside CI (doc/crossings.md, run of commit b665b20, schematic; its tune run had the search on trapezoidal integration, since dropped). Every block bench ran to its end at every crossing. The only missed rows are startup_needed at the three crossings other than slow_cold, where leakage lifts a core without start-up out of zero current as it does at tt and fast_hot (the row is held at slow_cold for that reason), and the stretch row of the dynamic range. At the rounding case (rhigh bcs with cap_cmim wcs, 27 C) the search ended on code 19 with the edge at 118.35 kHz, 1.4 % above 116.7 kHz. A 0.8 Vpp differential tone at slow_cold (code 1) leaves -59.0 dB at the output at 1 MHz and -75.4 dB at 3 MHz, every wave node stays at least 344 mV from the rails, and the output is back within 2 mV at most 10.3 us after the burst.
 
 ## 3. Use
 
@@ -136,7 +98,7 @@ Two commands do all the work, as root in a fresh shell. Each first installs the 
 
 .ci/run installs the same packages, calls `make check` under bash's `time`, which prints the wall and CPU time of the whole run, and prints signoff/pending. `make crossings` runs the block benches at the crossings of the corners and writes doc/crossings.md; it is not part of CI.
 
-The clean-clone run of commit b6e8947 took 36 minutes on 8 cores and 233.5 CPU minutes, above the 200 CPU minutes that a 2-core CI machine needs to stay within 120 minutes. Cutting the search transient is open (doc/design_review.rst, R2-10).
+The clean-clone run of commit b6e8947 took 36 minutes on 8 cores and 233.5 CPU minutes, above the 200 CPU minutes that a 2-core CI machine needs to stay within 120 minutes. The attempts to cut the search transient are in doc/failures.md, section 3, and R2-10 stays open.
 
 ## 4. Ports
 
@@ -184,7 +146,7 @@ The block benches (ota, bank, wave, comparator, mux, master) are in the same con
 - The logic's supply power is not in the transistor current, since d_cosim draws none. tune.power_mw adds the logic's power at 1 MHz from the typical Liberty of sg13g2_stdcell (build/logic/power.spice, made by scripts/logic_power.tcl from the Yosys netlist), and tune.power_analog_mw is the transistor part alone.
 - ngspice has no periodic noise analysis. tune.noise_uvrms is .noise at the operating point in test mode with the master idle, so the noise of the clocked master is not in it.
 - The logic runs in a Verilator library made by vlnggen (build/cosim), because an Icarus VVP cannot restart when ngspice rebuilds d_cosim at the next analysis. Its outputs read 0 at every operating point, so test mode takes the code through the kit muxes in posy_ladder.
-- Every operating point is found by a pseudo-transient of 5 us in 10 ns steps (optran in the configuration's spice init), because gmin and source stepping fail on the whole filter at slow_cold; at fast_hot its outputs sit 15 uV from those of a 10 us run. The pseudo-transient reads each source at t = 0, so the tune bench flattens its ramped sources before the test-mode analyses.
+- Every operating point is found by a pseudo-transient of 5 us in 10 ns steps (3 us for the small-signal runs of the steps, thd and stability benches) (optran in the configuration's spice init), because gmin and source stepping fail on the whole filter at slow_cold; at fast_hot its outputs sit 15 uV from those of a 10 us run. The pseudo-transient reads each source at t = 0, so the tune bench flattens its ramped sources before the test-mode analyses.
 - The XSPICE bridges and the logic make ngspice cut its truncation-error factor trtol from 7 to 1 in every run of the whole filter, which doubled the time points; the configuration sets xtrtol = 7. The search transient also takes a charge tolerance of 0.1 pC against the default 0.01 pC: on the master bench at tt this moved the balance point from code 12.098 to 12.101 and each integrator level at the strobe by 1.3 mV at most (codes 11 to 15), at about 40 % fewer time points (tune deck cut at 6 us, tt: 881 against 1551).
 - The master's trim (trim_length in posy_master) was set once at typical from the whole filter, so that the search lands on the code nearest 116.7 kHz there.
 - The resistors of the two-ports are single rhigh instances in the schematic, each of the length of its 15 kOhm units in series; the layout draws them as units.
