@@ -150,3 +150,4 @@ The block benches (ota, bank, wave, comparator, mux, master) are in the same con
 - The XSPICE bridges and the logic make ngspice cut its truncation-error factor trtol from 7 to 1 in every run of the whole filter, which doubled the time points; the configuration sets xtrtol = 7. The search transient also takes a charge tolerance of 0.1 pC against the default 0.01 pC: on the master bench at tt this moved the balance point from code 12.098 to 12.101 and each integrator level at the strobe by 1.3 mV at most (codes 11 to 15), at about 40 % fewer time points (tune deck cut at 6 us, tt: 881 against 1551).
 - The master's trim (trim_length in posy_master) was set once at typical from the whole filter, so that the search lands on the code nearest 116.7 kHz there.
 - The resistors of the two-ports are single rhigh instances in the schematic, each of the length of its 15 kOhm units in series; the layout draws them as units.
+- layout/ holds the KLayout scripts of posy_ota, posy_bank and posy_wave_series (run each with `klayout -zz -r` and KLAYOUT_PATH at the kit's klayout folder; the two-port reads the other two from build/gds/). They are not in CI yet: they match schematics that list the bank's C0 and upper capacitor as their array pieces and carry no wiring estimates, which this revision's cells do not yet do (signoff/pending, drawn_two_port).
