@@ -292,9 +292,10 @@ in the last column, on a planted slip or on a known-bad input.
        but stopped one mismatch sample; skipping the first Newton iteration of
        an operating point gave NaN. Taken: 3 us pseudo-transients for the
        operating points of small-signal runs (steps bench 24 % less at tt).
-       Each attempt is in doc/failures.md, section 3. The best clean-clone
-       figure is 233.5 CPU minutes (commit b6e8947); the run of commit
-       7c69233 took 232.2 with other runs on the machine.
+       Each attempt is in doc/failures.md, section 3. The clean-clone run of
+       commit b6e8947 took 233.5 CPU minutes; the run of commit
+       7c69233 took 232.2 with other runs on the machine, and that of
+       commit 06f38d9 219.2 CPU minutes and 31.9 minutes on 8 cores.
      - The CPU time that .ci/run prints, quoted in the README.
    * - R2-11
      - The OTA bench's common-mode loop read -72.6 dB with no crossing.

@@ -98,7 +98,7 @@ Two commands do all the work, as root in a fresh shell. Each first installs the 
 
 .ci/run installs the same packages, calls `make check` under bash's `time`, which prints the wall and CPU time of the whole run, and prints signoff/pending. `make crossings` runs the block benches at the crossings of the corners and writes doc/crossings.md; it is not part of CI.
 
-The clean-clone run of commit b6e8947 took 36 minutes on 8 cores and 233.5 CPU minutes, above the 200 CPU minutes that a 2-core CI machine needs to stay within 120 minutes. The attempts to cut the search transient are in doc/failures.md, section 3, and R2-10 stays open.
+The clean-clone run of commit b6e8947 took 36 minutes on 8 cores and 233.5 CPU minutes, above the 200 CPU minutes that a 2-core CI machine needs to stay within 120 minutes. The clean-clone run of commit 06f38d9 (.ci/run beside ../shared with an empty HOME, schematic) ended SIGNOFF OPEN with exit 0 in 31.9 minutes on 8 cores and 219.2 CPU minutes (user 218.8, system 0.4), still above 200. The attempts to cut the search transient are in doc/failures.md, section 3, and R2-10 stays open.
 
 ## 4. Ports
 
