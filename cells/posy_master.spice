@@ -213,6 +213,8 @@ Cwire_drive_p  drive_p     vss  20f   ; bank drive route
 Cwire_drive_n  drive_n     vss  20f   ; bank drive route
 Cwire_intp     intp        vss  30f   ; to the comparator and the test mux
 Cwire_intn     intn        vss  30f   ; to the comparator
+Cwire_ota_outp ota_outp    vss  20f   ; OTA output route to the chopper
+Cwire_ota_outn ota_outn    vss  20f   ; OTA output route to the chopper
 Cwire_top      ladder_top  vss  5f    ; ladder route
 Cwire_upper1   upper1      vss  5f    ; ladder route
 Cwire_upper2   upper2      vss  5f    ; ladder route

@@ -78,12 +78,8 @@ XMoffgaten gaten en  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p 
 XMoffoutp  outp  enb vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; parks outp at vss
 XMoffoutn  outn  enb vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; parks outn at vss
 
-* ------------------------------------------------------------------------------
-* Wiring estimates
-* ------------------------------------------------------------------------------
-Cwire_outp  outp  vss 20f  ; output route
-Cwire_outn  outn  vss 20f  ; output route
-Cwire_gatep gatep vss 5f   ; first-stage route
-Cwire_gaten gaten vss 5f   ; first-stage route
+* The output routes are estimated in the schematic parents of the OTA, and the
+* first-stage nodes carry about 0.2 pF of XMout gate, beside which their
+* routes are small. The drawn two-port brings its own wiring.
 
 .ends posy_ota

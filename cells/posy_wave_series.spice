@@ -10,6 +10,9 @@
 * every input comes from the opposite side of its wave (a1n feeds sum2n,
 * whose output is b2p).
 
+* The cell is drawn, so its summing-node and output wiring comes from the
+* extracted layout and carries no estimate here.
+
 * R_s in series with each capacitive input damps the loop of gain -1 that
 * neighbouring series and shunt two-ports close above the band. It is never
 * placed in a feedback bank.
@@ -46,12 +49,6 @@ XRinput2n        a1n            sum2n          vss rhigh    w=1u l=162.26u  ; R_
 XRdamp2n         a2n            damp2n         vss rhigh    w=1u l=8.01u   ; R_s 12 kOhm, R / 20 at the unit's width
 Xinput2n         vdd vss damp2n sum2n  b0 b1 b2 b3 b4 b0_n b1_n b2_n b3_n b4_n posy_bank  ; equal to the feedback bank
 
-* wiring estimates
-Cwire_sum2p sum2p vss 0.5p  ; summing node, two banks and two resistors
-Cwire_sum2n sum2n vss 0.5p  ; summing node, two banks and two resistors
-Cwire_b2p   b2p   vss 1p    ; output route to the next two-port
-Cwire_b2n   b2n   vss 1p    ; output route to the next two-port
-
 * ------------------------------------------------------------------------------
 * B1 = (s tau A1 + A2) / (1 + s tau)
 * ------------------------------------------------------------------------------
@@ -83,11 +80,5 @@ XRinput1n        a2n            sum1n          vss rhigh    w=1u l=162.26u  ; R_
 * capacitive input from a1n
 XRdamp1n         a1n            damp1n         vss rhigh    w=1u l=8.01u   ; R_s 12 kOhm, R / 20 at the unit's width
 Xinput1n         vdd vss damp1n sum1n  b0 b1 b2 b3 b4 b0_n b1_n b2_n b3_n b4_n posy_bank  ; equal to the feedback bank
-
-* wiring estimates
-Cwire_sum1p sum1p vss 0.5p  ; summing node, two banks and two resistors
-Cwire_sum1n sum1n vss 0.5p  ; summing node, two banks and two resistors
-Cwire_b1p   b1p   vss 1p    ; output route to the next two-port
-Cwire_b1n   b1n   vss 1p    ; output route to the next two-port
 
 .ends posy_wave_series

@@ -50,8 +50,8 @@ Xinput2n         vdd vss damp2n sum2n  b0 b1 b2 b3 b4 b0_n b1_n b2_n b3_n b4_n p
 * wiring estimates
 Cwire_sum2p sum2p vss 0.5p  ; summing node, two banks and two resistors
 Cwire_sum2n sum2n vss 0.5p  ; summing node, two banks and two resistors
-Cwire_b2p   b2p   vss 1p    ; output route to the next two-port
-Cwire_b2n   b2n   vss 1p    ; output route to the next two-port
+Cwire_b2p   b2p   vss 1.02p ; output route to the next two-port, 20 fF of it inside the OTA
+Cwire_b2n   b2n   vss 1.02p ; output route to the next two-port, 20 fF of it inside the OTA
 
 * ------------------------------------------------------------------------------
 * B1 = (-s tau A1 + A2) / (1 + s tau)
@@ -88,7 +88,7 @@ Xinput1n         vdd vss damp1n sum1n  b0 b1 b2 b3 b4 b0_n b1_n b2_n b3_n b4_n p
 * wiring estimates
 Cwire_sum1p sum1p vss 0.5p  ; summing node, two banks and two resistors
 Cwire_sum1n sum1n vss 0.5p  ; summing node, two banks and two resistors
-Cwire_b1p   b1p   vss 1p    ; output route to the next two-port
-Cwire_b1n   b1n   vss 1p    ; output route to the next two-port
+Cwire_b1p   b1p   vss 1.02p ; output route to the next two-port, 20 fF of it inside the OTA
+Cwire_b1n   b1n   vss 1.02p ; output route to the next two-port, 20 fF of it inside the OTA
 
 .ends posy_wave_shunt
