@@ -21,7 +21,34 @@
 * 0.9 ns at slow_cold). The shared diffusion (drain) faces vg.
 
 * fixed part
-XCfixed     vg     drive cap_cmim w=46.51u l=46.51u  ; C0 3.25 pF with its edge, centres the corners' codes
+* C0 centres the corners' codes. It is drawn as 26 pieces of 9.08 um in the
+* unit array: 3.253 pF with their edges, where one plate of 46.51 um gave 3.252 pF.
+XCfixed01   vg     drive cap_cmim w=9.08u l=9.08u  ; C0 piece 0.125 pF with its edge
+XCfixed02   vg     drive cap_cmim w=9.08u l=9.08u  ; C0 piece 0.125 pF with its edge
+XCfixed03   vg     drive cap_cmim w=9.08u l=9.08u  ; C0 piece 0.125 pF with its edge
+XCfixed04   vg     drive cap_cmim w=9.08u l=9.08u  ; C0 piece 0.125 pF with its edge
+XCfixed05   vg     drive cap_cmim w=9.08u l=9.08u  ; C0 piece 0.125 pF with its edge
+XCfixed06   vg     drive cap_cmim w=9.08u l=9.08u  ; C0 piece 0.125 pF with its edge
+XCfixed07   vg     drive cap_cmim w=9.08u l=9.08u  ; C0 piece 0.125 pF with its edge
+XCfixed08   vg     drive cap_cmim w=9.08u l=9.08u  ; C0 piece 0.125 pF with its edge
+XCfixed09   vg     drive cap_cmim w=9.08u l=9.08u  ; C0 piece 0.125 pF with its edge
+XCfixed10   vg     drive cap_cmim w=9.08u l=9.08u  ; C0 piece 0.125 pF with its edge
+XCfixed11   vg     drive cap_cmim w=9.08u l=9.08u  ; C0 piece 0.125 pF with its edge
+XCfixed12   vg     drive cap_cmim w=9.08u l=9.08u  ; C0 piece 0.125 pF with its edge
+XCfixed13   vg     drive cap_cmim w=9.08u l=9.08u  ; C0 piece 0.125 pF with its edge
+XCfixed14   vg     drive cap_cmim w=9.08u l=9.08u  ; C0 piece 0.125 pF with its edge
+XCfixed15   vg     drive cap_cmim w=9.08u l=9.08u  ; C0 piece 0.125 pF with its edge
+XCfixed16   vg     drive cap_cmim w=9.08u l=9.08u  ; C0 piece 0.125 pF with its edge
+XCfixed17   vg     drive cap_cmim w=9.08u l=9.08u  ; C0 piece 0.125 pF with its edge
+XCfixed18   vg     drive cap_cmim w=9.08u l=9.08u  ; C0 piece 0.125 pF with its edge
+XCfixed19   vg     drive cap_cmim w=9.08u l=9.08u  ; C0 piece 0.125 pF with its edge
+XCfixed20   vg     drive cap_cmim w=9.08u l=9.08u  ; C0 piece 0.125 pF with its edge
+XCfixed21   vg     drive cap_cmim w=9.08u l=9.08u  ; C0 piece 0.125 pF with its edge
+XCfixed22   vg     drive cap_cmim w=9.08u l=9.08u  ; C0 piece 0.125 pF with its edge
+XCfixed23   vg     drive cap_cmim w=9.08u l=9.08u  ; C0 piece 0.125 pF with its edge
+XCfixed24   vg     drive cap_cmim w=9.08u l=9.08u  ; C0 piece 0.125 pF with its edge
+XCfixed25   vg     drive cap_cmim w=9.08u l=9.08u  ; C0 piece 0.125 pF with its edge
+XCfixed26   vg     drive cap_cmim w=9.08u l=9.08u  ; C0 piece 0.125 pF with its edge
 
 * bit 0
 XClower0a   lower0 drive cap_cmim w=9.2u  l=9.2u   ; Cu 0.128 pF with its edge, 3.95 % of C0
@@ -66,7 +93,33 @@ XMlower3p   lower3 b3    drive  vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=
 * charge.
 
 * segment switch
-XCupper     upper  drive cap_cmim w=37.2u  l=37.2u   ; (m - 1) C0 2.08 pF with its edge, m = 1.64
+* (m - 1) C0, m = 1.64, is drawn as 25 pieces of 7.4 um in the unit array:
+* 2.083 pF with their edges, where one plate of 37.2 um gave 2.082 pF.
+XCupper01   upper  drive cap_cmim w=7.4u  l=7.4u   ; (m - 1) C0 piece 0.083 pF with its edge
+XCupper02   upper  drive cap_cmim w=7.4u  l=7.4u   ; (m - 1) C0 piece 0.083 pF with its edge
+XCupper03   upper  drive cap_cmim w=7.4u  l=7.4u   ; (m - 1) C0 piece 0.083 pF with its edge
+XCupper04   upper  drive cap_cmim w=7.4u  l=7.4u   ; (m - 1) C0 piece 0.083 pF with its edge
+XCupper05   upper  drive cap_cmim w=7.4u  l=7.4u   ; (m - 1) C0 piece 0.083 pF with its edge
+XCupper06   upper  drive cap_cmim w=7.4u  l=7.4u   ; (m - 1) C0 piece 0.083 pF with its edge
+XCupper07   upper  drive cap_cmim w=7.4u  l=7.4u   ; (m - 1) C0 piece 0.083 pF with its edge
+XCupper08   upper  drive cap_cmim w=7.4u  l=7.4u   ; (m - 1) C0 piece 0.083 pF with its edge
+XCupper09   upper  drive cap_cmim w=7.4u  l=7.4u   ; (m - 1) C0 piece 0.083 pF with its edge
+XCupper10   upper  drive cap_cmim w=7.4u  l=7.4u   ; (m - 1) C0 piece 0.083 pF with its edge
+XCupper11   upper  drive cap_cmim w=7.4u  l=7.4u   ; (m - 1) C0 piece 0.083 pF with its edge
+XCupper12   upper  drive cap_cmim w=7.4u  l=7.4u   ; (m - 1) C0 piece 0.083 pF with its edge
+XCupper13   upper  drive cap_cmim w=7.4u  l=7.4u   ; (m - 1) C0 piece 0.083 pF with its edge
+XCupper14   upper  drive cap_cmim w=7.4u  l=7.4u   ; (m - 1) C0 piece 0.083 pF with its edge
+XCupper15   upper  drive cap_cmim w=7.4u  l=7.4u   ; (m - 1) C0 piece 0.083 pF with its edge
+XCupper16   upper  drive cap_cmim w=7.4u  l=7.4u   ; (m - 1) C0 piece 0.083 pF with its edge
+XCupper17   upper  drive cap_cmim w=7.4u  l=7.4u   ; (m - 1) C0 piece 0.083 pF with its edge
+XCupper18   upper  drive cap_cmim w=7.4u  l=7.4u   ; (m - 1) C0 piece 0.083 pF with its edge
+XCupper19   upper  drive cap_cmim w=7.4u  l=7.4u   ; (m - 1) C0 piece 0.083 pF with its edge
+XCupper20   upper  drive cap_cmim w=7.4u  l=7.4u   ; (m - 1) C0 piece 0.083 pF with its edge
+XCupper21   upper  drive cap_cmim w=7.4u  l=7.4u   ; (m - 1) C0 piece 0.083 pF with its edge
+XCupper22   upper  drive cap_cmim w=7.4u  l=7.4u   ; (m - 1) C0 piece 0.083 pF with its edge
+XCupper23   upper  drive cap_cmim w=7.4u  l=7.4u   ; (m - 1) C0 piece 0.083 pF with its edge
+XCupper24   upper  drive cap_cmim w=7.4u  l=7.4u   ; (m - 1) C0 piece 0.083 pF with its edge
+XCupper25   upper  drive cap_cmim w=7.4u  l=7.4u   ; (m - 1) C0 piece 0.083 pF with its edge
 XMupper     vg     b4    upper  vss sg13_lv_nmos w=40u l=0.3u  ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; carries up to 3.3 pF, Ron C 0.75 ns at slow_cold
 XMuppern    upper  b4_n  drive  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; carries only junction charge
 XMupperp    upper  b4    drive  vdd sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; carries only junction charge
