@@ -62,6 +62,7 @@ class Drawing:
     def __init__(self, layout):
         self.layout = layout
         self.layers = {}
+        self.frame = pya.Trans()
 
     def layer(self, spec):
         if spec not in self.layers:
@@ -69,8 +70,7 @@ class Drawing:
         return self.layers[spec]
 
     def box(self, cell, spec, x1, y1, x2, y2):
-        cell.shapes(self.layer(spec)).insert(
-            pya.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+        cell.shapes(self.layer(spec)).insert(pya.Box(x1, y1, x2, y2).transformed(self.frame))
 
     def via1(self, cell, x, y):
         half = VIA_SIZE // 2
@@ -87,6 +87,22 @@ class Drawing:
         for index in range(low, high + 1):
             self.box(cell, order[index], x - pad // 2, y - pad // 2, x + pad // 2, y + pad // 2)
 
+    def route(self, cell, points, width=400):
+        # horizontal runs on Metal3, vertical runs on Metal4, a Via3 at each bend
+        half = width // 2
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            if y1 == y2:
+                self.box(cell, METAL3, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
+            else:
+                self.box(cell, METAL4, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
+        for (x0, y0), (x1, y1), (x2, y2) in zip(points, points[1:], points[2:]):
+            if (y0 == y1) != (y1 == y2):
+                self.via(cell, VIA3, x1, y1)
+
+    def via(self, cell, spec, x, y):
+        half = VIA_SIZE // 2
+        self.box(cell, spec, x - half, y - half, x + half, y + half)
+
     def hbar(self, cell, spec, x1, x2, y, width):
         self.box(cell, spec, x1, y - width // 2, x2, y + width // 2)
 
@@ -95,7 +111,11 @@ class Drawing:
 
     def label(self, cell, spec, x, y, text, half=150):
         self.box(cell, PIN[spec], x - half, y - half, x + half, y + half)
-        cell.shapes(self.layer(TEXT[spec])).insert(pya.Text(text, pya.Trans(x, y)))
+        point = self.frame.trans(pya.Point(x, y))
+        cell.shapes(self.layer(TEXT[spec])).insert(pya.Text(text, pya.Trans(point.x, point.y)))
+
+    def place(self, cell, child, trans):
+        cell.insert(pya.CellInstArray(child.cell_index(), self.frame * trans))
 
     def contact_row(self, cell, x1, x2, y):
         count = max(1, (x2 - x1 - CONT_SIZE) // CONT_PITCH + 1)
@@ -199,3 +219,474 @@ def resistor_pair(drawing, name):
         drawing.box(cell, METAL1, centre(len(columns) - 1) - 480, y - 130, ring_right - RING_WIDTH, y + 130)
 
     return cell, terminals, pya.Box(ring_left, ring_bottom, ring_right, ring_top)
+
+
+# ------------------------------------------------------------------------------
+# Damping resistor
+# ------------------------------------------------------------------------------
+
+def damping_resistor(drawing, name):
+    layout = drawing.layout
+    cell = layout.create_cell(name)
+    unit = rhigh(layout, DAMPING_LENGTH)
+    length = um(DAMPING_LENGTH)
+    cell.insert(pya.CellInstArray(unit.cell_index(), pya.Trans()))
+
+    ring_left = -RING_GAP - RING_WIDTH
+    ring_right = 1000 + RING_GAP + RING_WIDTH
+    ring_bottom = -HEAD - 900 - RING_WIDTH
+    ring_top = length + HEAD + 900 + RING_WIDTH
+    drawing.substrate_ring(cell, ring_left, ring_bottom, ring_right, ring_top)
+
+    # both ends leave on Metal2 over the ring
+    drawing.via1(cell, 500, -HEAD)
+    drawing.via1(cell, 500, length + HEAD)
+    drawing.box(cell, METAL2, 350, -HEAD + 145, 650, ring_bottom)
+    drawing.box(cell, METAL2, 350, length + HEAD - 145, 650, ring_top)
+    terminals = {"bottom": (500, ring_bottom), "top": (500, ring_top)}
+    return cell, terminals, pya.Box(ring_left, ring_bottom, ring_right, ring_top)
+
+
+# ------------------------------------------------------------------------------
+# Sub-cells
+# ------------------------------------------------------------------------------
+
+METALS = {8: METAL1, 10: METAL2, 30: METAL3, 50: METAL4}
+
+
+def load_cell(layout, path, name):
+    # a separate read keeps the sub-cells' own child names from merging
+    source = pya.Layout()
+    source.read(path)
+    cell = layout.create_cell(name)
+    cell.copy_tree(source.cell(name))
+    return cell
+
+
+def read_pins(layout, cell):
+    pins = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.layer not in METALS or info.datatype not in (0, 2, 25):
+            continue
+        for shape in cell.shapes(index).each():
+            if not shape.is_text():
+                continue
+            point = shape.text_pos
+            spec = METALS[info.layer]
+            box = None
+            for purpose in (PIN[spec], spec):
+                for candidate in cell.shapes(layout.layer(*purpose)).each_touching(
+                        pya.Box(point, point)):
+                    if not candidate.is_text():
+                        box = candidate.bbox()
+                        break
+                if box:
+                    break
+            pins.setdefault(shape.text_string, []).append((spec, box or pya.Box(point, point)))
+    return pins
+
+
+def edge_of(cell_box, pin_box):
+    gaps = {"left": pin_box.left - cell_box.left, "right": cell_box.right - pin_box.right,
+            "bottom": pin_box.bottom - cell_box.bottom, "top": cell_box.top - pin_box.top}
+    return min(gaps, key=gaps.get)
+
+
+def placement(cell, orientation, x, y):
+    # the transformed cell's lower left corner lands on (x, y)
+    turn = pya.Trans(orientation, 0, 0)
+    corner = cell.bbox().transformed(turn).p1
+    return pya.Trans(x - corner.x, y - corner.y) * turn
+
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+
+TRACK        = 1000
+WIRE         = 400
+RAIL         = 3000
+BANK_GAP     = 4000
+OUTER        = 16000
+SIDE         = 10000
+CENTER       = 22000
+RESISTOR_GAP = 3000
+ESCAPE       = 1000
+
+CODES = ["b0", "b1", "b2", "b3", "b4", "b0_n", "b1_n", "b2_n", "b3_n", "b4_n"]
+
+SECTIONS = [
+    {"sum_p": "sum2p", "sum_n": "sum2n", "out_p": "b2p", "out_n": "b2n",
+     "damp_p": "damp2p", "damp_n": "damp2n", "in_p": "a1p", "in_n": "a1n",
+     "source_p": "a2p", "source_n": "a2n", "ibias": "ibias2", "name": "2"},
+    {"sum_p": "sum1p", "sum_n": "sum1n", "out_p": "b1p", "out_n": "b1n",
+     "damp_p": "damp1p", "damp_n": "damp1n", "in_p": "a2p", "in_n": "a2n",
+     "source_p": "a1p", "source_n": "a1n", "ibias": "ibias1", "name": "1"},
+]
+
+# tracks of the middle channel, bottom up; a-nets keep one track each across both sections
+LOWER_TRACKS = ["damp_n", "damp_p", "sum_n", "sum_p", "out_n", "out_p", "a1p", "a1n", "a2p", "a2n"]
+UPPER_TRACKS = ["out_n", "out_p", "sum_n", "sum_p", "a1p", "a1n", "a2p", "a2n", "vss"]
+SIDE_TRACKS  = ["vss", "out_n", "out_p", "sum_n", "sum_p", "en", "vcm"]
+CENTER_TRACKS = ["a1p", "a1n", "a2p", "a2n", "en", "vcm"] + CODES
+
+OTA_ROLES = {"inp": "sum_p", "inn": "sum_n", "outp": "out_p", "outn": "out_n"}
+
+
+def first_pin(pins, name):
+    return pins[name][0]
+
+
+class Trunks:
+    # horizontal Metal3 trunks that grow to cover every tap
+    def __init__(self):
+        self.spans = {}
+
+    def tap(self, key, y, x):
+        low, high, _ = self.spans.get(key, (x, x, y))
+        self.spans[key] = (min(low, x), max(high, x), y)
+
+    def draw(self, drawing, cell, width=WIRE):
+        for low, high, y in self.spans.values():
+            drawing.hbar(cell, METAL3, low - width // 2, high + width // 2, y, width)
+
+
+# ------------------------------------------------------------------------------
+# Top level
+# ------------------------------------------------------------------------------
+
+def main():
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    drawing = Drawing(layout)
+    top = layout.create_cell("posy_wave_series")
+    trunks = Trunks()
+
+    # sub-cells
+    gds = os.path.join(root, "build", "gds")
+    ota = load_cell(layout, os.path.join(gds, "posy_ota.gds"), "posy_ota")
+    bank = load_cell(layout, os.path.join(gds, "posy_bank.gds"), "posy_bank")
+    ota_pins = read_pins(layout, ota)
+    bank_pins = read_pins(layout, bank)
+    pair, pair_terminals, pair_box = resistor_pair(drawing, "posy_wave_series_pair")
+    damping, damping_terminals, damping_box = damping_resistor(drawing, "posy_wave_series_damping")
+
+    # banks turned so that drive and vg face the middle channel
+    face = edge_of(bank.bbox(), first_pin(bank_pins, "vg")[1])
+    upright = pya.Trans({"bottom": pya.Trans.R0, "top": pya.Trans.M0,
+                         "left": pya.Trans.R90, "right": pya.Trans.R270}[face])
+    flipped = pya.Trans(pya.Trans.M0) * upright
+    bank_box = bank.bbox().transformed(upright)
+    bank_width, bank_height = bank_box.width(), bank_box.height()
+    ota_box = ota.bbox()
+
+    # vertical plan
+    vss_bottom    = RAIL // 2
+    vdd_bottom    = vss_bottom + RAIL + TRACK
+    en_y          = vdd_bottom + RAIL // 2 + TRACK
+    vcm_y         = en_y + TRACK
+    code_bottom_y = {code: vcm_y + (index + 1) * TRACK for index, code in enumerate(CODES)}
+    lower_row     = code_bottom_y[CODES[-1]] + 2000
+    middle        = lower_row + bank_height
+    lower_y       = {name: middle + 2000 + index * TRACK for index, name in enumerate(LOWER_TRACKS)}
+    resistor_y    = lower_y[LOWER_TRACKS[-1]] + 1500
+    upper_base    = resistor_y + max(pair_box.height(), damping_box.height()) + 1500
+    upper_y       = {name: upper_base + index * TRACK for index, name in enumerate(UPPER_TRACKS)}
+    upper_row     = upper_y[UPPER_TRACKS[-1]] + 2000
+    top_channel   = upper_row + bank_height
+    code_top_y    = {code: top_channel + 2000 + index * TRACK for index, code in enumerate(CODES)}
+    vdd_top       = code_top_y[CODES[-1]] + TRACK + RAIL // 2
+    vss_top       = vdd_top + RAIL + TRACK
+    height        = vss_top + RAIL // 2
+    ota_y         = (middle + upper_row - ota_box.height()) // 2
+    if ota_y < lower_row or ota_y + ota_box.height() > top_channel:
+        raise RuntimeError("posy_ota is taller than the two bank rows")
+
+    # horizontal plan of the left section; the right one is its mirror image
+    ota_x         = OUTER
+    side_x        = ota_x + ota_box.width()
+    quad_x        = side_x + SIDE
+    quad_width    = 2 * bank_width + BANK_GAP
+    section_width = quad_x + quad_width
+    width         = 2 * section_width + CENTER
+    side_track    = {name: side_x + 2000 + index * TRACK for index, name in enumerate(SIDE_TRACKS)}
+    outer_track   = [OUTER - 2000 - index * TRACK for index in range(6)]
+    center_track  = {name: section_width + 3000 + index * TRACK for index, name in enumerate(CENTER_TRACKS)}
+
+    def real_x(x):
+        return drawing.frame.trans(pya.Point(x, 0)).x
+
+    def tap(key, x, y):
+        trunks.tap(key, y, real_x(x))
+        drawing.via(top, VIA3, x, y)
+
+    def vertical(x, points, width=WIRE):
+        drawing.vbar(top, METAL4, x, min(points) - width // 2, max(points) + width // 2, width)
+
+    def escape(spec, box, direction, length=ESCAPE):
+        # extends a pin beyond its cell edge and climbs to Metal3 and Metal4
+        centre = box.center()
+        half = min(200, box.width() // 2, box.height() // 2)
+        if direction in ("left", "right"):
+            sign = -1 if direction == "left" else 1
+            edge = box.left if direction == "left" else box.right
+            end = edge + sign * length
+            drawing.box(top, spec, edge - sign * 2 * half, centre.y - half, end, centre.y + half)
+            drawing.via_stack(top, end - sign * 200, centre.y, spec, METAL4)
+            return end - sign * 200, centre.y
+        sign = -1 if direction == "bottom" else 1
+        edge = box.bottom if direction == "bottom" else box.top
+        end = edge + sign * length
+        drawing.box(top, spec, centre.x - half, edge - sign * 2 * half, centre.x + half, end)
+        drawing.via_stack(top, centre.x, end - sign * 200, spec, METAL4)
+        return centre.x, end - sign * 200
+
+    for section_index, section in enumerate(SECTIONS):
+        if section_index == 0:
+            drawing.frame = pya.Trans()
+        else:
+            drawing.frame = pya.Trans(pya.Trans.M90, width, 0)
+        name = section["name"]
+
+        def net(role):
+            return section.get(role, role)
+
+        def lower_key(role):
+            return ("lower", role) if role.startswith("a") else ("lower", name, role)
+
+        def upper_key(role):
+            return ("upper", role) if role.startswith("a") or role == "vss" else ("upper", name, role)
+
+        side_points = {role: [] for role in SIDE_TRACKS}
+
+        # ----------------------------------------------------------------------
+        # Banks
+        # ----------------------------------------------------------------------
+        right_column = quad_x + bank_width + BANK_GAP
+        banks = [
+            ("feedback_p", upright, quad_x,       upper_row, "out_n",  "sum_p"),
+            ("feedback_n", upright, right_column, upper_row, "out_p",  "sum_n"),
+            ("input_n",    flipped, quad_x,       lower_row, "damp_n", "sum_n"),
+            ("input_p",    flipped, right_column, lower_row, "damp_p", "sum_p"),
+        ]
+        for label, orientation, x, y, drive, virtual_ground in banks:
+            trans = placement(bank, orientation, x, y)
+            drawing.place(top, bank, trans)
+            upper = y == upper_row
+            for pin_name, role in (("drive", drive), ("vg", virtual_ground)):
+                spec, box = first_pin(bank_pins, pin_name)
+                box = box.transformed(trans)
+                stub_x, stub_y = escape(spec, box, "bottom" if upper else "top")
+                track = upper_y[role] if upper else lower_y[role]
+                vertical(stub_x, [stub_y, track])
+                tap(upper_key(role) if upper else lower_key(role), stub_x, track)
+
+            for code in CODES:
+                spec, box = first_pin(bank_pins, code)
+                box = box.transformed(trans)
+                stub_x, stub_y = escape(spec, box, "top" if upper else "bottom")
+                track = code_top_y[code] if upper else code_bottom_y[code]
+                vertical(stub_x, [stub_y, track])
+                tap(("code", code, track), stub_x, track)
+
+            for supply in ("vdd", "vss"):
+                for spec, box in bank_pins[supply]:
+                    box = box.transformed(trans)
+                    side = edge_of(bank.bbox().transformed(trans), box)
+                    stub_x, stub_y = escape(spec, box, side)
+                    if upper:
+                        track = vdd_top if supply == "vdd" else vss_top
+                    else:
+                        track = vdd_bottom if supply == "vdd" else vss_bottom
+                    vertical(stub_x, [stub_y, track])
+                    tap(("rail", supply, track), stub_x, track)
+
+        # ----------------------------------------------------------------------
+        # Resistors
+        # ----------------------------------------------------------------------
+        row = [("damping", "n"), ("pair", "feedback"), ("pair", "input"), ("damping", "p")]
+        row_width = 2 * damping_box.width() + 2 * pair_box.width() + 3 * RESISTOR_GAP
+        x = quad_x + (quad_width - row_width) // 2
+        for kind, which in row:
+            if kind == "pair":
+                trans = pya.Trans(x - pair_box.left, resistor_y - pair_box.bottom)
+                drawing.place(top, pair, trans)
+                if which == "feedback":
+                    ends = {"a_start": "out_n", "a_end": "sum_p", "b_start": "out_p", "b_end": "sum_n"}
+                else:
+                    ends = {"a_start": net("in_p"), "a_end": "sum_p",
+                            "b_start": net("in_n"), "b_end": "sum_n"}
+                for terminal, role in ends.items():
+                    point = trans.trans(pya.Point(*pair_terminals[terminal]))
+                    track = lower_y[role]
+                    drawing.box(top, METAL2, point.x - 150, point.y, point.x + 150, track - 200)
+                    drawing.via(top, VIA2, point.x, track)
+                    trunks.tap(lower_key(role), track, real_x(point.x))
+                ring = trans.trans(pya.Point(pair_box.left + RING_WIDTH // 2, pair_box.top - RING_WIDTH // 2))
+                box = pair_box
+            else:
+                trans = pya.Trans(x - damping_box.left, resistor_y - damping_box.bottom)
+                drawing.place(top, damping, trans)
+                bottom = trans.trans(pya.Point(*damping_terminals["bottom"]))
+                upper_end = trans.trans(pya.Point(*damping_terminals["top"]))
+                damp_role = "damp_" + which
+                source = net("source_" + which)
+                drawing.box(top, METAL2, bottom.x - 150, bottom.y, bottom.x + 150, lower_y[damp_role] - 200)
+                drawing.via(top, VIA2, bottom.x, lower_y[damp_role])
+                trunks.tap(lower_key(damp_role), lower_y[damp_role], real_x(bottom.x))
+                drawing.box(top, METAL2, upper_end.x - 150, upper_end.y, upper_end.x + 150, upper_y[source] + 200)
+                drawing.via(top, VIA2, upper_end.x, upper_y[source])
+                trunks.tap(upper_key(source), upper_y[source], real_x(upper_end.x))
+                ring = trans.trans(pya.Point(damping_box.left + RING_WIDTH // 2, damping_box.top - RING_WIDTH // 2))
+                box = damping_box
+
+            # ring to the vss track above the row
+            drawing.via(top, VIA1, ring.x, ring.y)
+            drawing.box(top, METAL2, ring.x - 150, ring.y - 150, ring.x + 150, upper_y["vss"] + 200)
+            drawing.via(top, VIA2, ring.x, upper_y["vss"])
+            trunks.tap(upper_key("vss"), upper_y["vss"], real_x(ring.x))
+            x += box.width() + RESISTOR_GAP
+
+        # ----------------------------------------------------------------------
+        # OTA
+        # ----------------------------------------------------------------------
+        trans = pya.Trans(ota_x - ota_box.left, ota_y - ota_box.bottom)
+        drawing.place(top, ota, trans)
+        placed = ota_box.transformed(trans)
+        crossing = placed.top + 2000
+        outer_index = 0
+        for pin_name, role in OTA_ROLES.items():
+            spec, box = first_pin(ota_pins, pin_name)
+            box = box.transformed(trans)
+            side = edge_of(placed, box)
+            stub_x, stub_y = escape(spec, box, side)
+            if side == "right":
+                drawing.route(top, [(stub_x, stub_y), (side_track[role], stub_y)])
+                side_points[role].append(stub_y)
+                if role.startswith("out"):
+                    drawing.route(top, [(side_track[role], crossing), (0, crossing)])
+                    side_points[role].append(crossing)
+                    drawing.label(top, METAL3, 150, crossing, net(role))
+                    crossing += TRACK
+            else:
+                outer = outer_track[outer_index]
+                outer_index += 1
+                drawing.route(top, [(stub_x, stub_y), (outer, stub_y), (outer, crossing),
+                                    (side_track[role], crossing)])
+                side_points[role].append(crossing)
+                crossing += TRACK
+                if role.startswith("out"):
+                    drawing.route(top, [(outer, stub_y), (0, stub_y)])
+                    drawing.label(top, METAL3, 150, stub_y, net(role))
+
+        for pin_name in ("ibias", "vcm", "en"):
+            spec, box = first_pin(ota_pins, pin_name)
+            box = box.transformed(trans)
+            side = edge_of(placed, box)
+            stub_x, stub_y = escape(spec, box, side)
+            if pin_name == "ibias":
+                if side != "left":
+                    raise RuntimeError("ibias is expected on the outer edge of posy_ota")
+                drawing.route(top, [(stub_x, stub_y), (0, stub_y)])
+                drawing.label(top, METAL3, 150, stub_y, net("ibias"))
+                continue
+            track = en_y if pin_name == "en" else vcm_y
+            if side == "left":
+                column = outer_track[outer_index]
+                outer_index += 1
+            else:
+                column = side_track[pin_name]
+            drawing.route(top, [(stub_x, stub_y), (column, stub_y), (column, track)])
+            trunks.tap((pin_name,), track, real_x(column))
+            drawing.via(top, VIA3, column, track)
+
+        # supply straps beside the OTA, from its rails to the channel rails
+        for supply, rail in (("vdd", vdd_top), ("vss", vss_bottom)):
+            for spec, box in ota_pins[supply]:
+                box = box.transformed(trans)
+                for side, column in (("left", ota_x - 1000), ("right", side_x + 1000)):
+                    edge = box.left if side == "left" else box.right
+                    reach = column - 300 if side == "left" else column + 300
+                    drawing.box(top, spec, reach, box.bottom, edge, box.top)
+                    drawing.via_stack(top, column, box.center().y, spec, METAL4)
+                    vertical(column, [box.center().y, rail], 1000)
+                    tap(("rail", supply, rail), column, rail)
+
+        # ----------------------------------------------------------------------
+        # Side channel
+        # ----------------------------------------------------------------------
+        side_points["vss"] += [upper_y["vss"], vss_bottom]
+        for role in ("sum_p", "sum_n", "out_p", "out_n"):
+            side_points[role] += [lower_y[role], upper_y[role]]
+        for role, points in side_points.items():
+            if not points:
+                continue
+            column = side_track[role]
+            vertical(column, points)
+            for y in points:
+                drawing.via(top, VIA3, column, y)
+                if y == vss_bottom:
+                    trunks.tap(("rail", "vss", vss_bottom), y, real_x(column))
+                elif role != "vss" and y == lower_y[role]:
+                    trunks.tap(lower_key(role), y, real_x(column))
+                elif y == upper_y.get(role):
+                    trunks.tap(upper_key(role), y, real_x(column))
+
+        # supply links in the outer channel
+        for supply, x1, low, high in (("vdd", 1000, vdd_bottom, vdd_top), ("vss", 5000, vss_bottom, vss_top)):
+            drawing.box(top, METAL4, x1, low - RAIL // 2, x1 + RAIL, high + RAIL // 2)
+            for y in (low, high):
+                for step in range(3):
+                    drawing.via(top, VIA3, x1 + 700 + step * 800, y - 800)
+                    drawing.via(top, VIA3, x1 + 700 + step * 800, y)
+                    drawing.via(top, VIA3, x1 + 700 + step * 800, y + 800)
+                trunks.tap(("rail", supply, y), y, real_x(x1))
+                trunks.tap(("rail", supply, y), y, real_x(x1 + RAIL))
+
+    drawing.frame = pya.Trans()
+
+    # --------------------------------------------------------------------------
+    # Centre channel
+    # --------------------------------------------------------------------------
+    for name in ("a1p", "a1n", "a2p", "a2n"):
+        column = center_track[name]
+        points = [0, lower_y[name], upper_y[name]]
+        vertical(column, points)
+        for y, key in ((lower_y[name], ("lower", name)), (upper_y[name], ("upper", name))):
+            drawing.via(top, VIA3, column, y)
+            trunks.tap(key, y, column)
+        drawing.label(top, METAL4, column, 150, name)
+    for name, track in (("en", en_y), ("vcm", vcm_y)):
+        column = center_track[name]
+        vertical(column, [0, track])
+        drawing.via(top, VIA3, column, track)
+        trunks.tap((name,), track, column)
+        drawing.label(top, METAL4, column, 150, name)
+    for code in CODES:
+        column = center_track[code]
+        vertical(column, [code_bottom_y[code], height])
+        for y in (code_bottom_y[code], code_top_y[code]):
+            drawing.via(top, VIA3, column, y)
+            trunks.tap(("code", code, y), y, column)
+        drawing.label(top, METAL4, column, height - 150, code)
+
+    # --------------------------------------------------------------------------
+    # Rails, trunks and ports
+    # --------------------------------------------------------------------------
+    for supply, y in (("vss", vss_bottom), ("vdd", vdd_bottom), ("vdd", vdd_top), ("vss", vss_top)):
+        drawing.hbar(top, METAL3, 0, width, y, RAIL)
+        trunks.spans.pop(("rail", supply, y), None)
+    trunks.draw(drawing, top)
+    drawing.label(top, METAL3, 150, vdd_top, "vdd")
+    drawing.label(top, METAL3, 150, vss_bottom, "vss")
+
+    os.makedirs(gds, exist_ok=True)
+    layout.write(os.path.join(gds, "posy_wave_series.gds"))
+    print("posy_wave_series %.2f x %.2f um" % (width / 1000, height / 1000))
+
+
+if __name__ == "__main__":
+    main()
