@@ -287,17 +287,37 @@ def read_pins(layout, cell):
     return pins
 
 
-def edge_of(cell_box, pin_box):
-    gaps = {"left": pin_box.left - cell_box.left, "right": cell_box.right - pin_box.right,
+def edge_gaps(cell_box, pin_box):
+    return {"left": pin_box.left - cell_box.left, "right": cell_box.right - pin_box.right,
             "bottom": pin_box.bottom - cell_box.bottom, "top": cell_box.top - pin_box.top}
+
+
+def edge_of(cell_box, pin_box):
+    gaps = edge_gaps(cell_box, pin_box)
     return min(gaps, key=gaps.get)
 
 
-def placement(cell, orientation, x, y):
-    # the transformed cell's lower left corner lands on (x, y)
-    turn = pya.Trans(orientation, 0, 0)
+def on_edge(cell_box, pin_box, side):
+    return edge_gaps(cell_box, pin_box)[side] < 100
+
+
+def placement(cell, turn, x, y):
+    # the turned cell's lower left corner lands on (x, y)
     corner = cell.bbox().transformed(turn).p1
     return pya.Trans(x - corner.x, y - corner.y) * turn
+
+
+def staggered(entries, along):
+    # neighbouring pins closer than a track escape to alternate depths
+    lengths = {}
+    previous = None
+    deep = False
+    for key, box in sorted(entries, key=lambda entry: along(entry[1])):
+        position = along(box)
+        deep = previous is not None and position - previous < 1000 and not deep
+        lengths[key] = ESCAPE + (1000 if deep else 0)
+        previous = position
+    return lengths
 
 
 # ------------------------------------------------------------------------------
@@ -305,14 +325,15 @@ def placement(cell, orientation, x, y):
 # ------------------------------------------------------------------------------
 
 TRACK        = 1000
-WIRE         = 400
+WIRE         = 300
 RAIL         = 3000
 BANK_GAP     = 4000
 OUTER        = 16000
-SIDE         = 10000
+SIDE         = 13000
 CENTER       = 22000
 RESISTOR_GAP = 3000
 ESCAPE       = 1000
+CLEARANCE    = 3500
 
 CODES = ["b0", "b1", "b2", "b3", "b4", "b0_n", "b1_n", "b2_n", "b3_n", "b4_n"]
 
@@ -325,10 +346,11 @@ SECTIONS = [
      "source_p": "a1p", "source_n": "a1n", "ibias": "ibias1", "name": "1"},
 ]
 
-# tracks of the middle channel, bottom up; a-nets keep one track each across both sections
-LOWER_TRACKS = ["damp_n", "damp_p", "sum_n", "sum_p", "out_n", "out_p", "a1p", "a1n", "a2p", "a2n"]
-UPPER_TRACKS = ["out_n", "out_p", "sum_n", "sum_p", "a1p", "a1n", "a2p", "a2n", "vss"]
-SIDE_TRACKS  = ["vss", "out_n", "out_p", "sum_n", "sum_p", "en", "vcm"]
+# middle channel tracks, bottom up; the a-nets keep one track each across both sections
+LOWER_TRACKS  = ["vss", "vdd", "damp_n", "damp_p", "sum_n", "sum_p", "out_n", "out_p",
+                 "a1p", "a1n", "a2p", "a2n"]
+UPPER_TRACKS  = ["out_n", "out_p", "sum_n", "sum_p", "a1p", "a1n", "a2p", "a2n", "vss", "vdd"]
+SIDE_TRACKS   = ["vss", "vdd", "out_n", "out_p", "sum_n", "sum_p", "vcm", "en"]
 CENTER_TRACKS = ["a1p", "a1n", "a2p", "a2n", "en", "vcm"] + CODES
 
 OTA_ROLES = {"inp": "sum_p", "inn": "sum_n", "outp": "out_p", "outn": "out_n"}
@@ -339,7 +361,7 @@ def first_pin(pins, name):
 
 
 class Trunks:
-    # horizontal Metal3 trunks that grow to cover every tap
+    # horizontal Metal3 trunks, each grown over all of its taps
     def __init__(self):
         self.spans = {}
 
@@ -382,6 +404,8 @@ def main():
     bank_box = bank.bbox().transformed(upright)
     bank_width, bank_height = bank_box.width(), bank_box.height()
     ota_box = ota.bbox()
+    band = [first_pin(ota_pins, name)[1].center().y for name in OTA_ROLES]
+    band_centre = (min(band) + max(band)) // 2 - ota_box.bottom
 
     # vertical plan
     vss_bottom    = RAIL // 2
@@ -389,21 +413,24 @@ def main():
     en_y          = vdd_bottom + RAIL // 2 + TRACK
     vcm_y         = en_y + TRACK
     code_bottom_y = {code: vcm_y + (index + 1) * TRACK for index, code in enumerate(CODES)}
-    lower_row     = code_bottom_y[CODES[-1]] + 2000
+    lower_row     = code_bottom_y[CODES[-1]] + CLEARANCE
     middle        = lower_row + bank_height
-    lower_y       = {name: middle + 2000 + index * TRACK for index, name in enumerate(LOWER_TRACKS)}
+    lower_y       = {name: middle + CLEARANCE + index * TRACK for index, name in enumerate(LOWER_TRACKS)}
     resistor_y    = lower_y[LOWER_TRACKS[-1]] + 1500
-    upper_base    = resistor_y + max(pair_box.height(), damping_box.height()) + 1500
+    row_height    = max(pair_box.height(), damping_box.height())
+    upper_base    = resistor_y + row_height + 1500
     upper_y       = {name: upper_base + index * TRACK for index, name in enumerate(UPPER_TRACKS)}
-    upper_row     = upper_y[UPPER_TRACKS[-1]] + 2000
+    upper_row     = upper_y[UPPER_TRACKS[-1]] + CLEARANCE
     top_channel   = upper_row + bank_height
-    code_top_y    = {code: top_channel + 2000 + index * TRACK for index, code in enumerate(CODES)}
+    code_top_y    = {code: top_channel + CLEARANCE + index * TRACK for index, code in enumerate(CODES)}
     vdd_top       = code_top_y[CODES[-1]] + TRACK + RAIL // 2
     vss_top       = vdd_top + RAIL + TRACK
     height        = vss_top + RAIL // 2
-    ota_y         = (middle + upper_row - ota_box.height()) // 2
+
+    # the OTA's signal pins face the resistor row, where the side channel has no trunks
+    ota_y = resistor_y + row_height // 2 - band_centre
     if ota_y < lower_row or ota_y + ota_box.height() > top_channel:
-        raise RuntimeError("posy_ota is taller than the two bank rows")
+        raise RuntimeError("posy_ota does not fit beside the two bank rows")
 
     # horizontal plan of the left section; the right one is its mirror image
     ota_x         = OUTER
@@ -412,8 +439,8 @@ def main():
     quad_width    = 2 * bank_width + BANK_GAP
     section_width = quad_x + quad_width
     width         = 2 * section_width + CENTER
-    side_track    = {name: side_x + 2000 + index * TRACK for index, name in enumerate(SIDE_TRACKS)}
-    outer_track   = [OUTER - 2000 - index * TRACK for index in range(6)]
+    side_track    = {name: side_x + 3000 + index * TRACK for index, name in enumerate(SIDE_TRACKS)}
+    outer_track   = [OUTER - 3000 - index * TRACK for index in range(5)]
     center_track  = {name: section_width + 3000 + index * TRACK for index, name in enumerate(CENTER_TRACKS)}
 
     def real_x(x):
@@ -427,9 +454,9 @@ def main():
         drawing.vbar(top, METAL4, x, min(points) - width // 2, max(points) + width // 2, width)
 
     def escape(spec, box, direction, length=ESCAPE):
-        # extends a pin beyond its cell edge and climbs to Metal3 and Metal4
+        # carries a pin past its cell's edge and climbs to Metal4 there
         centre = box.center()
-        half = min(200, box.width() // 2, box.height() // 2)
+        half = min(150, box.width() // 2, box.height() // 2)
         if direction in ("left", "right"):
             sign = -1 if direction == "left" else 1
             edge = box.left if direction == "left" else box.right
@@ -458,7 +485,7 @@ def main():
             return ("lower", role) if role.startswith("a") else ("lower", name, role)
 
         def upper_key(role):
-            return ("upper", role) if role.startswith("a") or role == "vss" else ("upper", name, role)
+            return ("upper", role) if role.startswith("a") else ("upper", name, role)
 
         side_points = {role: [] for role in SIDE_TRACKS}
 
@@ -467,42 +494,42 @@ def main():
         # ----------------------------------------------------------------------
         right_column = quad_x + bank_width + BANK_GAP
         banks = [
-            ("feedback_p", upright, quad_x,       upper_row, "out_n",  "sum_p"),
-            ("feedback_n", upright, right_column, upper_row, "out_p",  "sum_n"),
-            ("input_n",    flipped, quad_x,       lower_row, "damp_n", "sum_n"),
-            ("input_p",    flipped, right_column, lower_row, "damp_p", "sum_p"),
+            (upright, quad_x,       upper_row, "out_n",  "sum_p"),
+            (upright, right_column, upper_row, "out_p",  "sum_n"),
+            (flipped, quad_x,       lower_row, "damp_n", "sum_n"),
+            (flipped, right_column, lower_row, "damp_p", "sum_p"),
         ]
-        for label, orientation, x, y, drive, virtual_ground in banks:
+        for orientation, x, y, drive, virtual_ground in banks:
             trans = placement(bank, orientation, x, y)
             drawing.place(top, bank, trans)
+            placed = bank.bbox().transformed(trans)
             upper = y == upper_row
-            for pin_name, role in (("drive", drive), ("vg", virtual_ground)):
-                spec, box = first_pin(bank_pins, pin_name)
-                box = box.transformed(trans)
-                stub_x, stub_y = escape(spec, box, "bottom" if upper else "top")
+            inward = "bottom" if upper else "top"
+            outward = "top" if upper else "bottom"
+            roles = {"drive": drive, "vg": virtual_ground, "vdd": "vdd", "vss": "vss"}
+            entries = [(pin_name, box.transformed(trans)) for pin_name in roles
+                       for _, box in bank_pins[pin_name]]
+            depth = staggered(entries, lambda box: box.center().x)
+            for pin_name, box in entries:
+                spec = first_pin(bank_pins, pin_name)[0]
+                if not on_edge(placed, box, inward):
+                    raise RuntimeError("posy_bank pin %s is not beside vg" % pin_name)
+                stub_x, stub_y = escape(spec, box, inward, depth[pin_name])
+                role = roles[pin_name]
                 track = upper_y[role] if upper else lower_y[role]
                 vertical(stub_x, [stub_y, track])
                 tap(upper_key(role) if upper else lower_key(role), stub_x, track)
 
-            for code in CODES:
-                spec, box = first_pin(bank_pins, code)
-                box = box.transformed(trans)
-                stub_x, stub_y = escape(spec, box, "top" if upper else "bottom")
+            entries = [(code, first_pin(bank_pins, code)[1].transformed(trans)) for code in CODES]
+            depth = staggered(entries, lambda box: box.center().x)
+            for code, box in entries:
+                spec = first_pin(bank_pins, code)[0]
+                if not on_edge(placed, box, outward):
+                    raise RuntimeError("posy_bank pin %s is not on the code edge" % code)
+                stub_x, stub_y = escape(spec, box, outward, depth[code])
                 track = code_top_y[code] if upper else code_bottom_y[code]
                 vertical(stub_x, [stub_y, track])
                 tap(("code", code, track), stub_x, track)
-
-            for supply in ("vdd", "vss"):
-                for spec, box in bank_pins[supply]:
-                    box = box.transformed(trans)
-                    side = edge_of(bank.bbox().transformed(trans), box)
-                    stub_x, stub_y = escape(spec, box, side)
-                    if upper:
-                        track = vdd_top if supply == "vdd" else vss_top
-                    else:
-                        track = vdd_bottom if supply == "vdd" else vss_bottom
-                    vertical(stub_x, [stub_y, track])
-                    tap(("rail", supply, track), stub_x, track)
 
         # ----------------------------------------------------------------------
         # Resistors
@@ -510,6 +537,19 @@ def main():
         row = [("damping", "n"), ("pair", "feedback"), ("pair", "input"), ("damping", "p")]
         row_width = 2 * damping_box.width() + 2 * pair_box.width() + 3 * RESISTOR_GAP
         x = quad_x + (quad_width - row_width) // 2
+
+        def drop(point, role):
+            track = lower_y[role]
+            drawing.box(top, METAL2, point.x - 150, point.y, point.x + 150, track - 200)
+            drawing.via(top, VIA2, point.x, track)
+            trunks.tap(lower_key(role), track, real_x(point.x))
+
+        def climb(point, role):
+            track = upper_y[role]
+            drawing.box(top, METAL2, point.x - 150, point.y, point.x + 150, track + 200)
+            drawing.via(top, VIA2, point.x, track)
+            trunks.tap(upper_key(role), track, real_x(point.x))
+
         for kind, which in row:
             if kind == "pair":
                 trans = pya.Trans(x - pair_box.left, resistor_y - pair_box.bottom)
@@ -520,34 +560,20 @@ def main():
                     ends = {"a_start": net("in_p"), "a_end": "sum_p",
                             "b_start": net("in_n"), "b_end": "sum_n"}
                 for terminal, role in ends.items():
-                    point = trans.trans(pya.Point(*pair_terminals[terminal]))
-                    track = lower_y[role]
-                    drawing.box(top, METAL2, point.x - 150, point.y, point.x + 150, track - 200)
-                    drawing.via(top, VIA2, point.x, track)
-                    trunks.tap(lower_key(role), track, real_x(point.x))
-                ring = trans.trans(pya.Point(pair_box.left + RING_WIDTH // 2, pair_box.top - RING_WIDTH // 2))
+                    drop(trans.trans(pya.Point(*pair_terminals[terminal])), role)
                 box = pair_box
             else:
                 trans = pya.Trans(x - damping_box.left, resistor_y - damping_box.bottom)
                 drawing.place(top, damping, trans)
-                bottom = trans.trans(pya.Point(*damping_terminals["bottom"]))
-                upper_end = trans.trans(pya.Point(*damping_terminals["top"]))
-                damp_role = "damp_" + which
-                source = net("source_" + which)
-                drawing.box(top, METAL2, bottom.x - 150, bottom.y, bottom.x + 150, lower_y[damp_role] - 200)
-                drawing.via(top, VIA2, bottom.x, lower_y[damp_role])
-                trunks.tap(lower_key(damp_role), lower_y[damp_role], real_x(bottom.x))
-                drawing.box(top, METAL2, upper_end.x - 150, upper_end.y, upper_end.x + 150, upper_y[source] + 200)
-                drawing.via(top, VIA2, upper_end.x, upper_y[source])
-                trunks.tap(upper_key(source), upper_y[source], real_x(upper_end.x))
-                ring = trans.trans(pya.Point(damping_box.left + RING_WIDTH // 2, damping_box.top - RING_WIDTH // 2))
+                drop(trans.trans(pya.Point(*damping_terminals["bottom"])), "damp_" + which)
+                climb(trans.trans(pya.Point(*damping_terminals["top"])), net("source_" + which))
                 box = damping_box
 
-            # ring to the vss track above the row
+            # substrate ring to the vss track above the row
+            ring = trans.trans(pya.Point(box.left + RING_WIDTH // 2, box.top - RING_WIDTH // 2))
             drawing.via(top, VIA1, ring.x, ring.y)
-            drawing.box(top, METAL2, ring.x - 150, ring.y - 150, ring.x + 150, upper_y["vss"] + 200)
-            drawing.via(top, VIA2, ring.x, upper_y["vss"])
-            trunks.tap(upper_key("vss"), upper_y["vss"], real_x(ring.x))
+            drawing.box(top, METAL1, ring.x - 150, ring.y - 150, ring.x + 150, ring.y + 150)
+            climb(pya.Point(ring.x, ring.y - 150), "vss")
             x += box.width() + RESISTOR_GAP
 
         # ----------------------------------------------------------------------
@@ -556,60 +582,67 @@ def main():
         trans = pya.Trans(ota_x - ota_box.left, ota_y - ota_box.bottom)
         drawing.place(top, ota, trans)
         placed = ota_box.transformed(trans)
-        crossing = placed.top + 2000
-        outer_index = 0
-        for pin_name, role in OTA_ROLES.items():
-            spec, box = first_pin(ota_pins, pin_name)
-            box = box.transformed(trans)
-            side = edge_of(placed, box)
-            stub_x, stub_y = escape(spec, box, side)
-            if side == "right":
-                drawing.route(top, [(stub_x, stub_y), (side_track[role], stub_y)])
-                side_points[role].append(stub_y)
-                if role.startswith("out"):
-                    drawing.route(top, [(side_track[role], crossing), (0, crossing)])
-                    side_points[role].append(crossing)
-                    drawing.label(top, METAL3, 150, crossing, net(role))
-                    crossing += TRACK
-            else:
-                outer = outer_track[outer_index]
-                outer_index += 1
-                drawing.route(top, [(stub_x, stub_y), (outer, stub_y), (outer, crossing),
-                                    (side_track[role], crossing)])
-                side_points[role].append(crossing)
-                crossing += TRACK
-                if role.startswith("out"):
-                    drawing.route(top, [(outer, stub_y), (0, stub_y)])
-                    drawing.label(top, METAL3, 150, stub_y, net(role))
+        entries = [(pin_name, first_pin(ota_pins, pin_name)[1].transformed(trans))
+                   for pin_name in list(OTA_ROLES) + ["ibias", "vcm", "en"]]
+        depth = {}
+        for side in ("left", "right"):
+            depth.update(staggered([entry for entry in entries if edge_of(placed, entry[1]) == side],
+                                   lambda box: box.center().y))
 
-        for pin_name in ("ibias", "vcm", "en"):
-            spec, box = first_pin(ota_pins, pin_name)
-            box = box.transformed(trans)
+        crossing = placed.bottom - 2000
+        outer_index = 0
+        for pin_name, box in entries:
+            spec = first_pin(ota_pins, pin_name)[0]
             side = edge_of(placed, box)
-            stub_x, stub_y = escape(spec, box, side)
+            if side not in ("left", "right"):
+                raise RuntimeError("posy_ota pin %s is not on a side edge" % pin_name)
+            stub_x, stub_y = escape(spec, box, side, depth[pin_name])
+
             if pin_name == "ibias":
                 if side != "left":
                     raise RuntimeError("ibias is expected on the outer edge of posy_ota")
-                drawing.route(top, [(stub_x, stub_y), (0, stub_y)])
+                drawing.route(top, [(stub_x, stub_y), (0, stub_y)], WIRE)
                 drawing.label(top, METAL3, 150, stub_y, net("ibias"))
                 continue
-            track = en_y if pin_name == "en" else vcm_y
-            if side == "left":
+
+            if pin_name in ("vcm", "en"):
+                track = en_y if pin_name == "en" else vcm_y
+                if side == "left":
+                    column = outer_track[outer_index]
+                    outer_index += 1
+                else:
+                    column = side_track[pin_name]
+                drawing.route(top, [(stub_x, stub_y), (column, stub_y), (column, track)], WIRE)
+                trunks.tap((pin_name,), track, real_x(column))
+                drawing.via(top, VIA3, column, track)
+                continue
+
+            role = OTA_ROLES[pin_name]
+            if side == "right":
+                drawing.route(top, [(stub_x, stub_y), (side_track[role], stub_y)], WIRE)
+                side_points[role].append(stub_y)
+                if role.startswith("out"):
+                    drawing.route(top, [(side_track[role], crossing), (0, crossing)], WIRE)
+                    side_points[role].append(crossing)
+                    drawing.label(top, METAL3, 150, crossing, net(role))
+                    crossing -= TRACK
+            else:
                 column = outer_track[outer_index]
                 outer_index += 1
-            else:
-                column = side_track[pin_name]
-            drawing.route(top, [(stub_x, stub_y), (column, stub_y), (column, track)])
-            trunks.tap((pin_name,), track, real_x(column))
-            drawing.via(top, VIA3, column, track)
+                drawing.route(top, [(stub_x, stub_y), (column, stub_y), (column, crossing),
+                                    (side_track[role], crossing)], WIRE)
+                side_points[role].append(crossing)
+                crossing -= TRACK
+                if role.startswith("out"):
+                    drawing.route(top, [(column, stub_y), (0, stub_y)], WIRE)
+                    drawing.label(top, METAL3, 150, stub_y, net(role))
 
         # supply straps beside the OTA, from its rails to the channel rails
         for supply, rail in (("vdd", vdd_top), ("vss", vss_bottom)):
             for spec, box in ota_pins[supply]:
                 box = box.transformed(trans)
-                for side, column in (("left", ota_x - 1000), ("right", side_x + 1000)):
-                    edge = box.left if side == "left" else box.right
-                    reach = column - 300 if side == "left" else column + 300
+                for column, edge in ((ota_x - 1000, box.left), (side_x + 1000, box.right)):
+                    reach = column - 300 if column < edge else column + 300
                     drawing.box(top, spec, reach, box.bottom, edge, box.top)
                     drawing.via_stack(top, column, box.center().y, spec, METAL4)
                     vertical(column, [box.center().y, rail], 1000)
@@ -618,7 +651,8 @@ def main():
         # ----------------------------------------------------------------------
         # Side channel
         # ----------------------------------------------------------------------
-        side_points["vss"] += [upper_y["vss"], vss_bottom]
+        side_points["vss"] += [lower_y["vss"], upper_y["vss"], vss_bottom]
+        side_points["vdd"] += [lower_y["vdd"], upper_y["vdd"], vdd_top]
         for role in ("sum_p", "sum_n", "out_p", "out_n"):
             side_points[role] += [lower_y[role], upper_y[role]]
         for role, points in side_points.items():
@@ -628,23 +662,21 @@ def main():
             vertical(column, points)
             for y in points:
                 drawing.via(top, VIA3, column, y)
-                if y == vss_bottom:
-                    trunks.tap(("rail", "vss", vss_bottom), y, real_x(column))
-                elif role != "vss" and y == lower_y[role]:
+                if y in (vss_bottom, vdd_top):
+                    continue
+                if y == lower_y.get(role):
                     trunks.tap(lower_key(role), y, real_x(column))
                 elif y == upper_y.get(role):
                     trunks.tap(upper_key(role), y, real_x(column))
 
         # supply links in the outer channel
-        for supply, x1, low, high in (("vdd", 1000, vdd_bottom, vdd_top), ("vss", 5000, vss_bottom, vss_top)):
-            drawing.box(top, METAL4, x1, low - RAIL // 2, x1 + RAIL, high + RAIL // 2)
+        for supply, left, low, high in (("vdd", 1000, vdd_bottom, vdd_top),
+                                        ("vss", 5000, vss_bottom, vss_top)):
+            drawing.box(top, METAL4, left, low - RAIL // 2, left + RAIL, high + RAIL // 2)
             for y in (low, high):
-                for step in range(3):
-                    drawing.via(top, VIA3, x1 + 700 + step * 800, y - 800)
-                    drawing.via(top, VIA3, x1 + 700 + step * 800, y)
-                    drawing.via(top, VIA3, x1 + 700 + step * 800, y + 800)
-                trunks.tap(("rail", supply, y), y, real_x(x1))
-                trunks.tap(("rail", supply, y), y, real_x(x1 + RAIL))
+                for column in range(3):
+                    for row in (-1, 0, 1):
+                        drawing.via(top, VIA3, left + 700 + column * 800, y + row * 800)
 
     drawing.frame = pya.Trans()
 
@@ -653,24 +685,20 @@ def main():
     # --------------------------------------------------------------------------
     for name in ("a1p", "a1n", "a2p", "a2n"):
         column = center_track[name]
-        points = [0, lower_y[name], upper_y[name]]
-        vertical(column, points)
+        vertical(column, [0, lower_y[name], upper_y[name]])
         for y, key in ((lower_y[name], ("lower", name)), (upper_y[name], ("upper", name))):
-            drawing.via(top, VIA3, column, y)
-            trunks.tap(key, y, column)
+            tap(key, column, y)
         drawing.label(top, METAL4, column, 150, name)
     for name, track in (("en", en_y), ("vcm", vcm_y)):
         column = center_track[name]
         vertical(column, [0, track])
-        drawing.via(top, VIA3, column, track)
-        trunks.tap((name,), track, column)
+        tap((name,), column, track)
         drawing.label(top, METAL4, column, 150, name)
     for code in CODES:
         column = center_track[code]
         vertical(column, [code_bottom_y[code], height])
         for y in (code_bottom_y[code], code_top_y[code]):
-            drawing.via(top, VIA3, column, y)
-            trunks.tap(("code", code, y), y, column)
+            tap(("code", code, y), column, y)
         drawing.label(top, METAL4, column, height - 150, code)
 
     # --------------------------------------------------------------------------
