@@ -708,6 +708,13 @@ def main():
         drawing.hbar(top, METAL3, 0, width, y, RAIL)
         trunks.spans.pop(("rail", supply, y), None)
     trunks.draw(drawing, top)
+
+    # substrate ring at the cell's edge, tied up to both vss rails
+    drawing.substrate_ring(top, 100, 100, width - 100, height - 100)
+    for y in (350, height - 350):
+        for x in range(10000, width - 5000, 20000):
+            drawing.via_stack(top, x, y, METAL1, METAL3)
+
     drawing.label(top, METAL3, 150, vdd_top, "vdd")
     drawing.label(top, METAL3, 150, vss_bottom, "vss")
 
