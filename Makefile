@@ -25,7 +25,7 @@ DEB_PACKAGES := make patch g++ python3-numpy python3-pytest
 export LIBERTY_TYPICAL LOGIC_DIR PDK_ROOT
 export TMPDIR := /tmp
 
-.PHONY: all packages rtl logic test tune signoff check crossings clean
+.PHONY: all packages rtl logic layout test tune signoff check crossings clean
 
 all: rtl logic
 
@@ -68,6 +68,25 @@ $(LOGIC_DIR)/posy_search.v: rtl/posy_search.sv scripts/synth_logic.tcl
 
 $(LOGIC_DIR)/power.spice: $(LOGIC_DIR)/posy_search.v scripts/logic_power.tcl
 	sta -no_init -no_splash -exit scripts/logic_power.tcl
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# posy_wave_series reads the OTA and bank GDS, so their scripts run first.
+
+GDS_DIR := build/gds
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+
+layout: $(GDS_DIR)/posy_wave_series.gds
+
+$(GDS_DIR)/posy_ota.gds: layout/posy_ota.py
+	$(KLAYOUT) $<
+
+$(GDS_DIR)/posy_bank.gds: layout/posy_bank.py
+	$(KLAYOUT) $<
+
+$(GDS_DIR)/posy_wave_series.gds: layout/posy_wave_series.py $(GDS_DIR)/posy_ota.gds $(GDS_DIR)/posy_bank.gds
+	$(KLAYOUT) $<
 
 # ------------------------------------------------------------------------------
 # Main job: the whole filter tunes itself at the typical corner

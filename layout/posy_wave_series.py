@@ -10,25 +10,24 @@ import pya
 # Layers and rules
 # ------------------------------------------------------------------------------
 
-ACTIV     = (1, 0)
-GATPOLY   = (5, 0)
-CONT      = (6, 0)
-METAL1    = (8, 0)
-NSD       = (7, 0)
-PSD       = (14, 0)
-EXTBLOCK  = (111, 0)
-VIA1      = (19, 0)
-METAL2    = (10, 0)
-VIA2      = (29, 0)
-METAL3    = (30, 0)
-VIA3      = (49, 0)
-METAL4    = (50, 0)
-PIN       = {METAL1: (8, 2),  METAL2: (10, 2),  METAL3: (30, 2),  METAL4: (50, 2)}
-TEXT      = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
+ACTIV      = (1, 0)
+CONT       = (6, 0)
+NSD        = (7, 0)
+METAL1     = (8, 0)
+METAL2     = (10, 0)
+PSD        = (14, 0)
+VIA1       = (19, 0)
+VIA2       = (29, 0)
+METAL3     = (30, 0)
+VIA3       = (49, 0)
+METAL4     = (50, 0)
+EXTBLOCK   = (111, 0)
+PIN        = {METAL1: (8, 2),  METAL2: (10, 2),  METAL3: (30, 2),  METAL4: (50, 2)}
+TEXT       = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
+BY_NUMBER  = {8: METAL1, 10: METAL2, 30: METAL3, 50: METAL4}
 
-VIA_SIZE  = 190
-VIA_SPACE = 220
-CONT_SIZE = 160
+VIA_SIZE   = 190
+CONT_SIZE  = 160
 CONT_PITCH = 340
 
 # ------------------------------------------------------------------------------
@@ -37,16 +36,16 @@ CONT_PITCH = 340
 
 # Each 240 kOhm resistor is 16 series units. Magic reports each unit's body
 # length, and netgen adds the lengths of series units back to one device.
-UNIT_LENGTH   = 10.14
+UNIT_LENGTH    = 10.14
 DAMPING_LENGTH = 8.01
-UNIT_PITCH    = 1400
-UNITS         = 16
-HEAD          = 280
-INNER_ROW     = 280
-OUTER_ROW     = 1080
-STUB_HALF     = 200
-RING_WIDTH    = 500
-RING_GAP      = 1200
+UNITS          = 16
+UNIT_PITCH     = 1400
+HEAD           = 280
+INNER_ROW      = 280
+OUTER_ROW      = 1080
+STUB_HALF      = 200
+RING_WIDTH     = 500
+RING_GAP       = 1200
 
 
 def um(value):
@@ -72,12 +71,7 @@ class Drawing:
     def box(self, cell, spec, x1, y1, x2, y2):
         cell.shapes(self.layer(spec)).insert(pya.Box(x1, y1, x2, y2).transformed(self.frame))
 
-    def via1(self, cell, x, y):
-        half = VIA_SIZE // 2
-        self.box(cell, VIA1, x - half, y - half, x + half, y + half)
-
     def via_stack(self, cell, x, y, bottom, top, pad=400):
-        # square pads with vias centred, Metal1 to Metal4
         order = [METAL1, METAL2, METAL3, METAL4]
         vias = [VIA1, VIA2, VIA3]
         low, high = order.index(bottom), order.index(top)
@@ -87,7 +81,7 @@ class Drawing:
         for index in range(low, high + 1):
             self.box(cell, order[index], x - pad // 2, y - pad // 2, x + pad // 2, y + pad // 2)
 
-    def route(self, cell, points, width=400):
+    def route(self, cell, points, width):
         # horizontal runs on Metal3, vertical runs on Metal4, a Via3 at each bend
         half = width // 2
         for (x1, y1), (x2, y2) in zip(points, points[1:]):
@@ -201,7 +195,7 @@ def resistor_pair(drawing, name):
                     else:
                         drawing.box(cell, METAL1, centre(index) - STUB_HALF, -150,
                                     centre(index) + STUB_HALF, y - 145)
-                drawing.via1(cell, centre(index), y)
+                drawing.via(cell, VIA1, centre(index), y)
             drawing.hbar(cell, METAL2, centre(chain[step]) - 145, centre(chain[step + 1]) + 145, y, 260)
 
         for end, index in (("start", chain[0]), ("end", chain[-1])):
@@ -209,7 +203,7 @@ def resistor_pair(drawing, name):
             if row == OUTER_ROW:
                 drawing.box(cell, METAL1, centre(index) - STUB_HALF, -150,
                             centre(index) + STUB_HALF, y - 145)
-            drawing.via1(cell, centre(index), y)
+            drawing.via(cell, VIA1, centre(index), y)
             drawing.box(cell, METAL2, centre(index) - 150, y + 145, centre(index) + 150, ring_bottom)
             terminals[side + "_" + end] = (centre(index), ring_bottom)
 
@@ -239,8 +233,8 @@ def damping_resistor(drawing, name):
     drawing.substrate_ring(cell, ring_left, ring_bottom, ring_right, ring_top)
 
     # both ends leave on Metal2 over the ring
-    drawing.via1(cell, 500, -HEAD)
-    drawing.via1(cell, 500, length + HEAD)
+    drawing.via(cell, VIA1, 500, -HEAD)
+    drawing.via(cell, VIA1, 500, length + HEAD)
     drawing.box(cell, METAL2, 350, -HEAD + 145, 650, ring_bottom)
     drawing.box(cell, METAL2, 350, length + HEAD - 145, 650, ring_top)
     terminals = {"bottom": (500, ring_bottom), "top": (500, ring_top)}
@@ -250,9 +244,6 @@ def damping_resistor(drawing, name):
 # ------------------------------------------------------------------------------
 # Sub-cells
 # ------------------------------------------------------------------------------
-
-METALS = {8: METAL1, 10: METAL2, 30: METAL3, 50: METAL4}
-
 
 def load_cell(layout, path, name):
     # a separate read keeps the sub-cells' own child names from merging
@@ -267,13 +258,13 @@ def read_pins(layout, cell):
     pins = {}
     for index in layout.layer_indexes():
         info = layout.get_info(index)
-        if info.layer not in METALS or info.datatype not in (0, 2, 25):
+        if info.layer not in BY_NUMBER or info.datatype not in (0, 2, 25):
             continue
         for shape in cell.shapes(index).each():
             if not shape.is_text():
                 continue
             point = shape.text_pos
-            spec = METALS[info.layer]
+            spec = BY_NUMBER[info.layer]
             box = None
             for purpose in (PIN[spec], spec):
                 for candidate in cell.shapes(layout.layer(*purpose)).each_touching(
