@@ -150,7 +150,7 @@ def rhigh(layout, length):
 # ------------------------------------------------------------------------------
 
 def pair_columns():
-    # common centroid: the two halves mirror, p and n alternate unit by unit
+    # common centroid, the two halves mirrored and p and n alternating unit by unit
     first = [("a" if index % 2 == 0 else "b") for index in range(UNITS)]
     second = [("b" if index % 2 == 0 else "a") for index in range(UNITS)]
     return ["dummy"] + first + second + ["dummy"]
@@ -324,6 +324,7 @@ SIDE         = 13000
 CENTER       = 22000
 RESISTOR_GAP = 3000
 ESCAPE       = 1000
+EDGE         = WIRE // 2
 CLEARANCE    = 3500
 
 CODES = ["b0", "b1", "b2", "b3", "b4", "b0_n", "b1_n", "b2_n", "b3_n", "b4_n"]
@@ -337,7 +338,7 @@ SECTIONS = [
      "source_p": "a1p", "source_n": "a1n", "ibias": "ibias1", "name": "1"},
 ]
 
-# middle channel tracks, bottom up; the a-nets keep one track each across both sections
+# middle channel tracks, bottom up, where each a-net keeps its own track across both sections
 LOWER_TRACKS  = ["vss", "vdd", "damp_n", "damp_p", "sum_n", "sum_p", "out_n", "out_p",
                  "a1p", "a1n", "a2p", "a2n"]
 UPPER_TRACKS  = ["out_n", "out_p", "sum_n", "sum_p", "a1p", "a1n", "a2p", "a2n", "vss", "vdd"]
@@ -423,7 +424,7 @@ def main():
     if ota_y < lower_row or ota_y + ota_box.height() > top_channel:
         raise RuntimeError("posy_ota does not fit beside the two bank rows")
 
-    # horizontal plan of the left section; the right one is its mirror image
+    # horizontal plan of the left section, whose mirror image is the right one
     ota_x         = OUTER
     side_x        = ota_x + ota_box.width()
     quad_x        = side_x + SIDE
@@ -592,7 +593,7 @@ def main():
             if pin_name == "ibias":
                 if side != "left":
                     raise RuntimeError("ibias is expected on the outer edge of posy_ota")
-                drawing.route(top, [(stub_x, stub_y), (0, stub_y)], WIRE)
+                drawing.route(top, [(stub_x, stub_y), (EDGE, stub_y)], WIRE)
                 drawing.label(top, METAL3, 150, stub_y, net("ibias"))
                 continue
 
@@ -613,7 +614,7 @@ def main():
                 drawing.route(top, [(stub_x, stub_y), (side_track[role], stub_y)], WIRE)
                 side_points[role].append(stub_y)
                 if role.startswith("out"):
-                    drawing.route(top, [(side_track[role], crossing), (0, crossing)], WIRE)
+                    drawing.route(top, [(side_track[role], crossing), (EDGE, crossing)], WIRE)
                     side_points[role].append(crossing)
                     drawing.label(top, METAL3, 150, crossing, net(role))
                     crossing -= TRACK
@@ -625,7 +626,7 @@ def main():
                 side_points[role].append(crossing)
                 crossing -= TRACK
                 if role.startswith("out"):
-                    drawing.route(top, [(column, stub_y), (0, stub_y)], WIRE)
+                    drawing.route(top, [(column, stub_y), (EDGE, stub_y)], WIRE)
                     drawing.label(top, METAL3, 150, stub_y, net(role))
 
         # supply straps beside the OTA, from its rails to the channel rails
@@ -676,18 +677,18 @@ def main():
     # --------------------------------------------------------------------------
     for name in ("a1p", "a1n", "a2p", "a2n"):
         column = center_track[name]
-        vertical(column, [0, lower_y[name], upper_y[name]])
+        vertical(column, [EDGE, lower_y[name], upper_y[name]])
         for y, key in ((lower_y[name], ("lower", name)), (upper_y[name], ("upper", name))):
             tap(key, column, y)
         drawing.label(top, METAL4, column, 150, name)
     for name, track in (("en", en_y), ("vcm", vcm_y)):
         column = center_track[name]
-        vertical(column, [0, track])
+        vertical(column, [EDGE, track])
         tap((name,), column, track)
         drawing.label(top, METAL4, column, 150, name)
     for code in CODES:
         column = center_track[code]
-        vertical(column, [code_bottom_y[code], height])
+        vertical(column, [code_bottom_y[code], height - EDGE])
         for y in (code_bottom_y[code], code_top_y[code]):
             tap(("code", code, y), column, y)
         drawing.label(top, METAL4, column, height - 150, code)
