@@ -13,7 +13,10 @@ PYTHON ?= /usr/bin/python3
 
 COSIM_DIR := build/cosim
 LOGIC_DIR := build/logic
+GDS_DIR   := build/gds
 CONFIG    := signoff/posy_ladder.toml
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GDS       := $(GDS_DIR)/posy_ota.gds $(GDS_DIR)/posy_bank.gds $(GDS_DIR)/posy_wave_series.gds
 CROSSINGS := crossings/posy_crossings.toml
 
 # the code that the search found at slow_cold in the last whole run, forced in
@@ -25,9 +28,9 @@ DEB_PACKAGES := make patch g++ python3-numpy python3-pytest
 export LIBERTY_TYPICAL LOGIC_DIR PDK_ROOT
 export TMPDIR := /tmp
 
-.PHONY: all packages rtl logic layout test tune signoff check crossings clean
+.PHONY: all packages rtl logic layout layout-png test tune signoff check crossings clean
 
-all: rtl logic
+all: rtl logic layout
 
 # ------------------------------------------------------------------------------
 # Packages
@@ -72,21 +75,21 @@ $(LOGIC_DIR)/power.spice: $(LOGIC_DIR)/posy_search.v scripts/logic_power.tcl
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
-# posy_wave_series reads the OTA and bank GDS, so their scripts run first.
+# The kit's PCells run inside KLayout, which finds them through KLAYOUT_PATH.
+# The two-port's script reads the OTA and bank cells that the first two write.
 
-GDS_DIR := build/gds
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+layout: $(GDS)
 
-layout: $(GDS_DIR)/posy_wave_series.gds
+$(GDS_DIR)/%.gds: layout/%.py
+	@mkdir -p $(GDS_DIR)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
+	test -f $@
 
-$(GDS_DIR)/posy_ota.gds: layout/posy_ota.py
-	$(KLAYOUT) $<
+$(GDS_DIR)/posy_wave_series.gds: $(GDS_DIR)/posy_ota.gds $(GDS_DIR)/posy_bank.gds
 
-$(GDS_DIR)/posy_bank.gds: layout/posy_bank.py
-	$(KLAYOUT) $<
-
-$(GDS_DIR)/posy_wave_series.gds: layout/posy_wave_series.py $(GDS_DIR)/posy_ota.gds $(GDS_DIR)/posy_bank.gds
-	$(KLAYOUT) $<
+# the committed picture of the two-port in doc/, remade by hand after a layout change
+layout-png: $(GDS_DIR)/posy_wave_series.gds
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=doc/posy_wave_series.png
 
 # ------------------------------------------------------------------------------
 # Main job: the whole filter tunes itself at the typical corner
@@ -114,8 +117,12 @@ tune: all
 test: packages
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs whole, and any that ends SIGNOFF FAIL fails the target
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 check: all test signoff
 
