@@ -10,6 +10,10 @@
 # and common mode, are then solved from that matrix with every other break
 # closed: the other OTA's ports by the algebra, all other OTAs whole.
 
+# A drawn two-port comes from signoff as one flat netlist with no OTA
+# instance left in it. Its OTAs are then broken net by net, with the same cut
+# as the schematic probe.
+
 import os
 import re
 import subprocess
@@ -22,6 +26,8 @@ ROOT = Path(__file__).resolve().parents[1]
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 TWO_PORTS = ("posy_wave_series", "posy_wave_shunt")
+# cells that the bench takes from $SIGNOFF_NETLIST, extracted where drawn
+GIVEN_CELLS = ("posy_ota", "posy_wave_series")
 LEAF_CELLS = ("posy_bank", "posy_bias", "posy_comparator", "posy_mux")
 EDGE_TARGET_HZ = 116.7e3
 
@@ -146,6 +152,103 @@ def use_probe(text, name, old="posy_ota", probe_for=None, rename=None):
     return "\n".join(lines) + "\n", instances
 
 
+def element_nodes(line):
+    """Nodes of one element line: an X line's up to its master, a MOSFET's
+    four, two for every other element."""
+    words = line.split()
+    kind = words[0][0].lower()
+    if kind == "x":
+        return instance_nodes(line)[0]
+    return words[1:5] if kind == "m" else words[1:3]
+
+
+def defined_cells(text):
+    """Lower-case names of every .subckt in a netlist."""
+    return {line.split()[1].lower() for line in logical_lines(text)
+            if line.split()[0].lower() == ".subckt" and len(line.split()) > 1}
+
+
+def is_flat(text, name, ota="posy_ota"):
+    """Whether a cell holds no instance of the OTA, as an extracted one."""
+    return all(line[0] not in "xX" or instance_nodes(line)[1] != ota for line in subckt_body(text, name)[1:-1])
+
+
+def sense_nets(text, name="posy_ota", port_side="sense"):
+    """Inner nets of the OTA's sense elements on its outputs (cms)."""
+    body = subckt_body(text, name)
+    ports = set(body[0].split()[2:])
+    nets = set()
+    for line in body[1:-1]:
+        nodes = element_nodes(line)
+        if port_side in line.split()[0].lower() and {"outp", "outn"} & set(nodes):
+            nets |= set(nodes) - ports
+    if not nets:
+        raise StabilityError(f"{name}: no {port_side} element on outp or outn")
+    return {net.lower() for net in nets}
+
+
+def ota_outputs(schematic, cell, ota_text, name="posy_ota"):
+    """(instance, outp net, outn net) of every OTA in a two-port schematic."""
+    pins = subckt_body(ota_text, name)[0].split()[2:]
+    found = []
+    for line in subckt_body(schematic, cell)[1:-1]:
+        if line[0] in "xX" and instance_nodes(line)[1] == name:
+            nodes = instance_nodes(line)[0]
+            if len(nodes) != len(pins):
+                raise StabilityError(f"{cell}: {line.split()[0]} has {len(nodes)} nodes, {name} {len(pins)}")
+            net = dict(zip(pins, (node.lower() for node in nodes)))
+            found.append((line.split()[0].lower(), net["outp"], net["outn"]))
+    if not found:
+        raise StabilityError(f"{cell} holds no {name}")
+    return found
+
+
+def probe_flat(text, name, outputs, sense, rename):
+    """A flat two-port with a break at every OTA output; returns its text.
+
+    outputs lists (instance, outp net, outn net, four port numbers). An
+    element moves to the driver side of a break when it has a node on the
+    output net and another on a net of the same instance (xota1_gatep,
+    xota1_nbias), which takes the output stage, the sinks, the off switch and
+    the Miller capacitor. Elements on the instance's sense nets (xota1_cms)
+    stay on the pin, as in probe_ota, and so do the two-port's resistors,
+    banks and the wiring capacitance to every other net."""
+    body = subckt_body(text, name)
+    header = body[0].split()
+    lines = [" ".join([".subckt", rename] + header[2:])]
+    moved = {(instance, net): 0 for instance, outp, outn, _ in outputs for net in (outp, outn)}
+    for line in body[1:-1]:
+        words = line.split()
+        count = len(element_nodes(line))
+        nodes = [word.lower() for word in words[1:1 + count]]
+        for instance, outp, outn, _ in outputs:
+            own = {node for node in nodes if node.startswith(instance + "_")}
+            if not own or own & {f"{instance}_{net}" for net in sense}:
+                continue
+            for pin, net in (("outp", outp), ("outn", outn)):
+                if net in nodes:
+                    words[1:1 + count] = [f"{instance}_{pin}_drv" if node == net else word
+                                          for node, word in zip(nodes, words[1:1 + count])]
+                    moved[(instance, net)] += 1
+        lines.append(" ".join(words))
+    for (instance, net), number in moved.items():
+        if number == 0:
+            raise StabilityError(f"{name}: nothing of {instance} drives {net}")
+
+    for instance, outp, outn, ports in outputs:
+        if len(ports) != 4:
+            raise StabilityError(f"{instance}: four port numbers needed, not {len(ports)}")
+        series_p, series_n, shunt_p, shunt_n = ports
+        lines += [
+            f"Vbreak_{instance}_p {outp} {instance}_outp_drv dc 0 portnum {series_p} z0={SERIES_Z0:g}",
+            f"Vbreak_{instance}_n {outn} {instance}_outn_drv dc 0 portnum {series_n} z0={SERIES_Z0:g}",
+            f"Vshunt_{instance}_p {outp} 0 dc 0 portnum {shunt_p} z0={SHUNT_Z0:g}",
+            f"Vshunt_{instance}_n {outn} 0 dc 0 portnum {shunt_n} z0={SHUNT_Z0:g}",
+        ]
+    lines.append(f".ends {rename}")
+    return "\n".join(lines) + "\n"
+
+
 def ladder_two_ports(text):
     """Instance names of the two-ports in posy_ladder."""
     found = []
@@ -266,15 +369,24 @@ def circuit_text(header, netlist, ported=None):
     stays whole, its loops closed. ngspice's S-parameter run grows as the
     factorial of its port count (8 ports: 3.5 s for 31 frequencies on a toy
     circuit; 24 ports: no end after 17 minutes), so one two-port, 8 ports, is
-    probed at a time. With ported None no OTA is probed."""
+    probed at a time. With ported None no OTA is probed.
+
+    The OTA and posy_wave_series come from netlist, which holds the extracted
+    two-port once it is drawn; the other cells come from cells/."""
     cells = ROOT / "cells"
-    ota = (Path(netlist)).read_text()
+    given = Path(netlist).read_text()
+    defined = defined_cells(given)
+    for cell in GIVEN_CELLS:
+        if cell not in defined:
+            raise StabilityError(f"{netlist} holds no .subckt {cell}; the bench's cell must list it")
+
     parts = [f"* posy-ladder loop gain\n.include {header}\n.include {STDCELL}\n"]
-    parts.append(ota)
+    parts.append(given)
     for leaf in LEAF_CELLS:
         parts.append((cells / f"{leaf}.spice").read_text())
     for cell in TWO_PORTS:
-        parts.append((cells / f"{cell}.spice").read_text())
+        if cell not in defined:
+            parts.append((cells / f"{cell}.spice").read_text())
 
     ladder = (cells / "posy_ladder.spice").read_text().replace("$ROOT", str(ROOT))
     two_ports = dict(ladder_two_ports(ladder))
@@ -285,15 +397,25 @@ def circuit_text(header, netlist, ported=None):
     if ported is not None:
         cell = two_ports[ported]
         copy = f"{cell}__{ported}"
-        text, otas = use_probe((cells / f"{cell}.spice").read_text(), cell,
-                               probe_for=lambda ota_instance: f"posy_ota_probe__{ota_instance}",
-                               rename=copy)
-        parts.append(text)
-        for ota_instance in otas:
-            first = 4 * len(placements) + 1
-            ports = (first, first + 1, first + 2, first + 3)
-            parts.append(probe_ota(ota, ports, probe=f"posy_ota_probe__{ota_instance}"))
-            placements.append((f"xdut.{ported}.{ota_instance}", ports))
+        source = given if cell in defined else (cells / f"{cell}.spice").read_text()
+        if is_flat(source, cell):
+            outputs = []
+            for ota_instance, outp, outn in ota_outputs((cells / f"{cell}.spice").read_text(), cell, given):
+                first = 4 * len(placements) + 1
+                ports = (first, first + 1, first + 2, first + 3)
+                outputs.append((ota_instance, outp, outn, ports))
+                placements.append((f"xdut.{ported}.{ota_instance}", ports))
+            parts.append(probe_flat(source, cell, outputs, sense_nets(given), copy))
+        else:
+            text, otas = use_probe(source, cell,
+                                   probe_for=lambda ota_instance: f"posy_ota_probe__{ota_instance}",
+                                   rename=copy)
+            parts.append(text)
+            for ota_instance in otas:
+                first = 4 * len(placements) + 1
+                ports = (first, first + 1, first + 2, first + 3)
+                parts.append(probe_ota(given, ports, probe=f"posy_ota_probe__{ota_instance}"))
+                placements.append((f"xdut.{ported}.{ota_instance}", ports))
         # the probed two-port instance takes its copy
         lines = [with_master(line, copy) if line.split()[0].lower() == ported else line
                  for line in lines]
@@ -437,6 +559,11 @@ def main():
     directory = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+    given = Path(netlist).read_text()
+    if "posy_wave_series" in defined_cells(given):
+        form = "flat, broken net by net" if is_flat(given, "posy_wave_series") else "hierarchical, probed OTAs"
+        print(f"posy_wave_series: {form}", file=sys.stderr)
 
     circuit, _ = circuit_text(header, netlist)
     code = searched_code(circuit, directory, supply)

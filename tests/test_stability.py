@@ -216,3 +216,81 @@ def test_raw_without_data_fails(tmp_path):
     path.write_text("Title: empty\nNo. Variables: 0\n")
     with pytest.raises(stability.StabilityError):
         stability.read_raw(path)
+
+
+# ------------------------------------------------------------------------------
+# Flat two-port
+# ------------------------------------------------------------------------------
+
+FLAT_CASE = ROOT / "tests" / "cases" / "flat_two_port.spice"
+XOTA1 = ("xota1", "b1p", "b1n", (1, 2, 3, 4))
+
+
+def flat_lines(text, name="posy_wave_series__xl1"):
+    """Element lines of the probed copy by element name."""
+    lines = stability.subckt_body(text, name)
+    return {line.split()[0]: line for line in lines[1:-1]}
+
+
+def test_flat_break_moves_the_driver_and_keeps_the_sense():
+    text = stability.probe_flat(FLAT_CASE.read_text(), "posy_wave_series", [XOTA1], {"cms"},
+                                "posy_wave_series__xl1")
+    lines = flat_lines(text)
+    assert text.splitlines()[0] == ".subckt posy_wave_series__xl1 vdd vss a1p a1n b1p b1n b2p b2n vcm ibias1 ibias2 en"
+
+    # output stage, sinks, off switches and Miller capacitors
+    driver = {"X0": "xota1_outp_drv", "X1": "xota1_outp_drv", "X2": "xota1_outn_drv", "X3": "xota1_outn_drv",
+              "X4": "xota1_outp_drv", "X5": "xota1_outn_drv", "X6": "xota1_outp_drv", "X7": "xota1_outn_drv",
+              "X9": "xota1_outp_drv", "X10": "xota1_outn_drv", "Cw0": "xota1_outp_drv"}
+    for name, net in driver.items():
+        nodes = stability.element_nodes(lines[name])
+        assert net in nodes, lines[name]
+        assert not {"b1p", "b1n"} & set(nodes), lines[name]
+    assert lines["X1"] == "X1 vdd xota1_gatep xota1_outp_drv vdd sg13_lv_pmos w=10u l=0.25u"
+
+    # sense, two-port elements, wiring to other nets and the other OTA
+    for name in ("X11", "X13", "X15", "X16", "X18", "X19", "X20", "X21", "X25", "Cw1", "Cw2", "Cw3", "Cw4"):
+        assert "_drv" not in lines[name], lines[name]
+    assert lines["X15"] == "X15 xota1_cms b1p cap_cmim w=18u l=18u"
+    assert lines["X20"] == "X20 b1p b1p cap_cmim w=9.2u l=9.2u"
+
+    assert lines["Vbreak_xota1_p"] == "Vbreak_xota1_p b1p xota1_outp_drv dc 0 portnum 1 z0=1"
+    assert lines["Vbreak_xota1_n"] == "Vbreak_xota1_n b1n xota1_outn_drv dc 0 portnum 2 z0=1"
+    assert lines["Vshunt_xota1_p"] == "Vshunt_xota1_p b1p 0 dc 0 portnum 3 z0=1e+09"
+    assert lines["Vshunt_xota1_n"] == "Vshunt_xota1_n b1n 0 dc 0 portnum 4 z0=1e+09"
+    assert text.splitlines()[-1] == ".ends posy_wave_series__xl1"
+
+
+def test_flat_break_of_an_undriven_output_fails():
+    xota2 = ("xota2", "b2p", "b2n", (5, 6, 7, 8))
+    for outputs in ([xota2], [XOTA1, xota2]):
+        with pytest.raises(stability.StabilityError, match="nothing of xota2 drives b2p"):
+            stability.probe_flat(FLAT_CASE.read_text(), "posy_wave_series", outputs, {"cms"},
+                                 "posy_wave_series__xl1")
+
+
+def test_flat_break_needs_four_ports():
+    with pytest.raises(stability.StabilityError):
+        stability.probe_flat(FLAT_CASE.read_text(), "posy_wave_series", [XOTA1[:3] + ((1, 2, 3),)],
+                             {"cms"}, "posy_wave_series__xl1")
+
+
+def test_flat_cell_is_told_from_a_schematic():
+    assert stability.is_flat(FLAT_CASE.read_text(), "posy_wave_series")
+    assert not stability.is_flat((ROOT / "cells" / "posy_wave_series.spice").read_text(), "posy_wave_series")
+
+
+def test_outputs_and_sense_nets_come_from_the_schematics():
+    ota = (ROOT / "cells" / "posy_ota.spice").read_text()
+    schematic = (ROOT / "cells" / "posy_wave_series.spice").read_text()
+    assert stability.sense_nets(ota) == {"cms"}
+    assert stability.sense_nets(OTA) == {"cms"}
+    assert stability.ota_outputs(schematic, "posy_wave_series", ota) == [("xota2", "b2p", "b2n"),
+                                                                         ("xota1", "b1p", "b1n")]
+
+
+def test_netlist_without_the_two_port_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "cells" / "posy_ota.spice").read_text())
+    with pytest.raises(stability.StabilityError, match="no .subckt posy_wave_series"):
+        stability.circuit_text(tmp_path / "header.spice", netlist)
