@@ -14,6 +14,7 @@ PYTHON ?= /usr/bin/python3
 COSIM_DIR := build/cosim
 LOGIC_DIR := build/logic
 GDS_DIR   := build/gds
+PEX_DIR   := build/extracted
 CONFIG    := signoff/posy_ladder.toml
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS       := $(GDS_DIR)/posy_ota.gds $(GDS_DIR)/posy_bank.gds $(GDS_DIR)/posy_wave_series.gds
@@ -28,9 +29,9 @@ DEB_PACKAGES := make patch g++ python3-numpy python3-pytest
 export LIBERTY_TYPICAL LOGIC_DIR PDK_ROOT
 export TMPDIR := /tmp
 
-.PHONY: all packages rtl logic layout layout-png test tune signoff check crossings clean
+.PHONY: all packages rtl logic layout extracted layout-png test tune signoff check crossings clean
 
-all: rtl logic layout
+all: rtl logic layout extracted
 
 # ------------------------------------------------------------------------------
 # Packages
@@ -90,6 +91,22 @@ $(GDS_DIR)/posy_wave_series.gds: $(GDS_DIR)/posy_ota.gds $(GDS_DIR)/posy_bank.gd
 # the committed picture of the two-port in doc/, remade by hand after a layout change
 layout-png: $(GDS_DIR)/posy_wave_series.gds
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=doc/posy_wave_series.png
+
+# ------------------------------------------------------------------------------
+# Extracted two-port
+# ------------------------------------------------------------------------------
+# Magic's netlist of posy_wave_series, then the one that the sign-off
+# simulates, with its fingers merged and shorted dummies dropped. With
+# own_netlist set, signoff extract would write the second one, not Magic's.
+
+extracted: $(PEX_DIR)/posy_wave_series.reduced.spice
+
+$(PEX_DIR)/magic/posy_wave_series.spice: $(GDS) cells/posy_wave_series.spice cells/posy_ota.spice cells/posy_bank.spice
+	signoff extract -D own_netlist= --out $(PEX_DIR)/log --to $(PEX_DIR)/magic signoff/posy_wave_series.toml posy_wave_series
+	test -f $@
+
+$(PEX_DIR)/posy_wave_series.reduced.spice: $(PEX_DIR)/magic/posy_wave_series.spice scripts/reduce_extracted.py
+	$(PYTHON) scripts/reduce_extracted.py $< $@
 
 # ------------------------------------------------------------------------------
 # Main job: the whole filter tunes itself at the typical corner

@@ -153,3 +153,4 @@ The block benches (ota, bank, wave, comparator, mux, master) are in the same con
 - The master's trim (trim_length in posy_master) was set once at typical from the whole filter, so that the search lands on the code nearest 116.7 kHz there.
 - The resistors of the two-ports are single rhigh instances in the schematic, each of the length of its 15 kOhm units in series; the layout draws them as units.
 - layout/ holds the KLayout scripts of posy_ota, posy_bank and posy_wave_series (run each with `klayout -zz -r` and KLAYOUT_PATH at the kit's klayout folder; the two-port reads the other two from build/gds/). They are not in CI yet: they match schematics that list the bank's C0 and upper capacitor as their array pieces and carry no wiring estimates, which this revision's cells do not yet do (signoff/pending, drawn_two_port).
+- signoff/posy_wave_series.toml simulates the two-port on its own netlist, build/extracted/posy_wave_series.reduced.spice, which `make extracted` writes from Magic's netlist with scripts/reduce_extracted.py. The fingers of each transistor become m copies of one finger (542 MOS instances down to 276), and the shorted dummies are dropped (320 MIM pieces and 4 MOS). Every MIM piece, rhigh unit, wiring capacitor and floating-net tie stays. The fingers are not merged into one device with ng fingers, because the kit divides the outer fringe capacitance (cfrw) by ng, which took 12 fF off the gate of a four-finger NMOS of 40 um by 0.3 um.
