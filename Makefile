@@ -114,12 +114,12 @@ $(PEX_DIR)/posy_wave_series.reduced.spice: $(PEX_DIR)/magic/posy_wave_series.spi
 
 tune: all
 	@echo "posy-ladder: power-up, on-chip search, then ac and noise in test mode,"
-	@echo "on transistors at tt (1.2 V, 27 C). This takes about 15 minutes."
+	@echo "on transistors at tt (1.2 V, 27 C). This takes about 20 minutes."
 	@start=$$(date +%s); \
 	signoff sim $(CONFIG) tune --corner tt --samples 0 --out build/tune -j 1 > build/tune.log 2>&1; \
 	status=$$?; \
 	log=build/tune/spec/tune/tt/run.log; \
-	echo; echo "== summary (schematic, tt) =="; \
+	echo; echo "== summary (extracted posy_wave_series in L1 and L3, tt) =="; \
 	for figure in code f3db_khz noise_uvrms power_mw; do \
 	    grep -m1 "^$$figure = " $$log 2>/dev/null || echo "$$figure: not measured"; \
 	done; \

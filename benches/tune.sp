@@ -206,6 +206,9 @@ alter vforce3 dc = $&force
 let force = b4 * vsupply
 alter vforce4 dc = $&force
 
+* After the search transient the pseudo-transient alone can stop with timestep
+* too small (mismatch sample 4 at tt), so gmin and source stepping go first.
+optran 0 1 1 10n 5u 0
 op
 let half = v(vdd) / 2
 let op_code = (v(xdut.fcode0) gt half) + 2*(v(xdut.fcode1) gt half) + 4*(v(xdut.fcode2) gt half)

@@ -5,10 +5,11 @@
 .subckt posy_master vdd vss vcm ibias clk en reset chop b0 b1 b2 b3 b4 intp intn
 
 * R_m is twelve 15 kOhm units and one trim segment of 161 + 1478 ohm/um times
-* trim_length, in the filter's own unit geometry. The trim is set from the whole
-* filter at typical, where it puts the search between codes 11 and 12 at
-* mid-step (edge 115.3 kHz at code 12, 118.2 kHz at code 11).
-.param trim_length = 8.12u
+* trim_length, in the filter's own unit geometry. The trim is set at typical
+* from the whole filter with the extracted two-port in L1 and L3, which puts
+* 116.7 kHz at code 12.29, so that the master balances half a code above it
+* (12.83), as it did on the schematic (13.52 and 14.06 with 8.12 um).
+.param trim_length = 12.64u
 
 * ------------------------------------------------------------------------------
 * Phase generator

@@ -54,6 +54,7 @@ Each entry is a failure met while designing posy-ladder, with its cause and its 
 | every bench | pseudo-transient operating point in 20 ns steps (to halve its time) stopped with timestep too small at the stability bench's first code at tt; 50 ns steps stopped the master bench | the larger step misses the switch and rhigh nodes' fast settling | steps stay at 10 ns, over 5 us instead of 10 us (outputs 15 uV from the 10 us point at fast_hot, op of the steps bench's circuit) |
 | comparator bench | operating point of the decision run at 0.25 of vdd failed with timestep too small in mismatch sample 1 of 16 | the pseudo-transient from 0 V led the PSP model to the square root of a negative number (1 - x, x above 1 by 2.5e-9 to 3.7e-8) in four transistors at a Newton trial point, and the NaN reached every node, so each shorter step failed as well (9 ns or 11 ns steps pass) | that run takes gmin and source stepping first, with the pseudo-transient as the fallback; the same in all five decision runs moved the NaN into the transient of sample 7 at 0.5 of vdd; all 16 samples complete, offset sigma 2.39 mV |
 | comparator bench | delay_ns read 0 in five of 16 mismatch samples | no delay is timed in a sample whose offset exceeds the 1 mV steps, since the output never makes two right decisions in a row, and the worst delay kept its start value | the bench prints delays_timed, and delay_ns only when a delay was timed |
+| tune bench | test-mode operating point stopped with timestep too small in mismatch sample 4 at tt, once the wiring estimates had left posy_ota and posy_wave_series | the same operating point converges from a fresh start (747.697 uA) but not after a transient, so it depends on the state that the transient leaves | gmin and source stepping go first for that operating point (optran 0 1 1). On the sample's deck with 1 us of transient before it, the operating point failed with the pseudo-transient alone, with a 2 us supply ramp in it, and with the first Newton iteration skipped, and passed with stepping first at 747.695 uA |
 
 ## 3. Run time
 
@@ -72,3 +73,15 @@ The whole run's CPU time is set mostly by the search transient of the tune bench
 | 3 us pseudo-transient for the operating points of small-signal runs (steps, thd, stability; the tune bench keeps the configured 5 us, with which all its mismatch samples passed in the clean-clone run of commit b6e8947) | steps bench 332 s against 437 s at tt, 431 against 578 at slow_cold, 359 against 514 at fast_hot; stability 260 against 313 s and thd 202 against 225 s at tt | every edge of the steps bench within 0.02 % at the three corners; margins within 0.02 deg; THD, fundamental, tune code, edge and noise unchanged at tt | taken |
 
 Each figure comes from the schematic at tt unless a corner is named, CPU seconds from `time` around one `signoff sim` run beside other runs on the 8 cores, so the times compare only roughly; the counts of points and iterations do not depend on the load.
+
+## 4. Layout
+
+Each failure below was met while drawing posy_wave_series (layout/, `make layout`) or while putting its extracted netlist into the whole filter. The LVS and extraction figures come from `signoff run signoff/posy_wave_series.toml` and `signoff extract`, the whole-filter figures from `signoff sim` at tt.
+
+| Part | Failure | Cause | Fix |
+|---|---|---|---|
+| posy_bank | LVS size mismatch on C0 and the upper capacitor | they are drawn as 26 and 25 pieces of the unit array, and one plate of the same capacitance differs from its pieces by 1.07 % in area, beyond the 1 % that LVS allows | the schematic lists the same pieces, 3.253 and 2.083 pF against 3.252 and 2.082 pF as single plates |
+| posy_ota, posy_wave_series | LVS refused the schematic | the schematics carried ideal capacitors as wiring estimates | the estimates on the OTA outputs move to the parents that stay schematic (posy_wave_shunt, posy_master), and the internal ones are dropped against the nodes' own capacitance |
+| whole filter | with the extracted two-port in L1 and L3 the search at tt ended on code 14, edge 111.80 kHz, below the 112.03 kHz limit | the drawn pole of B2/A1 at code 13 is 6.8 % longer than the schematic's (1.2605 against 1.18 us): each OTA output couples to the opposite summing node (75.6 fF from b2p to sum2n), and inside each bank the drive plate couples to vg and to the upper plate (64 and 58 fF); the 16 units of each 240 kOhm resistor also bring 15 more contact pairs than the schematic's single device (about 1 %) | the master trim is derived again on the extracted two-port: the steps bench puts 116.7 kHz at code 12.29 at tt (13.52 on the schematic), and trim_length goes from 8.12 to 12.64 um, which balances the master bench at code 12.83 |
+| whole filter | Magic's netlist of the two-port doubled the CPU time of the whole-filter benches (thd at tt: 330 against 164 s) | every finger of a transistor is its own instance (542 MOS against 276), and the 320 shorted dummy MIM pieces each bring a node | make extracted reduces the netlist (scripts/reduce_extracted.py): fingers become m copies of one finger and shorted dummies are dropped; the operating point is identical, ac within 1e-8 up to 100 MHz, and thd at tt costs about 1.26 times the schematic's |
+| reduce_extracted.py | fingers merged into one device with ng fingers moved the ac response by 4.5e-5 at 1 MHz and 1.6 % at 100 MHz | the kit divides the outer fringe capacitance (cfrw) by ng, so a 40 um by 0.3 um NMOS of four fingers has 75.5 fF of gate capacitance as one device and 87.5 fF as four | m copies of one finger, which match the separate fingers |
