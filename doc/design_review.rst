@@ -272,8 +272,16 @@ in the last column, on a planted slip or on a known-bad input.
    * - R2-8
      - The master trim also absorbs terms that extraction will move.
      - medium
-     - Not yet: the trim is derived again with the drawn two-port.
-     - Not yet.
+     - The whole filter simulates the extracted posy_wave_series in L1 and L3,
+       whose pole is 6.8 % longer than the schematic's. The steps bench at tt
+       puts 116.7 kHz at code 12.29 (13.52 on the schematic), and the trim
+       goes from 8.12 to 12.64 um, which balances the master bench at code
+       12.83, half a code above, as before. The search then ends on code 12
+       at tt (117.66 kHz), 1 at slow_cold (113.35 kHz, 2.9 % low, at the
+       bottom code that the margin row allows) and 28 at fast_hot
+       (118.77 kHz).
+     - signoff sim of tune at the three corners and eight mismatch samples,
+       and the rows of the clean-clone run in the README.
    * - R2-9
      - make check stopped in a fresh shell, .ci/run did not install the C++
        compiler, make tune was silent for 20 minutes.
