@@ -84,21 +84,6 @@ save vdd vcm outp outn atest tune_done
 * against 12.098) at about 40 % fewer points.
 option chgtol=1e-13
 tran 10n 150u 0 20n
-
-* Gear integration stopped at a clock edge in one mismatch sample of the
-* extracted filter, and trapezoidal integration in another of the schematic
-* one, each passing where the other stopped, so a search that stops is run
-* again on the other method.
-let search_end = time[length(time) - 1]
-set search_retries = 0
-if search_end lt 149.9e-6
-  echo "search transient stopped at $&search_end s, run again on trapezoidal integration"
-  set search_retries = 1
-  option method=trap
-  tran 10n 150u 0 20n
-  option method=gear
-end
-echo "search_retries = $search_retries"
 option chgtol=1e-14
 
 meas tran vsupply find v(vdd) at=128u

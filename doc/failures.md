@@ -54,7 +54,7 @@ Each entry is a failure met while designing posy-ladder, with its cause and its 
 | every bench | pseudo-transient operating point in 20 ns steps (to halve its time) stopped with timestep too small at the stability bench's first code at tt; 50 ns steps stopped the master bench | the larger step misses the switch and rhigh nodes' fast settling | steps stay at 10 ns, over 5 us instead of 10 us (outputs 15 uV from the 10 us point at fast_hot, op of the steps bench's circuit) |
 | comparator bench | operating point of the decision run at 0.25 of vdd failed with timestep too small in mismatch sample 1 of 16 | the pseudo-transient from 0 V led the PSP model to the square root of a negative number (1 - x, x above 1 by 2.5e-9 to 3.7e-8) in four transistors at a Newton trial point, and the NaN reached every node, so each shorter step failed as well (9 ns or 11 ns steps pass) | that run takes gmin and source stepping first, with the pseudo-transient as the fallback; the same in all five decision runs moved the NaN into the transient of sample 7 at 0.5 of vdd; all 16 samples complete, offset sigma 2.39 mV |
 | comparator bench | delay_ns read 0 in five of 16 mismatch samples | no delay is timed in a sample whose offset exceeds the 1 mV steps, since the output never makes two right decisions in a row, and the worst delay kept its start value | the bench prints delays_timed, and delay_ns only when a delay was timed |
-| tune bench | with the extracted two-port, the search transient of mismatch sample 7 at tt stopped at 82.501 us, 1 ns into a clock edge, with timestep too small at node clk; with Magic's netlist sample 3 stopped at 93.0 us, also at a clock edge | not found; the stop is repeatable, and trapezoidal integration had stopped mismatch sample 8 of the schematic filter where gear passed | a search that stops is run again on trapezoidal integration and the bench prints search_retries. On sample 7's deck the search on gear stopped again at 82.501 us, gmin 1e-11 stopped at the same point, and trapezoidal integration ran to 150 us |
+| tune bench | with the extracted two-port, the search transient of mismatch sample 7 at tt stopped at 82.501 us, 1 ns into a clock edge, with timestep too small at node clk; with Magic's netlist sample 3 stopped at 93.0 us, also at a clock edge | not found; the stop is repeatable, and trapezoidal integration had stopped mismatch sample 8 of the schematic filter where gear passed | not fixed. On sample 7's deck the search on gear stopped again at 82.501 us, gmin 1e-11 stopped at the same point, and trapezoidal integration ran to 150 us (code 12, 116.39 kHz). A rerun on trapezoidal integration inside the bench gave those figures in the clean-clone run of commit 2edfdf9, but signoff counts the stopped run as an error, so the rerun was taken out and the three mismatch rows stand in signoff/pending |
 | tune bench | test-mode operating point stopped with timestep too small in mismatch sample 4 at tt, once the wiring estimates had left posy_ota and posy_wave_series | the same operating point converges from a fresh start (747.697 uA) but not after a transient, so it depends on the state that the transient leaves | gmin and source stepping go first for that operating point (optran 0 1 1). On the sample's deck with 1 us of transient before it, the operating point failed with the pseudo-transient alone, with a 2 us supply ramp in it, and with the first Newton iteration skipped, and passed with stepping first at 747.695 uA |
 
 ## 3. Run time
