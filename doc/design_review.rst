@@ -303,7 +303,12 @@ in the last column, on a planted slip or on a known-bad input.
        Each attempt is in doc/failures.md, section 3. The clean-clone run of
        commit b6e8947 took 233.5 CPU minutes; the run of commit
        7c69233 took 232.2 with other runs on the machine, and that of
-       commit 06f38d9 219.2 CPU minutes and 31.9 minutes on 8 cores.
+       commit 06f38d9 219.2 CPU minutes and 31.9 minutes on 8 cores. With
+       the extracted two-port in L1 and L3 the whole filter costs more: the
+       project's own netlist (fingers as m copies, shorted dummies dropped)
+       runs the thd bench at about 1.26 times the schematic's CPU time
+       against 2 times for Magic's netlist, and the clean-clone run of
+       commit 4b27867 took 294.5 CPU minutes and 40.0 minutes on 8 cores.
      - The CPU time that .ci/run prints, quoted in the README.
    * - R2-11
      - The OTA bench's common-mode loop read -72.6 dB with no crossing.

@@ -24,7 +24,7 @@ The cells are hand-written SPICE subcircuits in cells/, one block a file. The se
 |---|---|
 | posy_ota | two-stage Miller OTA, NMOS input pair with cascode, resistive CMFB, start-up bleeds, enable |
 | posy_bank | 5-bit two-segment cap_cmim bank, C = 1.64^b4 (3.25 pF + k 0.128 pF), 2.61:1, NMOS switches to the virtual ground, code and its complement as inputs |
-| posy_wave_series | series-L wave two-port, R_L 240 kOhm, damping R_s of R/20 on each capacitive input |
+| posy_wave_series | series-L wave two-port, R_L 240 kOhm, damping R_s of R/20 on each capacitive input; drawn by script, and simulated extracted in L1 and L3 (section 6) |
 | posy_wave_shunt | shunt-C wave two-port, R_C 165 kOhm, capacitive inputs cross-coupled |
 | posy_master | R_m against a switched posy_bank, half-unit subtraction, chopper, phase generator (phase 1 held during reset), power-down |
 | posy_comparator | clocked StrongARM with SR latch |
@@ -37,23 +37,23 @@ The cells are hand-written SPICE subcircuits in cells/, one block a file. The se
 
 ### 2.1 This revision
 
-The table below is the spec table of a whole `signoff run signoff/posy_ladder.toml` made by .ci/run in a clean clone of commit b6e8947 beside ../shared, with an empty HOME. It ended SIGNOFF OPEN (every failed item listed in signoff/pending) in 36 minutes on 8 cores, with 233.5 CPU minutes (user 233.0, system 0.5, from bash's time). Every figure comes from the schematic, simulated on transistors with the kit's models; nothing comes from a model or a layout. The mismatch run is eight fixed-seed samples at tt, and the start-up fault (tests/faults/startup_gate_at_vss.patch) was caught in the same run.
+The table below is the spec table of the whole `signoff run signoff/posy_ladder.toml` made by .ci/run in a clean clone of commit 4b27867 beside ../shared, with an empty HOME. It ended SIGNOFF OPEN (every failed item listed in signoff/pending), and `signoff run signoff/posy_wave_series.toml` in the same run ended SIGNOFF PASS (section 6). The whole run, both configurations, took 40.0 minutes on 8 cores and 294.5 CPU minutes (user 293.9, system 0.6, from bash's time). L1 and L3 simulate the extracted posy_wave_series (capacitance-only extraction of the drawn layout, section 6); C2, the master and every other block are schematic, simulated on transistors with the kit's models, and nothing comes from a model. The mismatch run is eight fixed-seed samples at tt, and the start-up fault (tests/faults/startup_gate_at_vss.patch) and the layout fault were caught in the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency after the on-chip search, typical corner | at least 112.03, at most 121.37 | 115.34 | kHz | tt | 115.34 | 115.34 | met on the schematic |
-| -3 dB frequency after the on-chip search, every corner | at least 112.03, at most 121.37 | 118.57 | kHz | fast_hot | 115.34 | 118.57 | met on the schematic |
-| -3 dB frequency after the on-chip search, mismatch run | at least 112.03, at most 121.37 | 118.05 | kHz | tt sample 2 | 117.69 | 118.05 | met on the schematic |
-| largest deviation from the prototype scaled to the measured edge, up to 0.8 of the ripple edge, mismatch run | at most 0.4 | 0.20363 | dB | tt sample 6 | 0.065291 | 0.20363 | met on the schematic |
-| differential output noise from .noise, 100 Hz to 200 kHz | at most 120 | 112.02 | uVrms | slow_cold | 103.27 | 112.02 | met on the schematic |
-| 0.283 Vrms full scale over the output noise | at least 75 | 68.05 | dB | slow_cold | 68.05 | 68.757 | missed on the schematic (stretch) |
-| supply power with the master idle | at most 1.2 | 0.90947 | mW | tt | 0.90947 | 0.90947 | met on the schematic |
-| THD, 0.8 Vpp differential at 10 kHz, drawn two-port in the filter | at most -60 | -97.89 | dB | fast_hot | -99.98 | -97.89 | met on the schematic |
-| THD, 0.8 Vpp differential at 10 kHz | at most -70 | -97.89 | dB | fast_hot | -99.98 | -97.89 | met on the schematic (stretch) |
-| smallest -3 dB frequency step between forced codes | at least 1 | 2.3815 | % | tt | 2.3815 | 2.4411 | met on the schematic |
-| largest -3 dB frequency step between forced codes | at most 4 | 3.7369 | % | tt | 3.7056 | 3.7369 | met on the schematic |
-| worst differential phase margin of each OTA placement and each loop between two-ports, in the whole filter, at the searched code and codes 0 and 31 | at least 60 | 75.04 | deg | fast_hot | 75.04 | 83.86 | met on the schematic |
-| worst common-mode phase margin of each OTA placement, in the whole filter, at the searched code and codes 0 and 31 | at least 45 | 75.64 | deg | fast_hot | 75.64 | 78.34 | met on the schematic |
+| -3 dB frequency after the on-chip search, typical corner | at least 112.03, at most 121.37 | 117.66 | kHz | tt | 117.66 | 117.66 | met on the schematic |
+| -3 dB frequency after the on-chip search, every corner | at least 112.03, at most 121.37 | 113.35 | kHz | slow_cold | 113.35 | 118.77 | met on the schematic |
+| -3 dB frequency after the on-chip search, mismatch run | at least 112.03, at most 121.37 |  | kHz |  |  |  | not measured |
+| largest deviation from the prototype scaled to the measured edge, up to 0.8 of the ripple edge, mismatch run | at most 0.4 |  | dB |  |  |  | not measured |
+| differential output noise from .noise, 100 Hz to 200 kHz | at most 120 | 111.06 | uVrms | slow_cold | 103.43 | 111.06 | met on the schematic |
+| 0.283 Vrms full scale over the output noise | at least 75 | 68.124 | dB | slow_cold | 68.124 | 68.743 | missed on the schematic (stretch) |
+| supply power with the master idle | at most 1.2 | 0.90943 | mW | tt | 0.90943 | 0.90943 | met on the schematic |
+| THD, 0.8 Vpp differential at 10 kHz, drawn two-port in the filter | at most -60 | -97.94 | dB | fast_hot | -100.41 | -97.94 | met on the schematic |
+| THD, 0.8 Vpp differential at 10 kHz | at most -70 | -97.94 | dB | fast_hot | -100.41 | -97.94 | met on the schematic (stretch) |
+| smallest -3 dB frequency step between forced codes | at least 1 | 2.2221 | % | fast_hot | 2.2221 | 2.3407 | met on the schematic |
+| largest -3 dB frequency step between forced codes | at most 4 | 3.8389 | % | fast_hot | 3.8036 | 3.8389 | met on the schematic |
+| worst differential phase margin of each OTA placement and each loop between two-ports, in the whole filter, at the searched code and codes 0 and 31 | at least 60 | 75.34 | deg | fast_hot | 75.34 | 84.53 | met on the schematic |
+| worst common-mode phase margin of each OTA placement, in the whole filter, at the searched code and codes 0 and 31 | at least 45 | 75.61 | deg | fast_hot | 75.61 | 78.5 | met on the schematic |
 | bias settled within 5 % after the supply ramp ends | at most 20 | 0.48664 | us | slow_cold ramp_us=1 | 0.33099 | 0.48664 | met on the schematic |
 | model against transistors, -3 dB frequency after the search | at most 2 |  | % |  |  |  | not measured |
 | self-checking bench around the model, Icarus and Verilator | at most 0 |  |  |  |  |  | not measured |
@@ -62,43 +62,80 @@ The table below is the spec table of a whole `signoff run signoff/posy_ladder.to
 | worst hold slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | routing violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
 | tune_done high and master_en low after the search | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| searched code, at least one code of the bank spare at each end | at least 1, at most 30 | 1 |  | slow_cold | 1 | 29 | met on the schematic |
-| searched code, at least one code of the bank spare at each end, mismatch run | at least 1, at most 30 | 13 |  | tt sample 1 | 13 | 13 | met on the schematic |
+| searched code, at least one code of the bank spare at each end | at least 1, at most 30 | 1 |  | slow_cold | 1 | 28 | met on the schematic |
+| searched code, at least one code of the bank spare at each end, mismatch run | at least 1, at most 30 |  |  |  |  |  | not measured |
 | code lines and their complements at the banks against code_search after the search, normal mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | bank gate levels at the test-mode operating point against the searched code | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | supply current at the test-mode operating point, so that a bias resting at zero current fails | at least 300 | 530.09 | uA | slow_cold | 530.09 | 1098.7 | met on the schematic |
 | bank gate levels against the forced code, codes 0, 10, 21 and 31 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | forced codes whose -3 dB frequency could not be measured | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | bisection steps whose -3 dB frequency could not be measured | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| differential fundamental at the output of the THD run, 0.8 Vpp in at 10 kHz | at least 0.76, at most 0.84 | 0.791 | Vpp | fast_hot | 0.791 | 0.7936 | met on the schematic |
-| largest output common-mode error of the six filter OTAs from 20 us after the ramp to the end of the search | at most 50 | 2.8683 | mV | slow_cold | 1.7437 | 2.8683 | met on the schematic |
-| atest against intp during the last bit, mux_sel 01, largest error of four one-period averages over the swing | at most 10 | 0.49676 | % | slow_cold | 0.12108 | 0.49676 | met on the schematic |
-| atest against B1 of L1 with a 100 kHz tone, mux_sel 10, rms error over the swing | at most 10 | 3.251 | % | slow_cold | 2.1443 | 3.251 | met on the schematic |
+| differential fundamental at the output of the THD run, 0.8 Vpp in at 10 kHz | at least 0.76, at most 0.84 | 0.7907 | Vpp | fast_hot | 0.7907 | 0.7932 | met on the schematic |
+| largest output common-mode error of the six filter OTAs from 20 us after the ramp to the end of the search | at most 50 | 2.7957 | mV | slow_cold | 1.5342 | 2.7957 | met on the schematic |
+| atest against intp during the last bit, mux_sel 01, largest error of four one-period averages over the swing | at most 10 | 0.458 | % | slow_cold | 0.064279 | 0.458 | met on the schematic |
+| atest against B1 of L1 with a 100 kHz tone, mux_sel 10, rms error over the swing | at most 10 | 3.1602 | % | slow_cold | 2.1633 | 3.1602 | met on the schematic |
 | bias settled within 5 % after release from zero current on a steady supply | at most 20 | 0.48664 | us | slow_cold | 0.33105 | 0.48664 | met on the schematic |
 | largest supply current of a copy without start-up in 40 us after release from zero current, vcm divider included (a live copy draws about 96 uA) | at most 10 | 3.241 | uA | slow_cold | 3.241 | 3.241 | met on the schematic |
-| worst differential phase margin of the master OTA, reset on and off, phase 1 and 2, codes 0 and 31, chopper straight and crossed | at least 60 | 82.39 | deg | slow_cold | 82.39 | 91.95 | met on the schematic |
-| worst common-mode phase margin of the master OTA in the same states | at least 45 | 81.86 | deg | fast_hot | 81.86 | 84.52 | met on the schematic |
+| worst differential phase margin of the master OTA, reset on and off, phase 1 and 2, codes 0 and 31, chopper straight and crossed | at least 60 | 82.36 | deg | slow_cold | 82.36 | 91.91 | met on the schematic |
+| worst common-mode phase margin of the master OTA in the same states | at least 45 | 81.88 | deg | fast_hot | 81.88 | 84.53 | met on the schematic |
 
-The searched codes of that run are 14 at tt, 1 at slow_cold, 29 at fast_hot and 13 in every mismatch sample. The 233.5 CPU minutes are above the 200 that a 2-core CI machine needs to stay within its 120 minutes. Since that run, the steps, thd and stability benches find their small-signal operating points by a 3 us pseudo-transient instead of 5 us, which moved every edge of the steps bench by 0.02 % at most and every margin by 0.02 deg at most (signoff sim at the three corners); the tune bench is unchanged. doc/failures.md, section 3, keeps each attempt to cut the run time (R2-10): the clean-clone run of commit 7c69233 took 232.2 CPU minutes with other runs on the machine, and ended SIGNOFF FAIL because its search transient, then on trapezoidal integration, stopped in mismatch sample 8, which gear integration, restored since, had passed.
+The searched codes of that run are 12 at tt, 1 at slow_cold and 28 at fast_hot, and 12 in the seven mismatch samples that ended. ngspice stopped the search transient of sample 7 at a clock edge (doc/failures.md, section 2), so the three mismatch rows have no value there and stand in signoff/pending. The other seven samples gave 116.56 to 116.87 kHz and a passband deviation of 0.087 to 0.236 dB (their run logs), and sample 7 on trapezoidal integration gave code 12, 116.39 kHz and 0.162 dB (clean-clone run of commit 2edfdf9, whose tune bench then ran a stopped search again on trapezoidal integration, a run that signoff counts as an error). signoff labels each row "met on the schematic" because the configuration is of kind models, with C2, the master and the other blocks schematic. Every whole-filter bench simulated the extracted posy_wave_series, as the cells file of each run states. The 294.5 CPU minutes are far above the 200 that a 2-core CI machine needs to stay within its 120 minutes (R2-10): each tune run that ended took 18.1 to 20.8 minutes against 14.2 to 16.4 with the schematic two-port (commit 06f38d9), the steps runs 8.1 to 14.8 against 6.6 to 8.0, and the thd runs 4.5 to 16.7 against 3.2 to 3.5.
 
-### 2.2 Crossings
+### 2.2 Extracted against schematic
+
+The table below sets each figure of that run beside the clean-clone run of commit 06f38d9, which had the schematic two-port with its wiring estimates and the former trim (8.12 um). The shifts come from the drawn pole (6.8 % longer), the new trim, the wiring estimates that left the schematics, and the searched codes that these move.
+
+| Row | Unit | Schematic, least to greatest | Extracted, least to greatest | Largest shift at one corner or sample |
+|---|---|---|---|---|
+| function_typical | kHz | 115.3 | 117.7 | +2.32 at tt |
+| f3db_tuned | kHz | 115.3 to 118.6 | 113.4 to 118.8 | -3.66 at slow_cold |
+| noise | uVrms | 103.3 to 112 | 103.4 to 111.1 | -0.954 at slow_cold |
+| dynamic_range | dB | 68.05 to 68.76 | 68.12 to 68.74 | +0.0743 at slow_cold |
+| power | mW | 0.9095 | 0.9094 | -4e-05 at tt |
+| thd | dB | -99.98 to -97.89 | -100.4 to -97.94 | -0.88 at slow_cold |
+| thd_stretch | dB | -99.98 to -97.89 | -100.4 to -97.94 | -0.88 at slow_cold |
+| code_step_min | % | 2.381 to 2.441 | 2.222 to 2.341 | -0.163 at fast_hot |
+| code_step_max | % | 3.706 to 3.737 | 3.804 to 3.839 | +0.133 at fast_hot |
+| stability_differential | deg | 75.04 to 83.86 | 75.34 to 84.53 | +0.74 at tt |
+| stability_common_mode | deg | 75.63 to 78.34 | 75.61 to 78.5 | +0.16 at slow_cold |
+| startup | us | 0.331 to 0.4866 | 0.331 to 0.4866 | +0 at tt ramp_us=1 |
+| search_ends |  | 1 | 1 | +0 at tt |
+| code_margin |  | 1 to 29 | 1 to 28 | -2 at tt |
+| code_path |  | 0 | 0 | +0 at tt |
+| bank_levels_tune |  | 0 | 0 | +0 at tt |
+| bias_alive | uA | 530.1 to 1099 | 530.1 to 1099 | -0.01 at fast_hot |
+| bank_levels_steps |  | 0 | 0 | +0 at tt |
+| steps_measured |  | 0 | 0 | +0 at tt |
+| thd_code_measured |  | 0 | 0 | +0 at tt |
+| thd_fundamental | Vpp | 0.791 to 0.7936 | 0.7907 to 0.7932 | -0.0004 at slow_cold |
+| ota_start | mV | 1.744 to 2.868 | 1.534 to 2.796 | -0.209 at fast_hot |
+| test_pad_integrator | % | 0.1211 to 0.4968 | 0.06428 to 0.458 | -0.0871 at tt |
+| test_pad_wave | % | 2.144 to 3.251 | 2.163 to 3.16 | -0.0908 at slow_cold |
+| startup_released | us | 0.331 to 0.4866 | 0.331 to 0.4866 | +0 at tt |
+| startup_needed | uA | 3.241 | 3.241 | +0 at slow_cold |
+| master_loop_differential | deg | 82.39 to 91.95 | 82.36 to 91.91 | -0.04 at fast_hot |
+| master_loop_common_mode | deg | 81.86 to 84.52 | 81.88 to 84.53 | +0.02 at tt |
+
+The edge at tt moved from 115.34 kHz (code 14) to 117.66 kHz (code 12), since the trim is now set on the extracted filter. At slow_cold the search still ends on code 1, whose edge the longer pole brings from 117.01 to 113.35 kHz, 2.9 % low (section 6). The largest step between forced codes grew from 3.74 to 3.84 %, 0.16 % inside its 4 % limit. Noise, THD, phase margins and the test pad figures moved by less than 1 uVrms, 0.9 dB, 0.8 deg and 0.1 % respectively.
+
+### 2.3 Crossings
 
 `make crossings` ran each block's shortest bench at the crossings of the corners, the whole tune run at the rounding case of DR-1 and two out-of-band bursts, outside CI (doc/crossings.md, run of commit b665b20, schematic; its tune run had the search on trapezoidal integration, since dropped). Every block bench ran to its end at every crossing. The only missed rows are startup_needed at the three crossings other than slow_cold, where leakage lifts a core without start-up out of zero current as it does at tt and fast_hot (the row is held at slow_cold for that reason), and the stretch row of the dynamic range. At the rounding case (rhigh bcs with cap_cmim wcs, 27 C) the search ended on code 19 with the edge at 118.35 kHz, 1.4 % above 116.7 kHz. A 0.8 Vpp differential tone at slow_cold (code 1) leaves -59.0 dB at the output at 1 MHz and -75.4 dB at 3 MHz, every wave node stays at least 344 mV from the rails, and the output is back within 2 mV at most 10.3 us after the burst.
 
 ## 3. Use
 
-The project needs the `signoff` sign-off tool, ngspice 45 with Verilator and vlnggen, Yosys, OpenSTA and the ihp-sg13g2 kit under PDK_ROOT. `signoff run` judges every row of the specification over the corners and the mismatch run, and its last line is the verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the `signoff` sign-off tool, ngspice 45 with Verilator and vlnggen, Yosys, OpenSTA, KLayout, Magic, Netgen and the ihp-sg13g2 kit under PDK_ROOT. `signoff run` judges every row of the specification over the corners and the mismatch run, and its last line is the verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Two commands do all the work, as root in a fresh shell. Each first installs the Debian packages that are missing (make, patch, g++ for vlnggen, python3-numpy, python3-pytest) and calls Debian's python3.
 
 | Command | What it does |
 |---|---|
-| `make tune` | the whole filter on transistors at the typical corner: power-up, on-chip search, then ac and noise in test mode at the found code. It states its duration (about 15 to 20 minutes) and ends with a summary of the code, the -3 dB frequency, the noise, the power and the run time |
-| `make check` | builds the logic library and its power figure, runs the tests of the measurement routines, then `signoff run signoff/posy_ladder.toml` |
+| `make tune` | the whole filter on transistors at the typical corner: power-up, on-chip search, then ac and noise in test mode at the found code. It states its duration (about 20 minutes) and ends with a summary of the code, the -3 dB frequency, the noise, the power and the run time |
+| `make check` | builds the logic library and its power figure, draws the layouts and reduces the two-port's extracted netlist, runs the tests of the scripts, then `signoff run` on signoff/posy_ladder.toml and signoff/posy_wave_series.toml, and fails if either ends SIGNOFF FAIL |
 
 .ci/run installs the same packages, calls `make check` under bash's `time`, which prints the wall and CPU time of the whole run, and prints signoff/pending. `make crossings` runs the block benches at the crossings of the corners and writes doc/crossings.md; it is not part of CI.
 
-The clean-clone run of commit b6e8947 took 36 minutes on 8 cores and 233.5 CPU minutes, above the 200 CPU minutes that a 2-core CI machine needs to stay within 120 minutes. The clean-clone run of commit 06f38d9 (.ci/run beside ../shared with an empty HOME, schematic) ended SIGNOFF OPEN with exit 0 in 31.9 minutes on 8 cores and 219.2 CPU minutes (user 218.8, system 0.4), still above 200. The attempts to cut the search transient are in doc/failures.md, section 3, and R2-10 stays open.
+The clean-clone run of section 2.1, with the extracted two-port, took 40.0 minutes on 8 cores and 294.5 CPU minutes. That of commit 06f38d9, on the schematic two-port, took 31.9 minutes and 219.2 CPU minutes. Both are above the 200 CPU minutes that a 2-core CI machine needs to stay within 120 minutes (R2-10, open), and the attempts to cut the run time are in doc/failures.md, section 3.
 
 ## 4. Ports
 
@@ -134,23 +171,58 @@ The time of each run is given below, from the clean-clone run of section 2 (wall
 
 | Bench | Runs | Time per run | What it does |
 |---|---|---|---|
-| tune | 3 corners and 8 mismatch samples | 20 to 27 min | supply ramp, reset, tune_start at the end of the ramp, whole-circuit search with the logic live, idle power, test pad checks, then test mode at the found code: ac, noise |
-| stability | 3 corners | 4.8 to 5.8 min | loop gain of all six filter OTAs inside the whole filter, from S-parameter ports and Tian's injections, differential and common mode, at the searched code and codes 0 and 31, with the pad on B1 of L1 |
-| steps | 3 corners | 9.8 to 11.1 min | ac at the 32 forced codes |
-| thd | 3 corners | 4.4 to 4.6 min | 5-step ac bisection of the code, then 300 us of a 10 kHz, 0.8 Vpp tone; scripts/thd.py takes the FFT of the last two periods |
+| tune | 3 corners and 8 mismatch samples | 18.1 to 20.8 min (sample 7 stopped after 10.3) | supply ramp, reset, tune_start at the end of the ramp, whole-circuit search with the logic live, idle power, test pad checks, then test mode at the found code: ac, noise |
+| stability | 3 corners | 5.2 to 6.8 min | loop gain of all six filter OTAs inside the whole filter, from S-parameter ports and Tian's injections, differential and common mode, at the searched code and codes 0 and 31, with the pad on B1 of L1 |
+| steps | 3 corners | 8.1 to 14.8 min | ac at the 32 forced codes |
+| thd | 3 corners | 4.5 to 16.7 min | 5-step ac bisection of the code, then 300 us of a 10 kHz, 0.8 Vpp tone; scripts/thd.py takes the FFT of the last two periods |
 | startup | 3 corners, ramps of 1 us and 1 ms | under 2 min | posy_bias after a ramp, plus two copies released from zero current on a steady supply, one without its start-up |
 | master_loop | 3 corners | about 1 min | loop gain of the master OTA in every static state from S-parameter ports (scripts/master_stability.py) |
 
-The block benches (ota, bank, wave, comparator, mux, master) are in the same configuration for `signoff sim`; `signoff run` does not run them, since no row uses them. The whole `signoff run` of section 2 took 46 minutes on 8 cores, beyond the 30-minute aim, mostly in the eleven tune transients, which run about 125 us of the master's switching each (about 160 time points a microsecond). An earlier try with the trtol that ngspice sets for XSPICE circuits and 10 us pseudo-transients ran past its 40-minute time-out in every tune run, and failed CI after 90 minutes (doc/failures.md).
+The block benches (ota, bank, wave, comparator, mux, master) are in the same configuration for `signoff sim`; `signoff run` does not run them, since no row uses them. The whole run of section 2.1 took 40.0 minutes on 8 cores, beyond the 30-minute aim, mostly in the eleven tune transients, which run about 125 us of the master's switching each with the extracted two-port in L1 and L3. An earlier try with the trtol that ngspice sets for XSPICE circuits and 10 us pseudo-transients ran past its 40-minute time-out in every tune run, and failed CI after 90 minutes (doc/failures.md).
 
-## 6. Notes
+## 6. Layout
+
+posy_wave_series is drawn by three short KLayout scripts from the kit's PCells. layout/posy_ota.py and layout/posy_bank.py draw the two sub-cells, and layout/posy_wave_series.py reads them, draws the resistors, places everything and routes it. `make layout` writes build/gds/, and `make layout-png` remakes the picture below (doc/posy_wave_series.png, generated by scripts/layout_png.py).
+
+![posy_wave_series layout](doc/posy_wave_series.png)
+
+The cell holds two mirrored halves, one for each OTA. Each half has its OTA at the outer edge and its four banks in a 2 by 2 block, feedback p and n on one row and input n and p on the other, so that the p and n banks of each summing node share the block's centre. The two 240 kOhm resistor pairs of a half sit in one channel between the bank rows. Each pair is one array of 16 units a side (w = 1 um, l = 10.14 um), p and n alternating unit by unit and mirrored about the array's centre, with a shorted dummy unit at each end. R_s sits at the end of that row above the bank that it feeds. In the OTA the input pair is common-centroid with dummies and its own guard ring, and every other pair is mirrored about the cell's axis. In the bank, C0, the upper capacitor and the 30 units form one 9 by 9 common-centroid array of unit pieces inside a ring of 40 dummy units. The schematic lists C0 and the upper capacitor as the same pieces (3.253 and 2.083 pF, against 3.252 and 2.082 pF as single plates), because one plate and its pieces differ by more than the 1 % in area that LVS allows.
+
+Both configurations simulate the two-port on the netlist that `make extracted` reduces from Magic's capacitance-only extraction (section 7). The table below gives the drawn cell's figures from `signoff run signoff/posy_wave_series.toml` in the clean-clone run of section 2.1, which ended SIGNOFF PASS. DRC is the kit's KLayout deck, and LVS and extraction are Magic and Netgen through signoff.
+
+| Cell | Area (um2) | Wiring capacitance (fF) | DRC | LVS |
+|---|---|---|---|---|
+| posy_wave_series | 374965 | 11859 | no error | match, 952 devices and 24 ports |
+
+The own rows of the two-port alone come from benches/wave.sp at code 13, in the same run.
+
+| Row | Limit | Extracted | Schematic | Corners |
+|---|---|---|---|---|
+| B2/A1 at 100 Hz | 0.995 to 1.005 | 0.99884 to 0.99934 | 0.9992 at tt | tt, slow_cold, fast_hot |
+| time constant of B2/A1 | 1.06 to 1.30 us | 1.2605 us | 1.18 us | tt |
+
+The drawn pole is 6.8 % longer than the schematic's. Each OTA output couples to the opposite summing node (75.6 fF from b2p to sum2n, for instance), and inside each bank the drive plate couples to vg and to the upper plate (64 and 58 fF), all of which add to the feedback capacitance. The 16 units of each resistor also bring 15 more contact pairs than the schematic's single device, about 1 %. The search takes up a shift common to the three two-ports, but this one sits in L1 and L3 alone, and the master trim (R2-8) had been set on the schematic: with the extracted two-port and the former trim of 8.12 um, the search at tt ended on code 14 with the edge at 111.80 kHz, below the 112.03 kHz limit (signoff sim of tune at tt, Magic's netlist).
+
+The trim is therefore derived again on the extracted two-port. The steps bench at tt puts 116.7 kHz at code 12.29 (interpolated in log frequency between 117.58 kHz at code 12 and 114.61 kHz at code 13), against 13.52 on the schematic. The master balanced half a code above the needed code on the schematic (14.06 against 13.52), so the trim is set for a balance at 12.83: 12.37 um gave 12.905 and 12.64 um gives 12.831 on the master bench at tt. With that trim the search gave the edges below in the clean-clone run of section 2.1.
+
+| Corner | Code | Edge (kHz) | Error |
+|---|---|---|---|
+| tt | 12 | 117.66 | +0.8 % |
+| slow_cold | 1 | 113.35 | -2.9 % |
+| fast_hot | 28 | 118.77 | +1.8 % |
+| tt, mismatch samples 1 to 6 and 8 | 12 | 116.56 to 116.87 | -0.1 to +0.1 % |
+
+The trim does not track every term (R2-8): at slow_cold the search ends on code 1, the lowest that the margin row allows, and the edge sits 2.9 % low. On the schematic the same corner ended at code 1 with 117.01 kHz. The extracted feedback capacitance took about one code off the bottom of the bank (116.7 kHz at tt moved from code 13.52 to 12.29). A C0 one array piece smaller (0.125 pF, about one code step) would move every corner's code up by about one; it is not drawn.
+
+The layout fault tests/faults/resistor_unit_crossed.patch moves the last unit of the first half of every resistor pair into the other chain, so that each pair becomes 17 and 15 units. signoff's fault run caught it in LVS.
+
+## 7. Notes
 
 - The logic's supply power is not in the transistor current, since d_cosim draws none. tune.power_mw adds the logic's power at 1 MHz from the typical Liberty of sg13g2_stdcell (build/logic/power.spice, made by scripts/logic_power.tcl from the Yosys netlist), and tune.power_analog_mw is the transistor part alone.
 - ngspice has no periodic noise analysis. tune.noise_uvrms is .noise at the operating point in test mode with the master idle, so the noise of the clocked master is not in it.
 - The logic runs in a Verilator library made by vlnggen (build/cosim), because an Icarus VVP cannot restart when ngspice rebuilds d_cosim at the next analysis. Its outputs read 0 at every operating point, so test mode takes the code through the kit muxes in posy_ladder.
 - Every operating point is found by a pseudo-transient of 5 us in 10 ns steps (3 us for the small-signal runs of the steps, thd and stability benches) (optran in the configuration's spice init), because gmin and source stepping fail on the whole filter at slow_cold; at fast_hot its outputs sit 15 uV from those of a 10 us run. The pseudo-transient reads each source at t = 0, so the tune bench flattens its ramped sources before the test-mode analyses.
 - The XSPICE bridges and the logic make ngspice cut its truncation-error factor trtol from 7 to 1 in every run of the whole filter, which doubled the time points; the configuration sets xtrtol = 7. The search transient also takes a charge tolerance of 0.1 pC against the default 0.01 pC: on the master bench at tt this moved the balance point from code 12.098 to 12.101 and each integrator level at the strobe by 1.3 mV at most (codes 11 to 15), at about 40 % fewer time points (tune deck cut at 6 us, tt: 881 against 1551).
-- The master's trim (trim_length in posy_master) was set once at typical from the whole filter, so that the search lands on the code nearest 116.7 kHz there.
-- The resistors of the two-ports are single rhigh instances in the schematic, each of the length of its 15 kOhm units in series; the layout draws them as units.
-- layout/ holds the KLayout scripts of posy_ota, posy_bank and posy_wave_series (run each with `klayout -zz -r` and KLAYOUT_PATH at the kit's klayout folder; the two-port reads the other two from build/gds/). They are not in CI yet: they match schematics that list the bank's C0 and upper capacitor as their array pieces and carry no wiring estimates, which this revision's cells do not yet do (signoff/pending, drawn_two_port).
-- signoff/posy_wave_series.toml simulates the two-port on its own netlist, build/extracted/posy_wave_series.reduced.spice, which `make extracted` writes from Magic's netlist with scripts/reduce_extracted.py. The fingers of each transistor become m copies of one finger (542 MOS instances down to 276), and the shorted dummies are dropped (320 MIM pieces and 4 MOS). Every MIM piece, rhigh unit, wiring capacitor and floating-net tie stays. The fingers are not merged into one device with ng fingers, because the kit divides the outer fringe capacitance (cfrw) by ng, which took 12 fF off the gate of a four-finger NMOS of 40 um by 0.3 um.
+- The master's trim (trim_length in posy_master) is set at typical from the whole filter with the extracted two-port in L1 and L3, so that the search lands on the code nearest 116.7 kHz there (section 6).
+- The resistors of the two-ports are single rhigh instances in the schematic, each of the length of its units in series; the layout draws them as 16 units of 10.14 um, whose 15 extra contact pairs add about 1 % (242.4 against 240.0 kOhm), which the extracted netlist carries.
+- Both configurations simulate the two-port on its own netlist, build/extracted/posy_wave_series.reduced.spice, which `make extracted` writes from Magic's netlist with scripts/reduce_extracted.py. The fingers of each transistor become m copies of one finger (542 MOS instances down to 276), and the shorted dummies are dropped (320 MIM pieces and 4 MOS). Every MIM piece, rhigh unit, wiring capacitor and floating-net tie stays. The fingers are not merged into one device with ng fingers, because the kit divides the outer fringe capacitance (cfrw) by ng, which took 12 fF off the gate of a four-finger NMOS of 40 um by 0.3 um.

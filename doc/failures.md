@@ -72,6 +72,9 @@ The whole run's CPU time is set mostly by the search transient of the tune bench
 | trapezoidal integration with chgtol 1 pC | not timed | balance 14.110, levels moved by up to 25 mV | dropped |
 | operating point with the first Newton iteration skipped (optran 1 0 0) | 237 s against 8.3 s | NaN at every node | dropped |
 | 3 us pseudo-transient for the operating points of small-signal runs (steps, thd, stability; the tune bench keeps the configured 5 us, with which all its mismatch samples passed in the clean-clone run of commit b6e8947) | steps bench 332 s against 437 s at tt, 431 against 578 at slow_cold, 359 against 514 at fast_hot; stability 260 against 313 s and thd 202 against 225 s at tt | every edge of the steps bench within 0.02 % at the three corners; margins within 0.02 deg; THD, fundamental, tune code, edge and noise unchanged at tt | taken |
+| own extracted netlist of posy_wave_series in L1 and L3 (fingers as m copies, shorted dummies dropped) | whole-filter thd at tt 286 to 318 s against 164 to 227 s on the schematic two-port and 330 to 412 s on Magic's netlist, runs paired by start time; two-port alone, 200 us transient: 58.2 s against 37.4 s (schematic) and 83.4 s (Magic) | none: operating point identical to Magic's netlist, ac within 1e-8 | taken; the clean-clone run with it took 294.5 CPU minutes (commit 4b27867) |
+| wiring capacitors below 0.1 fF dropped from the own netlist | two-port alone: about 10 s of 58 | 1432 capacitors holding 45.6 fF (0.38 %); passband transfer within 6.5e-5, 2.8 % at 100 MHz | not taken: not exact, and it would need the wave rows and a whole run again |
+| series rhigh units of each resistor merged into one device of fitted length | two-port alone: about 13 s of 58 | the 15 inner nodes and their wiring capacitance go, and the 32 contact heads become 2 | not taken: not exact |
 
 Each figure comes from the schematic at tt unless a corner is named, CPU seconds from `time` around one `signoff sim` run beside other runs on the 8 cores, so the times compare only roughly; the counts of points and iterations do not depend on the load.
 
