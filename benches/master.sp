@@ -11,14 +11,16 @@ posy_master integrator output at the strobe against code
 * ------------------------------------------------------------------------------
 * Timing
 * ------------------------------------------------------------------------------
-* Windows of 18 cycles follow the search logic. Its edges lag the clock edge by
-* a flip-flop delay.
+* Windows of 18 cycles follow the search logic. The clock comes from its pin
+* with 5 ns edges, and the logic's outputs follow once it passes the input
+* bridge's upper threshold (0.7 of vdd), a 1 ns output bridge later.
 
 .param period   = 1u
-.param warmup   = 32
+.param warmup   = 16
 .param sequence = 1
 .param edge     = 2n
-.param lag      = 0.3n
+.param pin_edge = 5n
+.param lag      = {0.7*pin_edge + 1n}
 .param windows  = 7
 .param static0  = 0
 .param static1  = 0
@@ -52,7 +54,7 @@ XMout      ibias       bias_gate  vdd  vdd  sg13_lv_pmos  w=4u l=1u ng=1 as=1.36
 * Clock and search signals
 * ------------------------------------------------------------------------------
 
-Vclock     clock_src   0  dc 0 pulse(0 {vdd} 0 {edge} {edge} {period/2 - edge} {period})
+Vclock     clock_src   0  dc 0 pulse(0 {vdd} 0 {pin_edge} {pin_edge} {period/2 - pin_edge} {period})
 Venable    enable_src  0  dc 0 pulse(0 {vdd} {period + lag} {edge} {edge} {(warmup + 18*windows)*period - edge} {1000*period})
 Vwarm      warm_src    0  dc 0 pulse(0 {vdd} {period + lag} {edge} {edge} {(warmup + 1)*period - edge} {1000*period})
 Vreset     reset_src   warm_src dc 0 pulse(0 {vdd} {first + 17*period + lag} {edge} {edge} {period - edge} {stride})
@@ -80,7 +82,9 @@ Vstatic2   bit2_static 0  dc {static2*vdd}
 Vstatic3   bit3_static 0  dc {static3*vdd}
 Vstatic4   bit4_static 0  dc {static4*vdd}
 
-Xclock     clk     clock_src   vdd 0 sg13g2_buf_1
+* clk reaches the master from its pin, 100 ohm into the pad, as on the chip
+Rclock     clock_src   clk  100
+Cpad_clock clk         0    1p
 Xenable    en      enable_src  vdd 0 sg13g2_buf_1
 Xreset     reset   reset_src   vdd 0 sg13g2_buf_1
 Xchop      chop    chop_src    vdd 0 sg13g2_buf_1
@@ -133,7 +137,7 @@ let k               = 0
 * Seven windows as a search would run them
 * ------------------------------------------------------------------------------
 
-tran 10n 165u 0 20n
+tran 10n 149u 0 20n
 let difference = v(intp) - v(intn)
 
 let j = 0
@@ -158,7 +162,7 @@ end
 let t_on  = first_s + 4*stride_s
 let t_end = t_on + 16*period_s
 meas tran current_on avg i(vdd_master) from=$&t_on to=$&t_end
-meas tran current_off avg i(vdd_master) from=162u to=165u
+meas tran current_off avg i(vdd_master) from=146u to=149u
 let supply_on  = -current_on*1e6
 let supply_off = -current_off*1e6
 

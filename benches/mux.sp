@@ -17,8 +17,10 @@ posy_mux on-resistance, bandwidth and isolation
 Vdd       vdd          0 dc {vdd}
 Vselect1  select1_src  0 dc {select1*vdd}
 Vselect2  select2_src  0 dc {select2*vdd}
-Xselect1  sel1  select1_src  vdd 0 sg13g2_buf_1
-Xselect2  sel2  select2_src  vdd 0 sg13g2_buf_1
+Rselect1  select1_src  sel1  1k
+Rselect2  select2_src  sel2  1k
+Cpad_sel1 sel1         0     1p
+Cpad_sel2 sel2         0     1p
 
 * ------------------------------------------------------------------------------
 * Observed nodes

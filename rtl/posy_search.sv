@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module posy_search #(
-    parameter int WARMUP_CYCLES    = 32,
+    parameter int WARMUP_CYCLES    = 16,
     parameter int WINDOW_CYCLES    = 16,
     parameter logic [4:0] RESET_CODE = 5'd13
 ) (
