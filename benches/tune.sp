@@ -280,9 +280,13 @@ let op_code = (v(xdut.fcode0) gt half) + 2*(v(xdut.fcode1) gt half) + 4*(v(xdut.
 + + 8*(v(xdut.fcode3) gt half) + 16*(v(xdut.fcode4) gt half)
 let op_code_error = abs(op_code - $found_code)
 let op_supply_ua = -1e6 * i(vdd)
+* core current of posy_bias, which only the tuning path's own mismatch draws
+* set, for comparison with the search bench
+let bias_ua = 1e6 * @n.xdut.xtuning.xbias.xmdiode.nsg13_lv_nmos[ids]
 echo "op_bank_levels = $&v(xdut.fcode4) $&v(xdut.fcode3) $&v(xdut.fcode2) $&v(xdut.fcode1) $&v(xdut.fcode0)"
 echo "op_code_error = $&op_code_error"
 echo "op_supply_ua = $&op_supply_ua"
+echo "bias_ua = $&bias_ua"
 
 ac dec 100 1k 1meg
 .include $ROOT/benches/measure_edge.inc
