@@ -30,8 +30,9 @@ The cells are hand-written SPICE subcircuits in cells/, one block a file. The se
 | posy_comparator | clocked StrongARM with SR latch |
 | posy_bias | constant-gm beta multiplier (rppd) with start-up, eight 10 uA outputs, vcm divider |
 | posy_mux | transmission-gate test mux with a series resistor to the pad, each path decoded from both selects |
-| posy_ladder | top level with the code mux, the code complements and the logic |
-| posy_search | SAR sequencer: 32 warm-up cycles, then 18 cycles a bit |
+| posy_tuning | tuning path: posy_bias, posy_master, posy_comparator, posy_mux, the logic and its output buffers |
+| posy_ladder | top level: the tuning path first, then the three two-ports, the code mux and the code complements |
+| posy_search | SAR sequencer: 16 warm-up cycles, then 18 cycles a bit |
 
 ## 2. Results
 
@@ -157,21 +158,36 @@ The ports of posy_ladder are listed below. Digital levels are vss and vdd.
 | mux_sel0, mux_sel1 | in | 00 off, 01 master integrator (intp), 10 B1 of L1 (positive side), 11 off |
 | atest | analog out | test pad |
 
-A search runs as follows. rst_n is released first, with the supply up, and a rising edge of tune_start is taken after two clock cycles of synchronisation. The search then takes 32 warm-up cycles and 18 cycles a bit (reset, 16 cycles of integration, decision), about 125 us at 1 MHz, after which master_en falls and tune_done rises with the new code. rst_n's release is not yet synchronised to clk.
+A search runs as follows. rst_n is released first, with the supply up, and a rising edge of tune_start is taken after two clock cycles of synchronisation. The search then takes 16 warm-up cycles and 18 cycles a bit (reset, 16 cycles of integration, decision), about 109 us at 1 MHz, after which master_en falls and tune_done rises with the new code. code_search, code_master and tune_done change on the same clock edge, so a tester reads the code one clock period after tune_done rises. rst_n's release is not yet synchronised to clk.
+
+The warm-up covers the start-up of the master OTA, which is powered down between searches. The table below gives the time after master_en rises until each quantity stays within 1 mV of its settled value, and for the filter OTAs and the bias the time after the supply ramp ends (whole circuit on transistors, 34 us transient of the tune bench's sequence run by hand with the sign-off models at each corner, schematic blocks and extracted L1 and L3, 32 warm-up cycles). The master OTA's outputs sit at vss for up to 2.5 us after enable and then slew at about 130 mV/us, so slow_cold is the longest. Every quantity settles within half of the 16 warm-up cycles (8 us), and the comparator's latch nodes are precharged at the end of the ramp.
+
+| Quantity | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| master OTA output common mode, from master_en | 3.70 us | 7.14 us | 1.85 us |
+| master OTA output difference, from master_en | 3.44 us | 7.08 us | 1.67 us |
+| integrator output difference, from master_en | 3.34 us | 6.61 us | 1.61 us |
+| reference taps refp - refn, from master_en | 0.11 us | 0.23 us | 0.07 us |
+| filter OTA output common mode, worst of six, from the ramp end | 2.58 us | 3.09 us | 2.51 us |
+| bias core current within 1 %, from the ramp end | 2.66 us | 2.67 us | 2.63 us |
+| vcm, from the ramp end | 5.68 us | 7.96 us | 3.19 us |
 
 The master trim (trim_length in posy_master) is a design constant. It was set at typical from the master bench's balance point and the steps bench's code at 116.7 kHz, so that the search lands on the code nearest 116.7 kHz with the decision at mid-step (balance at code 14.06 with 8.12 um, against 13.52 needed at tt).
 
 ## 5. Benches
 
-Every bench is a plain ngspice deck in benches/, except stability, which is a command (scripts/stability.py) because it inserts its ports into copies of the OTA and two-port netlists. It breaks each OTA output with a series port and puts a shunt port on each output pin; one S-parameter run a code for each two-port (8 ports, one operating point) gives the port admittances, from which Tian's voltage and current injections are solved, differential and common mode, with every other loop closed. At tt (signoff sim) it gave the same margin, to 0.1 deg, on each of the 36 loops as 72 separate injection runs of ac, which took four times as long.
+Every bench is a plain ngspice deck in benches/, except search and stability, which are commands (scripts/search.py and scripts/stability.py). stability inserts its ports into copies of the OTA and two-port netlists. It breaks each OTA output with a series port and puts a shunt port on each output pin; one S-parameter run a code for each two-port (8 ports, one operating point) gives the port admittances, from which Tian's voltage and current injections are solved, differential and common mode, with every other loop closed. At tt (signoff sim) it gave the same margin, to 0.1 deg, on each of the 36 loops as 72 separate injection runs of ac, which took four times as long.
 
 The bench lists posy_ota and posy_wave_series as its cells, so signoff hands the script the extracted, flat posy_wave_series of L1 and L3 while the cell has a layout, and the schematic otherwise. In the flat netlist no OTA instance is left to swap, so each output net is broken in place. An element with a node on the output net and another on a net of the same OTA instance (xota1_gatep, xota1_nbias, xota1_zp) goes to the driver side of the break, which takes the output stage, the sinks, the off switch and the Miller capacitor, as in the schematic probe. Elements on the sense net (xota1_cms) stay on the pin, with the two-port's resistors and banks and the wiring capacitance to other nets. An output with nothing of its OTA on it fails the bench.
+
+The search bench carries the mismatch run. The filter's banks take code_search only when a search ends, so the filter has no part in the search, and the whole-circuit transient is not needed to find the code. scripts/search.py first runs the on-chip search of posy_tuning alone on transistors, with the clock, reset, tune_start and mux_sel sequence of the tune bench, pads on every pin, the mux's wave input tied to vcm, and each filter bias output loaded by the enable switch and input diode of an OTA. It reads code_search and code_master one clock period after tune_done rises. It then runs the whole posy_ladder in test mode at that code: the operating point with the bank gate levels checked against the code, and ac for the edge and the passband deviation, with the measurement lines of the tune bench. Both decks instantiate posy_tuning first, as posy_ladder does, and the kit draws its mismatch in instance order under one seed, so the tuning path's devices take the same draws in both decks and in the whole circuit. Each deck prints the core current of posy_bias (bias_ua, bias_ac_ua), which shows it. The command tells a mismatch sample from a corner by SIGNOFF_SEED, which signoff sets for a sample only. The model's agreement at the corners is called through model_figures behind the switch --model.
 
 The time of each run is given below, from the clean-clone run of section 2 (wall time of each run, one run of ngspice a core, eight at once on 8 cores).
 
 | Bench | Runs | Time per run | What it does |
 |---|---|---|---|
-| tune | 3 corners and 8 mismatch samples | 18.1 to 20.8 min (sample 7 stopped after 10.3) | supply ramp, reset, tune_start at the end of the ramp, whole-circuit search with the logic live, idle power, test pad checks, then test mode at the found code: ac, noise |
+| tune | 3 corners | 18.1 to 20.8 min (with the former 32 warm-up cycles) | supply ramp, reset, tune_start at the end of the ramp, whole-circuit search with the logic live, idle power, test pad checks, then test mode at the found code: ac, noise |
+| search | 3 corners and 8 mismatch samples | not yet in a clean-clone run | search of the tuning path alone on transistors, then the whole filter's operating point and ac in test mode at the found code |
 | stability | 3 corners | 5.2 to 6.8 min | loop gain of all six filter OTAs inside the whole filter, from S-parameter ports and Tian's injections, differential and common mode, at the searched code and codes 0 and 31, with the pad on B1 of L1 |
 | steps | 3 corners | 8.1 to 14.8 min | ac at the 32 forced codes |
 | thd | 3 corners | 4.5 to 16.7 min | 5-step ac bisection of the code, then 300 us of a 10 kHz, 0.8 Vpp tone; scripts/thd.py takes the FFT of the last two periods |
