@@ -242,3 +242,5 @@ The layout fault tests/faults/resistor_unit_crossed.patch moves the last unit of
 - The master's trim (trim_length in posy_master) is set at typical from the whole filter with the extracted two-port in L1 and L3, so that the search lands on the code nearest 116.7 kHz there (section 6).
 - The resistors of the two-ports are single rhigh instances in the schematic, each of the length of its units in series; the layout draws them as 16 units of 10.14 um, whose 15 extra contact pairs add about 1 % (242.4 against 240.0 kOhm), which the extracted netlist carries.
 - Both configurations simulate the two-port on its own netlist, build/extracted/posy_wave_series.reduced.spice, which `make extracted` writes from Magic's netlist with scripts/reduce_extracted.py. The fingers of each transistor become m copies of one finger (542 MOS instances down to 276), and the shorted dummies are dropped (320 MIM pieces and 4 MOS). Every MIM piece, rhigh unit, wiring capacitor and floating-net tie stays. The fingers are not merged into one device with ng fingers, because the kit divides the outer fringe capacitance (cfrw) by ng, which took 12 fF off the gate of a four-finger NMOS of 40 um by 0.3 um.
+- The rows code_master_settled and code_master_settled_mismatch count the bits in which code_search and code_master differ one clock period after tune_done rises. Both codes and tune_done change on the deciding clock edge, and the search bench's deck at slow_cold, read at that edge (109.5035 us) instead, gave code_search 13 (the reset code) against code_master 1, so code_master_differs = 2, which fails the row (hand run of the bench's own deck with the reading time changed). Read as tune_done rises (109.511 us) it gave 0, and one period later 0.
+- Every pin of the whole-circuit benches and of the search bench's decks has a 1 pF pad beside its source resistance (100 ohm on clk, 1 kOhm on the other digital pins, 500 ohm on inp and inn), and the output pins tune_done and code_search0..4 and vcm carry 1 pF too. In the block benches the clock of the master and the selects of the mux come from their pins in the same way. The comparator's strobe, the master's control lines and the bank codes are driven on the chip by kit buffers or tied, so their benches keep those drivers.
