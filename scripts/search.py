@@ -24,7 +24,7 @@ STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg
 GIVEN_CELLS = ("posy_ota", "posy_bank", "posy_wave_series", "posy_bias", "posy_comparator", "posy_mux")
 PERIOD = 1e-6
 CLOCK_FIRST_RISE = 0.5e-6
-NGSPICE_MINUTES = 30
+NGSPICE_MINUTES = 12
 
 # the core current of posy_bias, a quantity that only the tuning path's own
 # draws set, read through the PSP instance inside the kit's MOS subcircuit

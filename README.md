@@ -186,8 +186,8 @@ The time of each run is given below, from the clean-clone run of section 2 (wall
 
 | Bench | Runs | Time per run | What it does |
 |---|---|---|---|
-| tune | 3 corners | 18.1 to 20.8 min (with the former 32 warm-up cycles) | supply ramp, reset, tune_start at the end of the ramp, whole-circuit search with the logic live, idle power, test pad checks, then test mode at the found code: ac, noise |
-| search | 3 corners and 8 mismatch samples | not yet in a clean-clone run | search of the tuning path alone on transistors, then the whole filter's operating point and ac in test mode at the found code |
+| tune | 3 corners | 18.1 to 20.8 min with the former 32 warm-up cycles; 20.7 to 23.8 CPU minutes with 16 (signoff sim of each corner, two runs at once beside other work) | supply ramp, reset, tune_start at the end of the ramp, whole-circuit search with the logic live, idle power, test pad checks, then test mode at the found code: ac, noise |
+| search | 3 corners and 8 mismatch samples | 3.2 to 4.4 CPU minutes, of which 2.8 to 3.3 in the search transient (signoff sim at the three corners and the eight samples, two runs at once beside other work) | search of the tuning path alone on transistors, then the whole filter's operating point and ac in test mode at the found code |
 | stability | 3 corners | 5.2 to 6.8 min | loop gain of all six filter OTAs inside the whole filter, from S-parameter ports and Tian's injections, differential and common mode, at the searched code and codes 0 and 31, with the pad on B1 of L1 |
 | steps | 3 corners | 8.1 to 14.8 min | ac at the 32 forced codes |
 | thd | 3 corners | 4.5 to 16.7 min | 5-step ac bisection of the code, then 300 us of a 10 kHz, 0.8 Vpp tone; scripts/thd.py takes the FFT of the last two periods |
