@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing posy-ladder, with its cause and its fix. Every figure below comes from the schematic, from the bench of the block in its row (benches/NAME.sp, the whole-filter benches for the second table) run by `signoff sim` at tt unless a corner is named.
+Each entry is a failure met while designing posy-ladder, with its cause and its fix. Every figure below comes from the bench of the block in its row (benches/NAME.sp or the command of that name, the whole-filter benches for the second table) run by `signoff sim` at tt unless a corner is named. Blocks are their schematics, except that every whole-filter figure of an entry that names the extracted two-port, and every entry from the search bench, the stability bench after the layout and the model, simulates posy_wave_series extracted in L1 and L3.
 
 ## 1. Blocks
 
@@ -54,8 +54,15 @@ Each entry is a failure met while designing posy-ladder, with its cause and its 
 | every bench | pseudo-transient operating point in 20 ns steps (to halve its time) stopped with timestep too small at the stability bench's first code at tt; 50 ns steps stopped the master bench | the larger step misses the switch and rhigh nodes' fast settling | steps stay at 10 ns, over 5 us instead of 10 us (outputs 15 uV from the 10 us point at fast_hot, op of the steps bench's circuit) |
 | comparator bench | operating point of the decision run at 0.25 of vdd failed with timestep too small in mismatch sample 1 of 16 | the pseudo-transient from 0 V led the PSP model to the square root of a negative number (1 - x, x above 1 by 2.5e-9 to 3.7e-8) in four transistors at a Newton trial point, and the NaN reached every node, so each shorter step failed as well (9 ns or 11 ns steps pass) | that run takes gmin and source stepping first, with the pseudo-transient as the fallback; the same in all five decision runs moved the NaN into the transient of sample 7 at 0.5 of vdd; all 16 samples complete, offset sigma 2.39 mV |
 | comparator bench | delay_ns read 0 in five of 16 mismatch samples | no delay is timed in a sample whose offset exceeds the 1 mV steps, since the output never makes two right decisions in a row, and the worst delay kept its start value | the bench prints delays_timed, and delay_ns only when a delay was timed |
-| tune bench | with the extracted two-port, the search transient of mismatch sample 7 at tt stopped at 82.501 us, 1 ns into a clock edge, with timestep too small at node clk; with Magic's netlist sample 3 stopped at 93.0 us, also at a clock edge | not found; the stop is repeatable, and trapezoidal integration had stopped mismatch sample 8 of the schematic filter where gear passed | not fixed. On sample 7's deck the search on gear stopped again at 82.501 us, gmin 1e-11 stopped at the same point, and trapezoidal integration ran to 150 us (code 12, 116.39 kHz). A rerun on trapezoidal integration inside the bench gave those figures in the clean-clone run of commit 2edfdf9, but signoff counts the stopped run as an error, so the rerun was taken out and the three mismatch rows stand in signoff/pending |
+| tune bench | with the extracted two-port, the search transient of mismatch sample 7 at tt stopped at 82.501 us, 1 ns into a clock edge, with timestep too small at node clk; with Magic's netlist sample 3 stopped at 93.0 us, also at a clock edge | clk was a 100 ohm source into a few fF of gate, a node far stiffer than any real pin, so a clock edge asked for steps below the minimum | every pin of every whole-circuit bench and of the search decks has a 1 pF pad beside its source resistance. Sample 7's own deck of that run with 1 pF added on clk alone ran through (code 12, 116.39 kHz, passband 0.162 dB, 1722 CPU s). The mismatch rows moved to the search bench. The tuning path now comes first in posy_ladder, so seed 7 draws anew, and the whole-circuit tune bench of sample 7 with the pads ran through once outside CI (code 12, 116.538 kHz, 0.1348 dB, 25.2 CPU minutes, schematic blocks with extracted L1 and L3), with the same core bias current as the search bench's sample 7 (4.89654 uA) |
 | tune bench | test-mode operating point stopped with timestep too small in mismatch sample 4 at tt, once the wiring estimates had left posy_ota and posy_wave_series | the same operating point converges from a fresh start (747.697 uA) but not after a transient, so it depends on the state that the transient leaves | gmin and source stepping go first for that operating point (optran 0 1 1). On the sample's deck with 1 us of transient before it, the operating point failed with the pseudo-transient alone, with a 2 us supply ramp in it, and with the first Newton iteration skipped, and passed with stepping first at 747.695 uA |
+| tune and search benches | read at the deciding clock edge (109.5035 us, slow_cold, search deck run by hand), code_search gave 13, the reset code, against code_master 1 | code_search, code_master and tune_done switch on the same clock edge, so a reading as tune_done rises can catch a bit in transit | each deck takes the time at which tune_done rises and reads both codes one clock period later; the rows code_master_settled and code_master_settled_mismatch hold the bits in which they differ at 0 (that hand run printed 2) |
+| posy_search | a warm-up of 8 cycles, as first planned, leaves too little time at slow_cold | the master OTA's outputs sit at vss for up to 2.5 us after master_en rises and then slew at about 130 mV/us; its output common mode settles within 1 mV after 7.14 us at slow_cold (3.70 us at tt, 1.85 us at fast_hot), and vcm 7.96 us after the ramp | 16 warm-up cycles, so that every quantity settles within half of them; the search ends at 109.5 us against 125.5 us with 32 |
+| stability.py | a loop of gain 1e5 with five poles at 10 kHz read +118.7 deg, which passed 60 deg; its true margin is -241.3 deg | each margin was wrapped into (-180, 180], a wrap that came with the low-frequency sign check | margin = 180 deg plus the phase unwrapped from the lowest frequency, with no wrap, at every unity crossing; pytest cases with four and five poles |
+| stability.py | a resonant loop (DC gain 53.5, poles at 29.9 kHz and 12.0 MHz, a pole pair at 5.88 MHz with damping 0.105) read +78.8 deg; a second (gain 407, poles at 859 Hz and 10.2 MHz, damping 0.051 at 3.02 MHz) read +87.4 deg | at 10 points a decade the excursion above unity lies between two samples | every sampled crossing, every local maximum above 0.5 and every large phase jump is swept again at 200 points a decade over half a decade, and phase_margin refuses a feature with fewer than 150 points a decade around it; both loops now read -47.2 and -34.0 deg, and a coarse sweep of either is refused |
+| startup bench | a start-up left on (XMsense's gate at vss) settled the bias at 15.3, 31.8 and 52.1 uA (slow_cold, tt, fast_hot) against 7.4, 10.1 and 14.3 uA, and every row passed; start_us was the later of the ramp's settling and the held copy's release | no row looked at the settled current or at the start-up's own current | start_us is the ramp's settling alone; own rows startup_bias (6 to 15 uA) and startup_kick (0.01 uA at most in the last 10 us); the stuck-on slip is a planted fault |
+| startup bench | signoff refused kick_ua (a leakage of a few pA) as a figure without its unit's prefix | signoff's unit check takes a figure far below its limit for a wrong prefix | the bench lists kick_ua in as_printed |
+| steps bench | each code's operating point could not start from the previous code's solution | every ac run overwrites ngspice's solution vector, and Newton iteration on the whole filter did not converge even from an unchanged operating point | not done; the bank levels are read from each ac run's own operating point (option keepopinfo) instead of four more operating points |
 
 ## 3. Run time
 
