@@ -577,7 +577,31 @@ def code_sweep(directory, parameter_file):
     return figures(output, ["code_error_steps", "code_error_need_pf", "searches"])
 
 
+def print_steps(table):
+    steps = bank_steps_pct(table)
+    print(f"bank_step_min_pct = {steps.min():.4f}")
+    print(f"bank_step_max_pct = {steps.max():.4f}")
+    print(f"smallest step from code {int(np.argmin(steps))}, largest from code {int(np.argmax(steps))}",
+          file=sys.stderr)
+
+
+def bank_only():
+    """The bank's own step table, from posy_bank alone."""
+    directory = Path(os.environ["SIGNOFF_DIR"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+    head = circuit_head(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], "posy_bank steps")
+    table = bank_table(head, directory, supply)
+    print_steps(table)
+    for code in (0, 15, 16, 31):
+        print(f"c{code}_pf = {table[code]:.5f}")
+    return 0
+
+
 def main():
+    if sys.argv[1:] == ["bank"]:
+        return bank_only()
+    if sys.argv[1:]:
+        raise ModelError(f"unknown arguments {sys.argv[1:]}")
     started = time.process_time()
     directory = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
@@ -586,12 +610,9 @@ def main():
     parameter_file = directory / "model.params"
     write_parameters(parameter_file, parameters)
 
-    steps = bank_steps_pct(parameters["bank_pf"])
+    print_steps(parameters["bank_pf"])
     sweep = code_sweep(directory, parameter_file)
     found = model_run(directory, parameter_file, supply, int(np.floor(balance)))
-
-    print(f"bank_step_min_pct = {steps.min():.4f}")
-    print(f"bank_step_max_pct = {steps.max():.4f}")
     print(f"code_error_steps = {sweep['code_error_steps']:.4f}")
     print(f"code_error_need_pf = {sweep['code_error_need_pf']:.5f}", file=sys.stderr)
     print(f"searches = {int(sweep['searches'])}")
