@@ -36,11 +36,11 @@ FIT_LIMIT_PCT = 0.3
 PERIOD_S = 1e-6
 WINDOW_PERIODS = 16
 WARMUP_PERIODS = 4
-# The master's first guess scales its typical balance by the shunt
-# two-port's resistance (rhigh, as R_m) against its typical value. It only
+# The master's first guess scales its need at typical (this bench at tt) by
+# the shunt two-port's resistance (rhigh, as R_m) against typical. It only
 # places the first windows; the balance itself is always bracketed.
-TYPICAL_BALANCE = 12.83
-TYPICAL_SHUNT_OHM = 165e3
+TYPICAL_NEED_PF = 4.837
+TYPICAL_SHUNT_OHM = 164.6e3
 MASTER_RUNS = 4
 
 # The comparator bench reads -0.125 mV at tt, its own 0.25 mV staircase
@@ -347,7 +347,7 @@ def ota_poles(head, directory, bank):
     deck = head + BIAS + bias_loads(range(1, 8)) + OTA_PLACEMENT + ota_deck(sides)
     found = figures(run_ngspice(deck, directory, "model_ota"), ["ota_cross_0", "ota_cross_1"])
     low, high = found["ota_cross_0"], found["ota_cross_1"]
-    if not 1e5 < high < low < 1e9:
+    if not (1e5 < low < 1e9 and 1e5 < high < 1e9):
         raise ModelError(f"OTA crossings {low:g} Hz at code 0 and {high:g} Hz at code 31")
     return low + (high - low) * (bank - bank[0]) / (bank[31] - bank[0])
 
@@ -431,10 +431,14 @@ def master_balance(head, directory, supply, guess):
     levels = {}
     low = int(np.clip(np.floor(guess), 0, 30))
     for run in range(MASTER_RUNS):
-        codes = [code for code in (low, low + 1) if code not in levels]
+        # The first window after the warm-up read about 50 mV low at
+        # slow_cold against a window that follows another, as every window
+        # near the balance does in a search, so a lead window is discarded.
+        codes = [low] + [code for code in (low, low + 1) if code not in levels]
         output = run_ngspice(head + master_deck(codes, supply), directory, f"model_master_{run}")
         found = figures(output, [f"window_level_{index}" for index in range(len(codes))])
-        for index, code in enumerate(codes):
+        print(f"master lead window at code {low}: {found['window_level_0'] * 1e3:+.2f} mV", file=sys.stderr)
+        for index, code in enumerate(codes[1:], start=1):
             levels[code] = found[f"window_level_{index}"]
             print(f"master window at code {code}: {levels[code] * 1e3:+.2f} mV", file=sys.stderr)
         balance = crossing(levels)
@@ -453,10 +457,11 @@ def master_balance(head, directory, supply, guess):
 
 
 def first_guess(tables, bank):
-    """Typical balance scaled by the shunt two-port's resistance."""
+    """Typical need scaled by the shunt two-port's resistance against typical."""
     resistance = tables["shunt_tau"][13] / (bank[13] * 1e-12)
-    target = np.interp(TYPICAL_BALANCE, range(32), bank) * TYPICAL_SHUNT_OHM / resistance
-    return float(np.interp(target, bank, range(32)))
+    target = TYPICAL_NEED_PF * TYPICAL_SHUNT_OHM / resistance
+    charges = np.array([charge_pf(bank, code) for code in range(32)])
+    return float(np.interp(target, charges, range(32)))
 
 
 # ------------------------------------------------------------------------------

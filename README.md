@@ -226,3 +226,45 @@ The layout fault tests/faults/resistor_unit_crossed.patch moves the last unit of
 - The master's trim (trim_length in posy_master) is set at typical from the whole filter with the extracted two-port in L1 and L3, so that the search lands on the code nearest 116.7 kHz there (section 6).
 - The resistors of the two-ports are single rhigh instances in the schematic, each of the length of its units in series; the layout draws them as 16 units of 10.14 um, whose 15 extra contact pairs add about 1 % (242.4 against 240.0 kOhm), which the extracted netlist carries.
 - Both configurations simulate the two-port on its own netlist, build/extracted/posy_wave_series.reduced.spice, which `make extracted` writes from Magic's netlist with scripts/reduce_extracted.py. The fingers of each transistor become m copies of one finger (542 MOS instances down to 276), and the shorted dummies are dropped (320 MIM pieces and 4 MOS). Every MIM piece, rhigh unit, wiring capacitor and floating-net tie stays. The fingers are not merged into one device with ng fingers, because the kit divides the outer fringe capacitance (cfrw) by ng, which took 12 fF off the gate of a four-finger NMOS of 40 um by 0.3 um.
+
+## 8. Model
+
+model/ holds a real-number timed model of posy_ladder in SystemVerilog, which runs in Icarus (iverilog -g2012) and in Verilator (--binary --timing). posy_ladder_model has the ports of posy_ladder, with real values on the analog pins, and holds rtl/posy_search.sv itself. Each wave two-port (posy_wave_model) is two lossy integrators with a fixed 2 ns step, B2 = (G A1 + K s tau A2/(1 + s tau_s))/(1 + s tau) and B1 likewise, the shunt two-port with K negated, each output behind a single pole at the OTA's closed-loop bandwidth. The master (posy_master_model) adds at each falling clock edge the resistor's charge less the bank's, with the fixed capacitance C0 - Cu/2 and (m - 1)(C0 - Cu/2) more with bit 4, clears on int_reset and rests with master_en low. The comparator (posy_comparator_model) decides at the strobe against its offset.
+
+scripts/posy_model.py runs the block decks at the corner of the run and writes the parameter file that the model reads at run time (+params=FILE), so one compiled model serves every corner. Every parameter comes from one block simulated alone, never from the whole filter.
+
+| Parameter | Block run |
+|---|---|
+| bank_pf, every code | 32 copies of posy_bank (schematic), ac at 10 kHz |
+| series_tau, series_gain, series_coupling, series_damping | posy_wave_series (extracted while drawn), ac at codes 0, 1, 2, 4, 8, 16, 17, 18, 20 and 24, every code from a fit linear in each bit, codes 12 and 13 as a check (within 0.3 %) |
+| shunt_tau, shunt_gain, shunt_coupling, shunt_damping | posy_wave_shunt (schematic), the same codes |
+| ota_pole_hz | posy_ota in its series placement, loop-gain crossing at the bank of codes 0 and 31 |
+| need_pf, volt_per_pf | posy_master fed by posy_bias, windows of reset and 16 periods at 1 MHz chopped at mid-window, interpolated between the two codes around the balance |
+| comparator_offset_v | taken as zero: the comparator bench reads -0.125 mV at tt, its own 0.25 mV resolution, against about 190 mV of integrator level a code |
+
+tau is the pole of B2/A1 and G its DC gain. K and tau_s/tau come from B1/A1 over B2/A1 at 1 MHz, (K/G) s tau/(1 + s tau_s), in which the OTA and the pole cancel. The first window after the warm-up reads about 50 mV lower at slow_cold than a window that follows another, so each master run leads with a window that is discarded.
+
+The values below are from `signoff sim signoff/posy_ladder.toml model` at each corner (posy_wave_series extracted, everything else schematic).
+
+| Parameter | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| bank at codes 0, 12, 31 (pF) | 3.253, 4.794, 8.496 | 3.574, 5.268, 9.334 | 2.932, 4.321, 7.658 |
+| series tau at codes 0, 12, 31 (us) | 0.8352, 1.2251, 2.1268 | 1.2120, 1.7786, 3.0919 | 0.5155, 0.7560, 1.3100 |
+| shunt tau at codes 0, 12, 31 (us) | 0.5343, 0.7892, 1.4004 | 0.7812, 1.1536, 2.0462 | 0.3263, 0.4824, 0.8566 |
+| G series, shunt | 0.99921, 0.99921 | 0.99932, 0.99933 | 0.99889, 0.99887 |
+| K series, shunt | 0.9972, 1.0027 | 0.9921, 1.0021 | 0.9999, 1.0036 |
+| tau_s/tau series, shunt | 0.0513, 0.0515 | 0.0508, 0.0511 | 0.0517, 0.0520 |
+| OTA closed-loop pole (MHz) | 9.50 | 7.04 | 12.02 |
+| master balance code | 12.832 | 1.054 | 28.415 |
+
+The model's search and its -3 dB frequency, measured inside the simulation from the impulse response of its own output, are set below beside the transistor figures of the clean-clone run of 4b27867 (tune bench, extracted L1 and L3), which the model is not given.
+
+| Corner | Transistor code | Transistor edge (kHz) | Model code | Model edge (kHz) | Difference |
+|---|---|---|---|---|---|
+| tt | 12 | 117.66 | 12 | 118.75 | +0.93 % |
+| slow_cold | 1 | 113.35 | 1 | 114.72 | +1.21 % |
+| fast_hot | 28 | 118.77 | 28 | 119.07 | +0.25 % |
+
+At code 12 and tt the model gives 118.75 kHz against 117.58 kHz from the steps bench (+1.0 %).
+
+The model bench sweeps the master's need over every code, 16 needs a step, and runs the model's search at each. Every decision falls at mid-step except the one between codes 15 and 16: the master removes m Cu/2 with bit 4, while the step from 15 to 16 is 0.157 pF against m Cu = 0.211 pF at tt, so that decision sits 0.17 of the step below its middle, and model.code_error_steps reads 0.656 at every corner against its row of 0.5 (signoff/pending). With the half-unit left out of the model's master it reads 0.97. The bank's step table has a bench of its own (model_bank, posy_bank alone), because a slip in posy_bank also changes the schematic of the drawn two-port, and signoff then refuses its extracted netlist to every bench that lists it. The planted fault tests/faults/bank_unit_missing.patch leaves one unit of bit 3 out, which takes the smallest step from 2.54 % to 0 % (code 7 to 8) and the largest from 3.95 % to 5.64 % at tt.
