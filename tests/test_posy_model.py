@@ -163,6 +163,19 @@ def test_sweep_sees_the_step_from_15_to_16(tmp_path):
 
 
 @icarus
+def test_sweep_fails_without_the_half_unit(tmp_path, monkeypatch):
+    copy = tmp_path / "copy"
+    for folder in ("model", "rtl"):
+        shutil.copytree(ROOT / folder, copy / folder)
+    patch = ROOT / "tests" / "faults" / "model_half_unit_dropped.patch"
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
+    monkeypatch.setattr(posy_model, "ROOT", copy)
+    bank = ideal_bank(c0=3.25, unit=0.128, multiplier=(3.25 + 15 * 0.128) / (3.25 - 0.128))
+    found = posy_model.code_sweep(tmp_path, parameter_file(tmp_path, bank))
+    assert found["code_error_steps"] == pytest.approx(1 - 0.5 / 16, abs=1e-3)
+
+
+@icarus
 def test_model_edge_matches_the_wave_ladder(tmp_path):
     # ideal values of the ladder put the -3 dB point at 116.7 kHz at code 12,
     # within 0.3 % with R_s and the OTA pole (wave ladder solved by numpy: 110.03 kHz)
