@@ -193,3 +193,19 @@ def test_model_refuses_a_short_parameter_file(tmp_path):
     path.write_text("\n".join(line for line in lines if not line.startswith("shunt_coupling")) + "\n")
     with pytest.raises(ModelError):
         posy_model.model_run(tmp_path, path, 1.2, 12)
+
+
+@icarus
+@pytest.mark.skipif(shutil.which("verilator") is None, reason="Verilator is not installed")
+def test_verilator_agrees_with_icarus(tmp_path):
+    path = parameter_file(tmp_path, ideal_bank())
+    expected = posy_model.model_run(tmp_path, path, 1.2, 13)
+    build = tmp_path / "verilator"
+    subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                    f"-I{ROOT / 'model'}", "--top-module", "posy_model_bench", "--Mdir", str(build)]
+                   + [str(ROOT / source) for source in posy_model.MODEL_SOURCES],
+                   check=True, capture_output=True, timeout=600)
+    result = subprocess.run([str(build / "Vposy_model_bench"), f"+params={path}", "+vdd=1.2", "+code=13"],
+                            capture_output=True, text=True, check=True, timeout=300)
+    found = posy_model.figures(result.stdout, list(expected))
+    assert found == pytest.approx(expected, rel=1e-6)
