@@ -337,7 +337,7 @@ def ota_deck(sides_um):
                     "let tv = -({$voltage_run}.v(xp) - {$voltage_run}.v(xn))/({$voltage_run}.v(yp) - {$voltage_run}.v(yn))",
                     "let io = -(i(vprobep) - i(vproben))", "let ti = -io/(io + 2)",
                     "let t = (tv*ti - 1)/(tv + ti + 2)", "let tdb = db(t)",
-                    "meas ac cross when tdb=0 fall=last", f'echo "ota_cross_{index} = $&cross"']
+                    f"meas ac cross_{index} when tdb=0 fall=last", f'echo "ota_cross_{index} = $&cross_{index}"']
     return "\n".join(control + [".endc", ".end"]) + "\n"
 
 
@@ -430,14 +430,18 @@ def master_balance(head, directory, supply, guess):
     Returns the balance and the fall of the level over that code (volts)."""
     levels = {}
     low = int(np.clip(np.floor(guess), 0, 30))
+    # a guess within a quarter code of a whole code takes that neighbour too
+    around = {low, low + 1} | ({low + 2} if guess - low > 0.75 else set()) | ({low - 1} if guess - low < 0.25 else set())
+    first = sorted(code for code in around if 0 <= code <= 31)
     for run in range(MASTER_RUNS):
         # The first window after the warm-up read about 50 mV low at
         # slow_cold against a window that follows another, as every window
         # near the balance does in a search, so a lead window is discarded.
-        codes = [low] + [code for code in (low, low + 1) if code not in levels]
+        wanted = first if run == 0 else [code for code in (low, low + 1) if code not in levels]
+        codes = [wanted[0] if run == 0 else low] + wanted
         output = run_ngspice(head + master_deck(codes, supply), directory, f"model_master_{run}")
         found = figures(output, [f"window_level_{index}" for index in range(len(codes))])
-        print(f"master lead window at code {low}: {found['window_level_0'] * 1e3:+.2f} mV", file=sys.stderr)
+        print(f"master lead window at code {codes[0]}: {found['window_level_0'] * 1e3:+.2f} mV", file=sys.stderr)
         for index, code in enumerate(codes[1:], start=1):
             levels[code] = found[f"window_level_{index}"]
             print(f"master window at code {code}: {levels[code] * 1e3:+.2f} mV", file=sys.stderr)
@@ -446,7 +450,8 @@ def master_balance(head, directory, supply, guess):
             bottom = int(np.floor(balance))
             return balance, levels[bottom] - levels[bottom + 1]
 
-        # secant through the pair, at most 8 codes on, since far levels clip
+        # secant through the pair nearest zero, at most 8 codes on, since far levels clip
+        low = min((code for code in levels if code + 1 in levels), key=lambda code: abs(levels[code]))
         slope = levels[low] - levels[low + 1]
         if slope <= 0:
             raise ModelError(f"master levels do not fall with code: {levels}")
