@@ -44,7 +44,7 @@ TYPICAL_SHUNT_OHM = 164.6e3
 MASTER_RUNS = 4
 
 # The comparator bench reads -0.125 mV at tt, its own 0.25 mV staircase
-# resolution, against about 100 mV of integrator level a code, so the model
+# resolution, against about 190 mV of integrator level a code at tt, so the model
 # takes the matched comparator's offset as zero.
 COMPARATOR_OFFSET_V = 0.0
 MASTER_OFFSET_V = 0.0

@@ -265,6 +265,6 @@ The model's search and its -3 dB frequency, measured inside the simulation from 
 | slow_cold | 1 | 113.35 | 1 | 114.72 | +1.21 % |
 | fast_hot | 28 | 118.77 | 28 | 119.07 | +0.25 % |
 
-At code 12 and tt the model gives 118.75 kHz against 117.58 kHz from the steps bench (+1.0 %).
+At code 12 and tt the model gives 118.75 kHz against 117.58 kHz from the steps bench (+1.0 %). The model bench took 148, 155 and 119 CPU seconds at tt, slow_cold and fast_hot (signoff sim, one corner at a time), most of it in the two-port and master runs; the model itself takes about 10 s in Icarus and 0.4 s in Verilator. model_bank takes about 16 s a corner.
 
 The model bench sweeps the master's need over every code, 16 needs a step, and runs the model's search at each. Every decision falls at mid-step except the one between codes 15 and 16: the master removes m Cu/2 with bit 4, while the step from 15 to 16 is 0.157 pF against m Cu = 0.211 pF at tt, so that decision sits 0.17 of the step below its middle, and model.code_error_steps reads 0.656 at every corner against its row of 0.5 (signoff/pending). With the half-unit left out of the model's master it reads 0.97. The bank's step table has a bench of its own (model_bank, posy_bank alone), because a slip in posy_bank also changes the schematic of the drawn two-port, and signoff then refuses its extracted netlist to every bench that lists it. The planted fault tests/faults/bank_unit_missing.patch leaves one unit of bit 3 out, which takes the smallest step from 2.54 % to 0 % (code 7 to 8) and the largest from 3.95 % to 5.64 % at tt. In a run of scripts/posy_model.py outside signoff at tt, with the patched bank in the master and in C2 and the extracted two-port unchanged, the master's balance moved from code 12.832 to 13.830, the shunt pole at code 12 from 0.7892 to 0.7680 us, and the model's search from code 12 (118.75 kHz) to code 13 (117.10 kHz).
