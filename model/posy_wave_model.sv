@@ -22,7 +22,7 @@ module posy_wave_model #(
     // -------------------------------------------------------------------------
 
     real tau [32];        // pole of B2/A1 against code
-    real ota_pole [32];   // OTA closed-loop pole at the bank load, Hz
+    real ota_pole [32];   // OTA closed-loop pole in the two-port, Hz
     real gain;            // B2/A1 at DC
     real coupling;        // capacitive input over feedback, C_in / C
     real damping;         // R_s C / tau
@@ -35,7 +35,7 @@ module posy_wave_model #(
         file = posy_open_parameters();
         while ($fscanf(file, "%s %d %f", name, index, value) == 3) begin
             if (name == {KIND, "_tau"})          begin tau[index] = value;      found++; end
-            else if (name == "ota_pole_hz")      begin ota_pole[index] = value; found++; end
+            else if (name == {KIND, "_ota_pole_hz"}) begin ota_pole[index] = value; found++; end
             else if (name == {KIND, "_gain"})    begin gain = value;            found++; end
             else if (name == {KIND, "_coupling"}) begin coupling = value;      found++; end
             else if (name == {KIND, "_damping"}) begin damping = value;         found++; end

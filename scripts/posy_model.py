@@ -205,6 +205,9 @@ def wave_deck(supply, codes):
                         "let pole = sqrt((dc_gain/level)^2 - 1)/omega",
                         "let edge_level = dc_gain/sqrt(2)",
                         f"meas ac {kind}_pole find pole when level = edge_level fall=1",
+                        "let phase = cph(resistive)",
+                        "let phase_top = phase[last]",
+                        f'echo "{kind}_phase_{code} = $&phase_top"',
                         "let ratio = capacitive/resistive",
                         "let ratio_re = real(ratio[last])",
                         "let ratio_im = imag(ratio[last])",
@@ -216,6 +219,18 @@ def wave_deck(supply, codes):
                         f'echo "{kind}_ratio_hz_{code} = $&top"']
         control += ["destroy all"]
     return "\n".join(lines + control + [".endc", ".end"]) + "\n"
+
+
+def excess_pole(phase, frequency, tau):
+    """Pole that gives B2/A1 its phase beyond the lossy integrator's own.
+
+    The phase of G/((1 + s tau)(1 + s/omega_o)) at one frequency above the
+    pole, in radians, with tau from the magnitude."""
+    omega = 2 * np.pi * frequency
+    excess = -(phase + np.arctan(omega * tau))
+    if not 0 < excess < np.pi / 4:
+        raise ModelError(f"excess phase {np.degrees(excess):.2f} deg at {frequency:g} Hz is no single far pole")
+    return omega / np.tan(excess) / (2 * np.pi)
 
 
 def capacitive_path(ratio, frequency, tau):
@@ -256,7 +271,7 @@ def two_port_tables(head, directory, supply):
     codes = FIT_CODES + CHECK_CODES
     output = run_ngspice(head + wave_deck(supply, codes), directory, "model_wave")
     names = [f"{kind}_{figure}_{code}" for kind in ("series", "shunt")
-             for figure in ("gain", "tau", "ratio_re", "ratio_im", "ratio_hz") for code in codes]
+             for figure in ("gain", "tau", "phase", "ratio_re", "ratio_im", "ratio_hz") for code in codes]
     found = figures(output, names)
     tables = {}
     for kind, sign in (("series", 1.0), ("shunt", -1.0)):
@@ -278,6 +293,11 @@ def two_port_tables(head, directory, supply):
         print(f"{kind}: DC gain {gains.mean():.6f}, capacitive gain {abs(coupling).min():.4f} to "
               f"{abs(coupling).max():.4f}, R_s C over tau {damping.min():.4f} to {damping.max():.4f}",
               file=sys.stderr)
+        poles = np.array([excess_pole(found[f"{kind}_phase_{code}"], found[f"{kind}_ratio_hz_{code}"],
+                                      found[f"{kind}_tau_{code}"]) for code in codes])
+        print(f"{kind}: OTA pole from the excess phase {poles.min() / 1e6:.3f} to {poles.max() / 1e6:.3f} MHz",
+              file=sys.stderr)
+        tables[f"{kind}_ota_pole_hz"] = fit_codes(FIT_CODES, poles[:len(FIT_CODES)])
         tables[f"{kind}_tau"] = fitted
         tables[f"{kind}_gain"] = float(gains.mean())
         tables[f"{kind}_coupling"] = float(abs(coupling).mean())
@@ -502,14 +522,13 @@ def block_parameters(directory, header, netlist, supply):
     head = circuit_head(header, netlist, "posy-ladder model parameters", ("posy_wave_shunt", "posy_master"))
     bank = bank_table(head, directory, supply)
     tables = two_port_tables(head, directory, supply)
-    poles = ota_poles(head, directory, bank)
+    crossings = ota_poles(head, directory, bank)
     balance, slope = master_balance(head, directory, supply, first_guess(tables, bank))
     low = int(np.floor(balance))
     step_pf = charge_pf(bank, low) - charge_pf(bank, low + 1)
     parameters = {
         "bank_pf": bank,
         **tables,
-        "ota_pole_hz": poles,
         "need_pf": need_from_balance(bank, balance),
         # level at the strobe per picofarad, spread over the window's periods
         "volt_per_pf": slope / (-step_pf) / WINDOW_PERIODS,
@@ -517,6 +536,8 @@ def block_parameters(directory, header, netlist, supply):
         "integrator_limit_v": 0.8 * supply,
         "comparator_offset_v": COMPARATOR_OFFSET_V,
     }
+    print(f"posy_ota loop-gain crossing in its placement: {crossings[0] / 1e6:.3f} MHz at code 0, "
+          f"{crossings[31] / 1e6:.3f} MHz at code 31", file=sys.stderr)
     return parameters, balance
 
 
@@ -635,7 +656,8 @@ def main():
         print(f"{name}: {float(parameters[name]):.6g}", file=sys.stderr)
     for code in (0, 12, 13, 31):
         print(f"code {code}: bank {parameters['bank_pf'][code]:.5f} pF, series {parameters['series_tau'][code] * 1e6:.5f} us, "
-              f"shunt {parameters['shunt_tau'][code] * 1e6:.5f} us, OTA {parameters['ota_pole_hz'][code] / 1e6:.3f} MHz",
+              f"shunt {parameters['shunt_tau'][code] * 1e6:.5f} us, OTA {parameters['series_ota_pole_hz'][code] / 1e6:.3f} "
+              f"and {parameters['shunt_ota_pole_hz'][code] / 1e6:.3f} MHz",
               file=sys.stderr)
     children = os.times()
     print(f"cpu_s = {time.process_time() - started + children.children_user + children.children_system:.1f}",

@@ -74,6 +74,22 @@ def test_fit_refuses_codes_that_leave_a_bit_free():
 # Capacitive path
 # ------------------------------------------------------------------------------
 
+@pytest.mark.parametrize("pole", [5e6, 12e6])
+def test_excess_pole_known_answer(pole):
+    tau, frequency = 1.25e-6, 1e6
+    s = 2j * np.pi * frequency
+    phase = np.angle(0.999 / ((1 + s * tau) * (1 + s / (2 * np.pi * pole))))
+    assert posy_model.excess_pole(phase, frequency, tau) == pytest.approx(pole, rel=1e-9)
+
+
+def test_excess_pole_refuses_a_lead_or_a_second_pole():
+    tau, frequency = 1.25e-6, 1e6
+    with pytest.raises(ModelError):
+        posy_model.excess_pole(-np.arctan(2 * np.pi * frequency * tau) + 0.01, frequency, tau)
+    with pytest.raises(ModelError):
+        posy_model.excess_pole(-np.pi, frequency, tau)
+
+
 @pytest.mark.parametrize("gain, damping", [(1.0, 0.05), (0.97, 0.08), (-1.02, 0.05)])
 def test_capacitive_path_known_answer(gain, damping):
     tau, frequency = 1.25e-6, 1e6
@@ -136,7 +152,7 @@ def parameter_file(directory, bank):
         "series_damping": 0.05,
         "shunt_tau": 0.8727e-6 * bank / bank[12], "shunt_gain": 1.0, "shunt_coupling": 1.0,
         "shunt_damping": 0.05,
-        "ota_pole_hz": np.full(32, 5e6),
+        "series_ota_pole_hz": np.full(32, 5e6), "shunt_ota_pole_hz": np.full(32, 5e6),
         "need_pf": posy_model.need_from_balance(bank, 12.83),
         "volt_per_pf": 0.1, "master_offset_v": 0.0, "integrator_limit_v": 1.0, "comparator_offset_v": 0.0,
     }

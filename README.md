@@ -238,11 +238,11 @@ scripts/posy_model.py runs the block decks at the corner of the run and writes t
 | bank_pf, every code | 32 copies of posy_bank (schematic), ac at 10 kHz |
 | series_tau, series_gain, series_coupling, series_damping | posy_wave_series (extracted while drawn), ac at codes 0, 1, 2, 4, 8, 16, 17, 18, 20 and 24, every code from a fit linear in each bit, codes 12 and 13 as a check (within 0.3 %) |
 | shunt_tau, shunt_gain, shunt_coupling, shunt_damping | posy_wave_shunt (schematic), the same codes |
-| ota_pole_hz | posy_ota in its series placement, loop-gain crossing at the bank of codes 0 and 31 |
+| series_ota_pole_hz, shunt_ota_pole_hz | the phase of B2/A1 at 1 MHz beyond the lossy integrator's own, in the same two-port runs |
 | need_pf, volt_per_pf | posy_master fed by posy_bias, windows of reset and 16 periods at 1 MHz chopped at mid-window, interpolated between the two codes around the balance |
 | comparator_offset_v | taken as zero: the comparator bench reads -0.125 mV at tt, its own 0.25 mV resolution, against about 190 mV of integrator level a code |
 
-tau is the pole of B2/A1 and G its DC gain. K and tau_s/tau come from B1/A1 over B2/A1 at 1 MHz, (K/G) s tau/(1 + s tau_s), in which the OTA and the pole cancel. The first window after the warm-up reads about 50 mV lower at slow_cold than a window that follows another, so each master run leads with a window that is discarded.
+tau is the pole of B2/A1 and G its DC gain. K and tau_s/tau come from B1/A1 over B2/A1 at 1 MHz, (K/G) s tau/(1 + s tau_s), in which the OTA and the pole cancel. The OTA's pole is taken from the two-port itself, because the loop-gain crossing of posy_ota in its placement (9.50 MHz at tt, printed by the bench) is not the integrator's closed-loop pole: the two-port's excess phase gives 5.0 to 5.7 MHz at tt, alike at 100 kHz and 1 MHz, and the model with the 9.50 MHz pole read 118.75 kHz at tt. The first window after the warm-up reads about 50 mV lower at slow_cold than a window that follows another, so each master run leads with a window that is discarded.
 
 The values below are from `signoff sim signoff/posy_ladder.toml model` at each corner (posy_wave_series extracted, everything else schematic).
 
@@ -254,17 +254,19 @@ The values below are from `signoff sim signoff/posy_ladder.toml model` at each c
 | G series, shunt | 0.99921, 0.99921 | 0.99932, 0.99933 | 0.99889, 0.99887 |
 | K series, shunt | 0.9972, 1.0027 | 0.9921, 1.0021 | 0.9999, 1.0036 |
 | tau_s/tau series, shunt | 0.0513, 0.0515 | 0.0508, 0.0511 | 0.0517, 0.0520 |
-| OTA closed-loop pole (MHz) | 9.50 | 7.04 | 12.02 |
+| OTA pole at codes 0, 12, 31, series (MHz) | 5.00, 5.24, 5.72 | 3.83, 4.14, 4.74 | 6.40, 6.58, 6.85 |
+| OTA pole at codes 0, 12, 31, shunt (MHz) | 4.89, 5.14, 5.52 | 3.68, 3.95, 4.43 | 6.30, 6.53, 6.80 |
+| posy_ota loop-gain crossing, reference (MHz) | 9.50 | 7.04 | 12.02 |
 | master balance code | 12.832 | 1.054 | 28.415 |
 
 The model's search and its -3 dB frequency, measured inside the simulation from the impulse response of its own output, are set below beside the transistor figures of the clean-clone run of 4b27867 (tune bench, extracted L1 and L3), which the model is not given.
 
 | Corner | Transistor code | Transistor edge (kHz) | Model code | Model edge (kHz) | Difference |
 |---|---|---|---|---|---|
-| tt | 12 | 117.66 | 12 | 118.75 | +0.93 % |
-| slow_cold | 1 | 113.35 | 1 | 114.72 | +1.21 % |
-| fast_hot | 28 | 118.77 | 28 | 119.07 | +0.25 % |
+| tt | 12 | 117.66 | 12 | 117.47 | -0.16 % |
+| slow_cold | 1 | 113.35 | 1 | 113.05 | -0.26 % |
+| fast_hot | 28 | 118.77 | 28 | 118.12 | -0.54 % |
 
-At code 12 and tt the model gives 118.75 kHz against 117.58 kHz from the steps bench (+1.0 %). The model bench took 148, 155 and 119 CPU seconds at tt, slow_cold and fast_hot (signoff sim, one corner at a time), most of it in the two-port and master runs; the model itself takes about 10 s in Icarus and 0.4 s in Verilator. model_bank takes about 16 s a corner.
+At tt the model gives 117.47 kHz at code 12 and 114.36 kHz at code 13, against 117.58 and 114.61 kHz from the steps bench (-0.09 % and -0.22 %). Its fixed step moves the edge by +0.04 % from 2 ns to 0.5 ns. The model bench took 148, 154 and 98 CPU seconds at tt, slow_cold and fast_hot (signoff sim), most of it in the two-port and master runs; the model itself takes about 10 s in Icarus and 0.4 s in Verilator. model_bank takes about 16 s a corner.
 
-The model bench sweeps the master's need over every code, 16 needs a step, and runs the model's search at each. Every decision falls at mid-step except the one between codes 15 and 16: the master removes m Cu/2 with bit 4, while the step from 15 to 16 is 0.157 pF against m Cu = 0.211 pF at tt, so that decision sits 0.17 of the step below its middle, and model.code_error_steps reads 0.656 at every corner against its row of 0.5 (signoff/pending). With the half-unit left out of the model's master it reads 0.97. The bank's step table has a bench of its own (model_bank, posy_bank alone), because a slip in posy_bank also changes the schematic of the drawn two-port, and signoff then refuses its extracted netlist to every bench that lists it. The planted fault tests/faults/bank_unit_missing.patch leaves one unit of bit 3 out, which takes the smallest step from 2.54 % to 0 % (code 7 to 8) and the largest from 3.95 % to 5.64 % at tt. In a run of scripts/posy_model.py outside signoff at tt, with the patched bank in the master and in C2 and the extracted two-port unchanged, the master's balance moved from code 12.832 to 13.830, the shunt pole at code 12 from 0.7892 to 0.7680 us, and the model's search from code 12 (118.75 kHz) to code 13 (117.10 kHz).
+The model bench sweeps the master's need over every code, 16 needs a step, and runs the model's search at each. Every decision falls at mid-step except the one between codes 15 and 16: the master removes m Cu/2 with bit 4, while the step from 15 to 16 is 0.157 pF against m Cu = 0.211 pF at tt, so that decision sits 0.17 of the step below its middle, and model.code_error_steps reads 0.656 at every corner against its row of 0.5 (signoff/pending). With the half-unit left out of the model's master it reads 0.97. The bank's step table has a bench of its own (model_bank, posy_bank alone), because a slip in posy_bank also changes the schematic of the drawn two-port, and signoff then refuses its extracted netlist to every bench that lists it. The planted fault tests/faults/bank_unit_missing.patch leaves one unit of bit 3 out, which takes the smallest step from 2.54 % to 0 % (code 7 to 8) and the largest from 3.95 % to 5.64 % at tt. In a run of scripts/posy_model.py outside signoff at tt, with the patched bank in the master and in C2 and the extracted two-port unchanged, the master's balance moved from code 12.832 to 13.830, the shunt pole at code 12 from 0.7892 to 0.7680 us, and the model's search from code 12 to code 13 (run with the OTA pole of posy_ota, before the pole was taken from the two-port).
