@@ -242,7 +242,7 @@ scripts/posy_model.py runs the block decks at the corner of the run and writes t
 | need_pf, volt_per_pf | posy_master fed by posy_bias, windows of reset and 16 periods at 1 MHz chopped at mid-window, interpolated between the two codes around the balance |
 | comparator_offset_v | taken as zero: the comparator bench reads -0.125 mV at tt, its own 0.25 mV resolution, against about 190 mV of integrator level a code |
 
-tau is the pole of B2/A1 and G its DC gain. K and tau_s/tau come from B1/A1 over B2/A1 at 1 MHz, (K/G) s tau/(1 + s tau_s), in which the OTA and the pole cancel. The OTA's pole is taken from the two-port itself, because the loop-gain crossing of posy_ota in its placement (9.50 MHz at tt, printed by the bench) is not the integrator's closed-loop pole: the two-port's excess phase gives 5.0 to 5.7 MHz at tt, alike at 100 kHz and 1 MHz, and the model with the 9.50 MHz pole read 118.75 kHz at tt. The first window after the warm-up reads about 50 mV lower at slow_cold than a window that follows another, so each master run leads with a window that is discarded.
+tau is the pole of B2/A1 and G its DC gain. K and tau_s/tau come from B1/A1 over B2/A1 at 1 MHz, (K/G) s tau/(1 + s tau_s), in which the OTA and the pole cancel. The OTA's pole is taken from the two-port itself, because the loop-gain crossing of posy_ota in its placement (9.50 MHz at tt, printed by the bench) is not the integrator's closed-loop pole: the two-port's excess phase gives 5.0 to 5.7 MHz at tt (at code 12, 5.12 MHz from the phase at 100 kHz and 5.25 MHz at 1 MHz), and the model with the 9.50 MHz pole read 118.75 kHz at tt. The first window after the warm-up reads about 50 mV lower at slow_cold than a window that follows another, so each master run leads with a window that is discarded.
 
 The values below are from `signoff sim signoff/posy_ladder.toml model` at each corner (posy_wave_series extracted, everything else schematic).
 
@@ -269,4 +269,4 @@ The model's search and its -3 dB frequency, measured inside the simulation from 
 
 At tt the model gives 117.47 kHz at code 12 and 114.36 kHz at code 13, against 117.58 and 114.61 kHz from the steps bench (-0.09 % and -0.22 %). Its fixed step moves the edge by +0.04 % from 2 ns to 0.5 ns. The model bench took 148, 154 and 98 CPU seconds at tt, slow_cold and fast_hot (signoff sim), most of it in the two-port and master runs; the model itself takes about 10 s in Icarus and 0.4 s in Verilator. model_bank takes about 16 s a corner.
 
-The model bench sweeps the master's need over every code, 16 needs a step, and runs the model's search at each. Every decision falls at mid-step except the one between codes 15 and 16: the master removes m Cu/2 with bit 4, while the step from 15 to 16 is 0.157 pF against m Cu = 0.211 pF at tt, so that decision sits 0.17 of the step below its middle, and model.code_error_steps reads 0.656 at every corner against its row of 0.5 (signoff/pending). With the half-unit left out of the model's master it reads 0.97. The bank's step table has a bench of its own (model_bank, posy_bank alone), because a slip in posy_bank also changes the schematic of the drawn two-port, and signoff then refuses its extracted netlist to every bench that lists it. The planted fault tests/faults/bank_unit_missing.patch leaves one unit of bit 3 out, which takes the smallest step from 2.54 % to 0 % (code 7 to 8) and the largest from 3.95 % to 5.64 % at tt. In a run of scripts/posy_model.py outside signoff at tt, with the patched bank in the master and in C2 and the extracted two-port unchanged, the master's balance moved from code 12.832 to 13.830, the shunt pole at code 12 from 0.7892 to 0.7680 us, and the model's search from code 12 to code 13 (run with the OTA pole of posy_ota, before the pole was taken from the two-port).
+The model bench sweeps the master's need over every code, 16 needs a step, and runs the model's search at each. The largest error sits at the decision between codes 15 and 16, at every corner. The master removes m Cu/2 with bit 4, while the step from 15 to 16 is 0.157 pF against m Cu = 0.211 pF at tt, so that decision sits 0.17 of the step below its middle, and model.code_error_steps reads 0.656 at every corner against its row of 0.5 (signoff/pending). With the half-unit left out of the model's master it reads 0.97. The bank's step table has a bench of its own (model_bank, posy_bank alone), because a slip in posy_bank also changes the schematic of the drawn two-port, and signoff then refuses its extracted netlist to every bench that lists it. The planted fault tests/faults/bank_unit_missing.patch leaves one unit of bit 3 out, which takes the smallest step from 2.54 % to 0 % (code 7 to 8) and the largest from 3.95 % to 5.64 % at tt. In a run of scripts/posy_model.py outside signoff at tt, with the patched bank in the master and in C2 and the extracted two-port unchanged, the master's balance moved from code 12.832 to 13.830, the shunt pole at code 12 from 0.7892 to 0.7680 us, and the model's search from code 12 to code 13 (run with the OTA pole of posy_ota, before the pole was taken from the two-port).
