@@ -450,8 +450,8 @@ def master_balance(head, directory, supply, guess):
     Returns the balance and the fall of the level over that code (volts)."""
     levels = {}
     low = int(np.clip(np.floor(guess), 0, 30))
-    # a guess within a quarter code of a whole code takes that neighbour too
-    around = {low, low + 1} | ({low + 2} if guess - low > 0.75 else set()) | ({low - 1} if guess - low < 0.25 else set())
+    # a guess within 0.15 of a whole code takes that neighbour too
+    around = {low, low + 1} | ({low + 2} if guess - low > 0.85 else set()) | ({low - 1} if guess - low < 0.15 else set())
     first = sorted(code for code in around if 0 <= code <= 31)
     for run in range(MASTER_RUNS):
         # The first window after the warm-up read about 50 mV low at

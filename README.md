@@ -269,4 +269,4 @@ The model's search and its -3 dB frequency, measured inside the simulation from 
 
 At tt the model gives 117.47 kHz at code 12 and 114.36 kHz at code 13, against 117.58 and 114.61 kHz from the steps bench (-0.09 % and -0.22 %). Its fixed step moves the edge by +0.04 % from 2 ns to 0.5 ns. The model bench took 148, 154 and 98 CPU seconds at tt, slow_cold and fast_hot (signoff sim), most of it in the two-port and master runs; the model itself takes about 10 s in Icarus and 0.4 s in Verilator. model_bank takes about 16 s a corner.
 
-The model bench sweeps the master's need over every code, 16 needs a step, and runs the model's search at each. The largest error sits at the decision between codes 15 and 16, at every corner. The master removes m Cu/2 with bit 4, while the step from 15 to 16 is 0.157 pF against m Cu = 0.211 pF at tt, so that decision sits 0.17 of the step below its middle, and model.code_error_steps reads 0.656 at every corner against its row of 0.5 (signoff/pending). With the half-unit left out of the model's master it reads 0.97. The bank's step table has a bench of its own (model_bank, posy_bank alone), because a slip in posy_bank also changes the schematic of the drawn two-port, and signoff then refuses its extracted netlist to every bench that lists it. The planted fault tests/faults/bank_unit_missing.patch leaves one unit of bit 3 out, which takes the smallest step from 2.54 % to 0 % (code 7 to 8) and the largest from 3.95 % to 5.64 % at tt. In a run of scripts/posy_model.py outside signoff at tt, with the patched bank in the master and in C2 and the extracted two-port unchanged, the master's balance moved from code 12.832 to 13.830, the shunt pole at code 12 from 0.7892 to 0.7680 us, and the model's search from code 12 to code 13 (run with the OTA pole of posy_ota, before the pole was taken from the two-port).
+The model bench sweeps the master's need over every code, 16 needs a step, and runs the model's search at each. The largest error sits at the decision between codes 15 and 16, at every corner. The master removes m Cu/2 with bit 4, while the step from 15 to 16 is 0.157 pF against m Cu = 0.211 pF at tt, so that decision sits 0.17 of the step below its middle, and model.code_error_steps reads 0.656 at every corner against its row of 0.5 (signoff/pending). With the half-unit left out of the model's master it reads 0.97. The bank's step table has a bench of its own (model_bank, posy_bank alone), because a slip in posy_bank also changes the schematic of the drawn two-port, and signoff then refuses its extracted netlist to every bench that lists it. The planted fault tests/faults/bank_unit_missing.patch leaves one unit of bit 3 out, which takes the smallest step from 2.54 % to 0 % (code 7 to 8) and the largest from 3.95 % to 5.64 % at tt. In a run of scripts/posy_model.py outside signoff at tt, with the patched bank in the master and in C2 and the extracted two-port unchanged, the master's balance moved from code 12.832 to 13.830, the shunt pole at code 12 from 0.7892 to 0.7680 us, and the model's search from code 12 (117.47 kHz) to code 13 (115.85 kHz).
