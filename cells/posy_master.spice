@@ -165,6 +165,31 @@ XMpark_half4_n_n    half4_n   b4_b       drive_p    vss  sg13_lv_nmos  w=0.5u  l
 XMpark_half4_n_p    half4_n   b4         drive_p    vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; parks the plate, junction charge only
 
 * ------------------------------------------------------------------------------
+* Boundary correction at trial 16
+* ------------------------------------------------------------------------------
+* The bank's step from 15 to 16 is 25 (m - 1) C0 pieces less 15 Cu, 156.6 fF
+* from the drawn plates with their edges (1.5 fF/um2, 0.04 fF/um), against
+* m Cu = 210.6 fF, so the half units alone put the first decision 0.17 of
+* that step low. While the trial code is exactly 16, each plate takes
+* (m Cu - (C(16) - C(15)))/2 = 27.0 fF more in the bank's own sense (bottom
+* plate on its own drive), which moves that decision to mid-step. No other
+* trial code has b4 high and b3 to b0 low, so every other decision stays.
+
+Xlow_zero       low_zero      b0         b1     b2    b3  vdd vss sg13g2_nor4_1
+Xtrial16        trial16       b4         low_zero         vdd vss sg13g2_and2_1
+Xtrial16_b      trial16_b     trial16                     vdd vss sg13g2_inv_1
+
+XCboundary_p  boundary_p drive_p   cap_cmim  w=4.19u  l=4.19u    ; 27.0 fF with its edge, 0.210 Cu
+XMselect_boundary_p plate_p    trial16    boundary_p vss  sg13_lv_nmos  w=1u    l=0.3u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as the half4 select
+XMpark_boundary_p_n boundary_p trial16_b  drive_p    vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; parks the plate, junction charge only
+XMpark_boundary_p_p boundary_p trial16    drive_p    vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; parks the plate, junction charge only
+
+XCboundary_n  boundary_n drive_n   cap_cmim  w=4.19u  l=4.19u    ; 27.0 fF with its edge, 0.210 Cu
+XMselect_boundary_n plate_n    trial16    boundary_n vss  sg13_lv_nmos  w=1u    l=0.3u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as the half4 select
+XMpark_boundary_n_n boundary_n trial16_b  drive_n    vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; parks the plate, junction charge only
+XMpark_boundary_n_p boundary_n trial16    drive_n    vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; parks the plate, junction charge only
+
+* ------------------------------------------------------------------------------
 * Integrator
 * ------------------------------------------------------------------------------
 

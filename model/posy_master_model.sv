@@ -21,9 +21,12 @@ module posy_master_model (
     // capacitance that it balances (need_pf), so that the balance code of the
     // master block run is met exactly. The integrator turns one picofarad of
     // charge difference into volt_per_pf at the output each period.
+    // boundary_pf is the master's correction capacitor of trial 16, its drawn
+    // ratio to the bank unit Cu times the Cu of the bank's block run.
 
     real bank_pf [32];
     real need_pf;
+    real boundary_pf;
     real volt_per_pf;
     real offset_v;        // master OTA offset at the output, one period
     real limit_v;
@@ -37,12 +40,13 @@ module posy_master_model (
         while ($fscanf(file, "%s %d %f", name, index, value) == 3) begin
             if (name == "bank_pf")             begin bank_pf[index] = value; found++; end
             else if (name == "need_pf")        begin need_pf = value;        found++; end
+            else if (name == "boundary_pf")    begin boundary_pf = value;    found++; end
             else if (name == "volt_per_pf")    begin volt_per_pf = value;    found++; end
             else if (name == "master_offset_v") begin offset_v = value;      found++; end
             else if (name == "integrator_limit_v") begin limit_v = value;    found++; end
         end
         $fclose(file);
-        if (found != 36) $fatal(1, "master: %0d parameters, not 36", found);
+        if (found != 37) $fatal(1, "master: %0d parameters, not 37", found);
         level = 0.0;
     end
 
@@ -50,14 +54,21 @@ module posy_master_model (
     // Switched charge
     // -------------------------------------------------------------------------
     // The fixed capacitance is C0 - Cu/2, and (m - 1)(C0 - Cu/2) more with
-    // bit 4, so every decision falls at mid-step.
+    // bit 4, so every decision falls at mid-step where the step is a unit.
+    // The step from 15 to 16 is smaller than m Cu, so the correction
+    // capacitor is added while the trial code is exactly 16, as in the
+    // circuit's decode.
 
     function automatic real unit_pf(input logic upper);
         return upper ? (bank_pf[31] - bank_pf[16]) / 15.0 : (bank_pf[15] - bank_pf[0]) / 15.0;
     endfunction
 
+    function automatic real boundary_at(input logic [4:0] trial);
+        return trial == 5'd16 ? boundary_pf : 0.0;
+    endfunction
+
     function automatic real charge_pf(input logic [4:0] trial);
-        return bank_pf[trial] - unit_pf(trial[4]) / 2.0;
+        return bank_pf[trial] - unit_pf(trial[4]) / 2.0 + boundary_at(trial);
     endfunction
 
     // -------------------------------------------------------------------------

@@ -49,6 +49,10 @@ MASTER_RUNS = 4
 COMPARATOR_OFFSET_V = 0.0
 MASTER_OFFSET_V = 0.0
 
+# cap_cmim of the kit at typical, area and edge
+CMIM_FF_PER_UM2 = 1.5
+CMIM_FF_PER_UM = 0.04
+
 
 class ModelError(RuntimeError):
     pass
@@ -481,11 +485,11 @@ def master_balance(head, directory, supply, guess):
     raise ModelError(f"master balance not bracketed after {MASTER_RUNS} runs: {levels}")
 
 
-def first_guess(tables, bank):
+def first_guess(tables, bank, boundary):
     """Typical need scaled by the shunt two-port's resistance against typical."""
     resistance = tables["shunt_tau"][13] / (bank[13] * 1e-12)
     target = TYPICAL_NEED_PF * TYPICAL_SHUNT_OHM / resistance
-    charges = np.array([charge_pf(bank, code) for code in range(32)])
+    charges = np.array([charge_pf(bank, code, boundary) for code in range(32)])
     return float(np.interp(target, charges, range(32)))
 
 
@@ -493,15 +497,37 @@ def first_guess(tables, bank):
 # Parameter file
 # ------------------------------------------------------------------------------
 
-def charge_pf(bank, code):
-    """Master bank charge as capacitance: C0 - Cu/2, (m - 1)(C0 - Cu/2) with bit 4."""
+def drawn_cmim_ff(cell, instance):
+    """Capacitance of one drawn cap_cmim of a cell, from its w and l."""
+    for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words[:1] == [instance] and "cap_cmim" in words:
+            sides = dict(word.split("=") for word in words if word[:2] in ("w=", "l="))
+            width, length = (float(sides[key].rstrip("u")) for key in ("w", "l"))
+            return CMIM_FF_PER_UM2 * width * length + CMIM_FF_PER_UM * 2 * (width + length)
+    raise ModelError(f"no cap_cmim {instance} in cells/{cell}.spice")
+
+
+def boundary_pf(bank):
+    """The master's correction capacitor of trial 16 at this corner.
+
+    Its drawn ratio to the bank unit Cu (both cap_cmim at the kit's typical
+    densities), times the Cu that the bank's block run gives here."""
+    ratio = drawn_cmim_ff("posy_master", "XCboundary_p") / drawn_cmim_ff("posy_bank", "XClower0a")
+    return ratio * (bank[15] - bank[0]) / 15
+
+
+def charge_pf(bank, code, boundary):
+    """Master bank charge as capacitance: C0 - Cu/2, (m - 1)(C0 - Cu/2) with
+    bit 4, and the boundary correction at code 16 alone."""
     unit = (bank[31] - bank[16]) / 15 if code >= 16 else (bank[15] - bank[0]) / 15
-    return bank[code] - unit / 2
+    return bank[code] - unit / 2 + (boundary if code == 16 else 0.0)
 
 
-def need_from_balance(bank, balance):
+def need_from_balance(bank, balance, boundary):
     low = int(np.clip(np.floor(balance), 0, 30))
-    return charge_pf(bank, low) + (balance - low) * (charge_pf(bank, low + 1) - charge_pf(bank, low))
+    low_charge, high_charge = charge_pf(bank, low, boundary), charge_pf(bank, low + 1, boundary)
+    return low_charge + (balance - low) * (high_charge - low_charge)
 
 
 def write_parameters(path, parameters):
@@ -521,15 +547,17 @@ def block_parameters(directory, header, netlist, supply):
     """Every block run at this corner; the parameters and the transistor balance."""
     head = circuit_head(header, netlist, "posy-ladder model parameters", ("posy_wave_shunt", "posy_master"))
     bank = bank_table(head, directory, supply)
+    boundary = boundary_pf(bank)
     tables = two_port_tables(head, directory, supply)
     crossings = ota_poles(head, directory, bank)
-    balance, slope = master_balance(head, directory, supply, first_guess(tables, bank))
+    balance, slope = master_balance(head, directory, supply, first_guess(tables, bank, boundary))
     low = int(np.floor(balance))
-    step_pf = charge_pf(bank, low) - charge_pf(bank, low + 1)
+    step_pf = charge_pf(bank, low, boundary) - charge_pf(bank, low + 1, boundary)
     parameters = {
         "bank_pf": bank,
         **tables,
-        "need_pf": need_from_balance(bank, balance),
+        "need_pf": need_from_balance(bank, balance, boundary),
+        "boundary_pf": boundary,
         # level at the strobe per picofarad, spread over the window's periods
         "volt_per_pf": slope / (-step_pf) / WINDOW_PERIODS,
         "master_offset_v": MASTER_OFFSET_V,
@@ -652,7 +680,7 @@ def main():
     print(f"model_code = {int(found['model_code'])}")
     print(f"model_f3db_khz = {found['model_f3db_khz']:.4f}")
     for name in ("series_gain", "shunt_gain", "series_coupling", "shunt_coupling", "series_damping",
-                 "shunt_damping", "need_pf", "volt_per_pf"):
+                 "shunt_damping", "need_pf", "boundary_pf", "volt_per_pf"):
         print(f"{name}: {float(parameters[name]):.6g}", file=sys.stderr)
     for code in (0, 12, 13, 31):
         print(f"code {code}: bank {parameters['bank_pf'][code]:.5f} pF, series {parameters['series_tau'][code] * 1e6:.5f} us, "

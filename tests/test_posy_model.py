@@ -119,8 +119,18 @@ def test_decision_distance_from_both_sides():
 def test_need_sits_on_the_master_charge_at_the_balance():
     bank = ideal_bank()
     unit, upper = 0.128, 1.64 * 0.128
-    assert posy_model.need_from_balance(bank, 12.0) == pytest.approx(bank[12] - unit / 2)
-    assert posy_model.need_from_balance(bank, 20.25) == pytest.approx(bank[20] + 0.25 * upper - upper / 2)
+    boundary = 0.025
+    assert posy_model.need_from_balance(bank, 12.0, boundary) == pytest.approx(bank[12] - unit / 2)
+    assert posy_model.need_from_balance(bank, 20.25, boundary) == pytest.approx(bank[20] + 0.25 * upper - upper / 2)
+    # the correction of code 16 alone
+    assert posy_model.need_from_balance(bank, 16.0, boundary) == pytest.approx(bank[16] - upper / 2 + boundary)
+    assert posy_model.need_from_balance(bank, 17.0, boundary) == pytest.approx(bank[17] - upper / 2)
+
+
+def test_boundary_from_the_drawn_ratio():
+    # 4.19 um against 9.2 um, area and edge: 27.00 fF against 128.43 fF
+    bank = ideal_bank()
+    assert posy_model.boundary_pf(bank) == pytest.approx(0.128 * 27.00455 / 128.432, rel=1e-6)
 
 
 # ------------------------------------------------------------------------------
@@ -145,7 +155,9 @@ def test_figures_refuse_missing_garbled_or_repeated(text):
 icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 
 
-def parameter_file(directory, bank):
+def parameter_file(directory, bank, boundary=None):
+    if boundary is None:
+        boundary = posy_model.boundary_pf(bank)
     parameters = {
         "bank_pf": bank,
         "series_tau": 1.2703e-6 * bank / bank[12], "series_gain": 1.0, "series_coupling": 1.0,
@@ -153,7 +165,7 @@ def parameter_file(directory, bank):
         "shunt_tau": 0.8727e-6 * bank / bank[12], "shunt_gain": 1.0, "shunt_coupling": 1.0,
         "shunt_damping": 0.05,
         "series_ota_pole_hz": np.full(32, 5e6), "shunt_ota_pole_hz": np.full(32, 5e6),
-        "need_pf": posy_model.need_from_balance(bank, 12.83),
+        "need_pf": posy_model.need_from_balance(bank, 12.83, boundary), "boundary_pf": boundary,
         "volt_per_pf": 0.1, "master_offset_v": 0.0, "integrator_limit_v": 1.0, "comparator_offset_v": 0.0,
     }
     path = Path(directory) / "model.params"
@@ -165,30 +177,48 @@ def parameter_file(directory, bank):
 def test_sweep_holds_half_a_step_on_an_even_bank(tmp_path):
     # upper segment sized so that the step from 15 to 16 is m Cu
     bank = ideal_bank(c0=3.25, unit=0.128, multiplier=(3.25 + 15 * 0.128) / (3.25 - 0.128))
-    found = posy_model.code_sweep(tmp_path, parameter_file(tmp_path, bank))
+    found = posy_model.code_sweep(tmp_path, parameter_file(tmp_path, bank, boundary=0.0))
     assert found["searches"] == 31 * 16
     assert found["code_error_steps"] == pytest.approx(0.5 - 0.5 / 16, abs=1e-3)
 
 
 @icarus
-def test_sweep_sees_the_step_from_15_to_16(tmp_path):
+def test_sweep_sees_the_step_from_15_to_16_without_the_boundary(tmp_path):
     bank = ideal_bank()
-    found = posy_model.code_sweep(tmp_path, parameter_file(tmp_path, bank))
+    found = posy_model.code_sweep(tmp_path, parameter_file(tmp_path, bank, boundary=0.0))
     assert found["code_error_steps"] > 0.55
     assert bank[15] < found["code_error_need_pf"] < bank[16]
 
 
 @icarus
-def test_sweep_fails_without_the_half_unit(tmp_path, monkeypatch):
+def test_sweep_holds_half_a_step_with_the_drawn_boundary(tmp_path):
+    bank = ideal_bank()
+    found = posy_model.code_sweep(tmp_path, parameter_file(tmp_path, bank))
+    assert found["searches"] == 31 * 16
+    assert found["code_error_steps"] <= 0.5
+
+
+def patched_sweep(tmp_path, monkeypatch, fault):
     copy = tmp_path / "copy"
     for folder in ("model", "rtl"):
         shutil.copytree(ROOT / folder, copy / folder)
-    patch = ROOT / "tests" / "faults" / "model_half_unit_dropped.patch"
+    patch = ROOT / "tests" / "faults" / fault
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
+    path = parameter_file(tmp_path, ideal_bank())
     monkeypatch.setattr(posy_model, "ROOT", copy)
-    bank = ideal_bank(c0=3.25, unit=0.128, multiplier=(3.25 + 15 * 0.128) / (3.25 - 0.128))
-    found = posy_model.code_sweep(tmp_path, parameter_file(tmp_path, bank))
-    assert found["code_error_steps"] == pytest.approx(1 - 0.5 / 16, abs=1e-3)
+    return posy_model.code_sweep(tmp_path, path)
+
+
+@icarus
+def test_sweep_fails_without_the_half_unit(tmp_path, monkeypatch):
+    found = patched_sweep(tmp_path, monkeypatch, "model_half_unit_dropped.patch")
+    assert found["code_error_steps"] > 0.9
+
+
+@icarus
+def test_sweep_fails_with_the_boundary_on_bit_4_alone(tmp_path, monkeypatch):
+    found = patched_sweep(tmp_path, monkeypatch, "model_boundary_on_bit4.patch")
+    assert found["code_error_steps"] > 0.55
 
 
 @icarus

@@ -229,7 +229,7 @@ The layout fault tests/faults/resistor_unit_crossed.patch moves the last unit of
 
 ## 8. Model
 
-model/ holds a real-number timed model of posy_ladder in SystemVerilog, which runs in Icarus (iverilog -g2012) and in Verilator (--binary --timing). posy_ladder_model has the ports of posy_ladder, with real values on the analog pins, and holds rtl/posy_search.sv itself. Each wave two-port (posy_wave_model) is two lossy integrators with a fixed 2 ns step, B2 = (G A1 + K s tau A2/(1 + s tau_s))/(1 + s tau) and B1 likewise, the shunt two-port with K negated, each output behind a single pole at the OTA's closed-loop bandwidth. The master (posy_master_model) adds at each falling clock edge the resistor's charge less the bank's, with the fixed capacitance C0 - Cu/2 and (m - 1)(C0 - Cu/2) more with bit 4, clears on int_reset and rests with master_en low. The comparator (posy_comparator_model) decides at the strobe against its offset.
+model/ holds a real-number timed model of posy_ladder in SystemVerilog, which runs in Icarus (iverilog -g2012) and in Verilator (--binary --timing). posy_ladder_model has the ports of posy_ladder, with real values on the analog pins, and holds rtl/posy_search.sv itself. Each wave two-port (posy_wave_model) is two lossy integrators with a fixed 2 ns step, B2 = (G A1 + K s tau A2/(1 + s tau_s))/(1 + s tau) and B1 likewise, the shunt two-port with K negated, each output behind a single pole at the OTA's closed-loop bandwidth. The master (posy_master_model) adds at each falling clock edge the resistor's charge less the bank's, with the fixed capacitance C0 - Cu/2 and (m - 1)(C0 - Cu/2) more with bit 4, adds the boundary capacitor while the trial code is exactly 16, clears on int_reset and rests with master_en low. The comparator (posy_comparator_model) decides at the strobe against its offset.
 
 scripts/posy_model.py runs the block decks at the corner of the run and writes the parameter file that the model reads at run time (+params=FILE), so one compiled model serves every corner. Every parameter comes from one block simulated alone, never from the whole filter.
 
@@ -240,6 +240,7 @@ scripts/posy_model.py runs the block decks at the corner of the run and writes t
 | shunt_tau, shunt_gain, shunt_coupling, shunt_damping | posy_wave_shunt (schematic), the same codes |
 | series_ota_pole_hz, shunt_ota_pole_hz | the phase of B2/A1 at 1 MHz beyond the lossy integrator's own, in the same two-port runs |
 | need_pf, volt_per_pf | posy_master fed by posy_bias, windows of reset and 16 periods at 1 MHz chopped at mid-window, interpolated between the two codes around the balance |
+| boundary_pf | the drawn ratio of posy_master's boundary capacitor to the bank unit Cu (cap_cmim at 1.5 fF/um2 and 0.04 fF/um), times the Cu of the posy_bank run |
 | comparator_offset_v | taken as zero: the comparator bench reads -0.125 mV at tt, its own 0.25 mV resolution, against about 190 mV of integrator level a code |
 
 tau is the pole of B2/A1 and G its DC gain. K and tau_s/tau come from B1/A1 over B2/A1 at 1 MHz, (K/G) s tau/(1 + s tau_s), in which the OTA and the pole cancel. The OTA's pole is taken from the two-port itself, because the loop-gain crossing of posy_ota in its placement (9.50 MHz at tt, printed by the bench) is not the integrator's closed-loop pole: the two-port's excess phase gives 5.0 to 5.7 MHz at tt (at code 12, 5.12 MHz from the phase at 100 kHz and 5.25 MHz at 1 MHz), and the model with the 9.50 MHz pole read 118.75 kHz at tt. The first window after the warm-up reads about 50 mV lower at slow_cold than a window that follows another, so each master run leads with a window that is discarded.
