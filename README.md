@@ -270,4 +270,4 @@ The model's search and its -3 dB frequency, measured inside the simulation from 
 
 At tt the model gives 117.47 kHz at code 12 and 114.36 kHz at code 13, against 117.58 and 114.61 kHz from the steps bench (-0.09 % and -0.22 %). Its fixed step moves the edge by +0.04 % from 2 ns to 0.5 ns. The model bench took 148, 154 and 98 CPU seconds at tt, slow_cold and fast_hot (signoff sim), most of it in the two-port and master runs; the model itself takes about 10 s in Icarus and 0.4 s in Verilator. model_bank takes about 16 s a corner.
 
-The model bench sweeps the master's need over every code, 16 needs a step, and runs the model's search at each. The master removes m Cu/2 with bit 4, while the bank's step from 15 to 16 is 0.157 pF against m Cu = 0.211 pF (posy_bank alone, tt). With the half units alone the first decision (trial code 16) therefore sat 0.17 of that step below its middle, and model.code_error_steps read 0.656 at every corner. posy_master now switches a boundary capacitor of 27.0 fF onto each plate, in the bank's own sense, while the trial code is exactly 16 (b3 to b0 through an sg13g2_nor4_1, then an sg13g2_and2_1 with b4). It is sized as (m Cu - (C(16) - C(15)))/2 from the drawn plates with their edges, where C(16) - C(15) is 25 pieces of (m - 1) C0 less 15 Cu, 156.6 fF against 210.6 fF. The model's master adds boundary_pf at trial 16, which is 0.02700, 0.02967 and 0.02434 pF at tt, slow_cold and fast_hot, against 0.02701 pF for the exact mid-point at tt from the posy_bank run. The master bench (schematic, tt) reads a balance of code 12.831 with and without the boundary capacitor, and the code 15 level moved from -414.67 to -414.80 mV. model.code_error_steps now reads 0.4688 at tt, slow_cold and fast_hot, which is the sweep's own floor of 0.5 - 1/32 at 16 needs a step. With the tt parameters of that run the sweep reads 0.969 with the half unit left out of the model's master (tests/faults/model_half_unit_dropped.patch) and 0.594 with the boundary capacitor switched in by bit 4 alone (tests/faults/model_boundary_on_bit4.patch). The bank's step table has a bench of its own (model_bank, posy_bank alone), because a slip in posy_bank also changes the schematic of the drawn two-port, and signoff then refuses its extracted netlist to every bench that lists it. The planted fault tests/faults/bank_unit_missing.patch leaves one unit of bit 3 out, which takes the smallest step from 2.54 % to 0 % (code 7 to 8) and the largest from 3.95 % to 5.64 % at tt. In a run of scripts/posy_model.py outside signoff at tt, with the patched bank in the master and in C2 and the extracted two-port unchanged, the master's balance moved from code 12.832 to 13.830, the shunt pole at code 12 from 0.7892 to 0.7680 us, and the model's search from code 12 (117.47 kHz) to code 13 (115.85 kHz).
+The model bench sweeps the master's need over every code, 16 needs a step, and runs the model's search at each. The master removes m Cu/2 with bit 4, while the bank's step from 15 to 16 is 0.157 pF against m Cu = 0.211 pF (posy_bank alone, tt). With the half units alone the first decision (trial code 16) therefore sat 0.17 of that step below its middle, and model.code_error_steps read 0.656 at every corner. posy_master now switches a boundary capacitor of 27.0 fF onto each plate, in the bank's own sense, while the trial code is exactly 16 (b3 to b0 through an sg13g2_nor4_1, then an sg13g2_and2_1 with b4). It is sized as (m Cu - (C(16) - C(15)))/2 from the drawn plates with their edges, where C(16) - C(15) is 25 pieces of (m - 1) C0 less 15 Cu, 156.6 fF against 210.6 fF. The model's master adds boundary_pf at trial 16, which is 0.02700, 0.02967 and 0.02434 pF at tt, slow_cold and fast_hot, against 0.02701 pF for the exact mid-point at tt from the posy_bank run. The master bench (schematic, tt) reads a balance of code 12.831 with and without the boundary capacitor, and the code 15 level moved from -414.67 to -414.80 mV. The master deck of scripts/posy_model.py, run outside signoff at tt on codes 15, 16 and 17 after a lead window, puts the code 16 level at -619.61 mV against -581.85 mV without the boundary capacitor, while codes 15 and 17 move by 0.12 and 0.15 mV. Interpolated between codes 15 and 17, that is 0.0270 pF more at trial 16. model.code_error_steps now reads 0.4688 at tt, slow_cold and fast_hot, which is the sweep's own floor of 0.5 - 1/32 at 16 needs a step. With the tt parameters of that run the sweep reads 0.969 with the half unit left out of the model's master (tests/faults/model_half_unit_dropped.patch) and 0.594 with the boundary capacitor switched in by bit 4 alone (tests/faults/model_boundary_on_bit4.patch). `signoff sim signoff/posy_ladder.toml model --corner tt` on a copy with the second patch reports the row missed at 0.5938, and tests/test_posy_model.py applies both patches. Neither row nor the master bench would see the circuit's own decode switched by bit 4 alone, because boundary_pf comes from the drawn capacitor and the master bench sets no trial code above 15. The bank's step table has a bench of its own (model_bank, posy_bank alone), because a slip in posy_bank also changes the schematic of the drawn two-port, and signoff then refuses its extracted netlist to every bench that lists it. The planted fault tests/faults/bank_unit_missing.patch leaves one unit of bit 3 out, which takes the smallest step from 2.54 % to 0 % (code 7 to 8) and the largest from 3.95 % to 5.64 % at tt. In a run of scripts/posy_model.py outside signoff at tt, with the patched bank in the master and in C2 and the extracted two-port unchanged, the master's balance moved from code 12.832 to 13.830, the shunt pole at code 12 from 0.7892 to 0.7680 us, and the model's search from code 12 (117.47 kHz) to code 13 (115.85 kHz).
