@@ -26,7 +26,7 @@ The cells are hand-written SPICE subcircuits in cells/, one block a file. The se
 | posy_bank | 5-bit two-segment cap_cmim bank, C = 1.64^b4 (3.25 pF + k 0.128 pF), 2.61:1, NMOS switches to the virtual ground, code and its complement as inputs |
 | posy_wave_series | series-L wave two-port, R_L 240 kOhm, damping R_s of R/20 on each capacitive input; drawn by script, and simulated extracted in L1 and L3 (section 6) |
 | posy_wave_shunt | shunt-C wave two-port, R_C 165 kOhm, capacitive inputs cross-coupled |
-| posy_master | R_m against a switched posy_bank, half-unit subtraction, chopper, phase generator (phase 1 held during reset), power-down |
+| posy_master | R_m against a switched posy_bank, half-unit subtraction, boundary capacitor at trial code 16, chopper, phase generator (phase 1 held during reset), power-down |
 | posy_comparator | clocked StrongARM with SR latch |
 | posy_bias | constant-gm beta multiplier (rppd) with start-up, eight 10 uA outputs, vcm divider |
 | posy_mux | transmission-gate test mux with a series resistor to the pad, each path decoded from both selects |
