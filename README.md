@@ -26,7 +26,7 @@ The cells are hand-written SPICE subcircuits in cells/, one block a file. The se
 | posy_bank | 5-bit two-segment cap_cmim bank, C = 1.64^b4 (3.25 pF + k 0.128 pF), 2.61:1, NMOS switches to the virtual ground, code and its complement as inputs |
 | posy_wave_series | series-L wave two-port, R_L 240 kOhm, damping R_s of R/20 on each capacitive input; drawn by script, and simulated extracted in L1 and L3 (section 6) |
 | posy_wave_shunt | shunt-C wave two-port, R_C 165 kOhm, capacitive inputs cross-coupled |
-| posy_master | R_m against a switched posy_bank, half-unit subtraction, chopper, phase generator (phase 1 held during reset), power-down |
+| posy_master | R_m against a switched posy_bank, half-unit subtraction, boundary capacitor at trial code 16, chopper, phase generator (phase 1 held during reset), power-down |
 | posy_comparator | clocked StrongARM with SR latch |
 | posy_bias | constant-gm beta multiplier (rppd) with start-up, eight 10 uA outputs, vcm divider |
 | posy_mux | transmission-gate test mux with a series resistor to the pad, each path decoded from both selects |
@@ -244,3 +244,48 @@ The layout fault tests/faults/resistor_unit_crossed.patch moves the last unit of
 - Both configurations simulate the two-port on its own netlist, build/extracted/posy_wave_series.reduced.spice, which `make extracted` writes from Magic's netlist with scripts/reduce_extracted.py. The fingers of each transistor become m copies of one finger (542 MOS instances down to 276), and the shorted dummies are dropped (320 MIM pieces and 4 MOS). Every MIM piece, rhigh unit, wiring capacitor and floating-net tie stays. The fingers are not merged into one device with ng fingers, because the kit divides the outer fringe capacitance (cfrw) by ng, which took 12 fF off the gate of a four-finger NMOS of 40 um by 0.3 um.
 - The rows code_master_settled and code_master_settled_mismatch count the bits in which code_search and code_master differ one clock period after tune_done rises. Both codes and tune_done change on the deciding clock edge, and the search bench's deck at slow_cold, read at that edge (109.5035 us) instead, gave code_search 13 (the reset code) against code_master 1, so code_master_differs = 2, which fails the row (hand run of the bench's own deck with the reading time changed). Read as tune_done rises (109.511 us) it gave 0, and one period later 0.
 - Every pin of the whole-circuit benches and of the search bench's decks has a 1 pF pad beside its source resistance (100 ohm on clk, 1 kOhm on the other digital pins, 500 ohm on inp and inn), and the output pins tune_done and code_search0..4 and vcm carry 1 pF too. In the block benches the clock of the master and the selects of the mux come from their pins in the same way. The comparator's strobe, the master's control lines and the bank codes are driven on the chip by kit buffers or tied, so their benches keep those drivers.
+
+## 8. Model
+
+model/ holds a real-number timed model of posy_ladder in SystemVerilog, which runs in Icarus (iverilog -g2012) and in Verilator (--binary --timing). posy_ladder_model has the ports of posy_ladder, with real values on the analog pins, and holds rtl/posy_search.sv itself. Each wave two-port (posy_wave_model) is two lossy integrators with a fixed 2 ns step, B2 = (G A1 + K s tau A2/(1 + s tau_s))/(1 + s tau) and B1 likewise, the shunt two-port with K negated, each output behind a single pole at the OTA's closed-loop bandwidth. The master (posy_master_model) adds at each falling clock edge the resistor's charge less the bank's, with the fixed capacitance C0 - Cu/2 and (m - 1)(C0 - Cu/2) more with bit 4, adds the boundary capacitor while the trial code is exactly 16, clears on int_reset and rests with master_en low. The comparator (posy_comparator_model) decides at the strobe against its offset.
+
+scripts/posy_model.py runs the block decks at the corner of the run and writes the parameter file that the model reads at run time (+params=FILE), so one compiled model serves every corner. Every parameter comes from one block simulated alone, never from the whole filter.
+
+| Parameter | Block run |
+|---|---|
+| bank_pf, every code | 32 copies of posy_bank (schematic), ac at 10 kHz |
+| series_tau, series_gain, series_coupling, series_damping | posy_wave_series (extracted while drawn), ac at codes 0, 1, 2, 4, 8, 16, 17, 18, 20 and 24, every code from a fit linear in each bit, codes 12 and 13 as a check (within 0.3 %) |
+| shunt_tau, shunt_gain, shunt_coupling, shunt_damping | posy_wave_shunt (schematic), the same codes |
+| series_ota_pole_hz, shunt_ota_pole_hz | the phase of B2/A1 at 1 MHz beyond the lossy integrator's own, in the same two-port runs |
+| need_pf, volt_per_pf | posy_master fed by posy_bias, windows of reset and 16 periods at 1 MHz chopped at mid-window, interpolated between the two codes around the balance |
+| boundary_pf | the drawn ratio of posy_master's boundary capacitor to the bank unit Cu (cap_cmim at 1.5 fF/um2 and 0.04 fF/um), times the Cu of the posy_bank run |
+| comparator_offset_v | taken as zero: the comparator bench reads -0.125 mV at tt, its own 0.25 mV resolution, against about 190 mV of integrator level a code |
+
+tau is the pole of B2/A1 and G its DC gain. K and tau_s/tau come from B1/A1 over B2/A1 at 1 MHz, (K/G) s tau/(1 + s tau_s), in which the OTA and the pole cancel. The OTA's pole is taken from the two-port itself, because the loop-gain crossing of posy_ota in its placement (9.50 MHz at tt, printed by the bench) is not the integrator's closed-loop pole: the two-port's excess phase gives 5.0 to 5.7 MHz at tt (at code 12, 5.12 MHz from the phase at 100 kHz and 5.25 MHz at 1 MHz), and the model with the 9.50 MHz pole read 118.75 kHz at tt. The first window after the warm-up reads about 50 mV lower at slow_cold than a window that follows another, so each master run leads with a window that is discarded.
+
+The values below are from `signoff sim signoff/posy_ladder.toml model` at each corner (posy_wave_series extracted, everything else schematic).
+
+| Parameter | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| bank at codes 0, 12, 31 (pF) | 3.253, 4.794, 8.496 | 3.574, 5.268, 9.334 | 2.932, 4.321, 7.658 |
+| series tau at codes 0, 12, 31 (us) | 0.8352, 1.2251, 2.1268 | 1.2120, 1.7786, 3.0919 | 0.5155, 0.7560, 1.3100 |
+| shunt tau at codes 0, 12, 31 (us) | 0.5343, 0.7892, 1.4004 | 0.7812, 1.1536, 2.0462 | 0.3263, 0.4824, 0.8566 |
+| G series, shunt | 0.99921, 0.99921 | 0.99932, 0.99933 | 0.99889, 0.99887 |
+| K series, shunt | 0.9972, 1.0027 | 0.9921, 1.0021 | 0.9999, 1.0036 |
+| tau_s/tau series, shunt | 0.0513, 0.0515 | 0.0508, 0.0511 | 0.0517, 0.0520 |
+| OTA pole at codes 0, 12, 31, series (MHz) | 5.00, 5.24, 5.72 | 3.83, 4.14, 4.74 | 6.40, 6.58, 6.85 |
+| OTA pole at codes 0, 12, 31, shunt (MHz) | 4.89, 5.14, 5.52 | 3.68, 3.95, 4.43 | 6.30, 6.53, 6.80 |
+| posy_ota loop-gain crossing, reference (MHz) | 9.50 | 7.04 | 12.02 |
+| master balance code | 12.831 | 1.054 | 28.415 |
+
+The model's search and its -3 dB frequency, measured inside the simulation from the impulse response of its own output, are set below beside the transistor figures of the clean-clone run of 4b27867 (tune bench, extracted L1 and L3), which the model is not given.
+
+| Corner | Transistor code | Transistor edge (kHz) | Model code | Model edge (kHz) | Difference |
+|---|---|---|---|---|---|
+| tt | 12 | 117.66 | 12 | 117.47 | -0.16 % |
+| slow_cold | 1 | 113.35 | 1 | 113.05 | -0.26 % |
+| fast_hot | 28 | 118.77 | 28 | 118.12 | -0.54 % |
+
+At tt the model gives 117.47 kHz at code 12 and 114.36 kHz at code 13, against 117.58 and 114.61 kHz from the steps bench (-0.09 % and -0.22 %). Its fixed step moves the edge by +0.04 % from 2 ns to 0.5 ns. The model bench took 148, 154 and 98 CPU seconds at tt, slow_cold and fast_hot (signoff sim), most of it in the two-port and master runs; the model itself takes about 10 s in Icarus and 0.4 s in Verilator. model_bank takes about 16 s a corner.
+
+The model bench sweeps the master's need over every code, 16 needs a step, and runs the model's search at each. The master removes m Cu/2 with bit 4, while the bank's step from 15 to 16 is 0.157 pF against m Cu = 0.211 pF (posy_bank alone, tt). With the half units alone the first decision (trial code 16) therefore sat 0.17 of that step below its middle, and model.code_error_steps read 0.656 at every corner. posy_master now switches a boundary capacitor of 27.0 fF onto each plate, in the bank's own sense, while the trial code is exactly 16 (b3 to b0 through an sg13g2_nor4_1, then an sg13g2_and2_1 with b4). It is sized as (m Cu - (C(16) - C(15)))/2 from the drawn plates with their edges, where C(16) - C(15) is 25 pieces of (m - 1) C0 less 15 Cu, 156.6 fF against 210.6 fF. The model's master adds boundary_pf at trial 16, which is 0.02700, 0.02967 and 0.02434 pF at tt, slow_cold and fast_hot, against 0.02701 pF for the exact mid-point at tt from the posy_bank run. The master bench (schematic, tt) reads a balance of code 12.831 with and without the boundary capacitor, and the code 15 level moved from -414.67 to -414.80 mV. The master deck of scripts/posy_model.py, run outside signoff at tt on codes 15, 16 and 17 after a lead window, puts the code 16 level at -619.61 mV against -581.85 mV without the boundary capacitor, while codes 15 and 17 move by 0.12 and 0.15 mV. Interpolated between codes 15 and 17, that is 0.0270 pF more at trial 16. model.code_error_steps now reads 0.4688 at tt, slow_cold and fast_hot, which is the sweep's own floor of 0.5 - 1/32 at 16 needs a step. With the tt parameters of that run the sweep reads 0.969 with the half unit left out of the model's master (tests/faults/model_half_unit_dropped.patch) and 0.594 with the boundary capacitor switched in by bit 4 alone (tests/faults/model_boundary_on_bit4.patch). `signoff sim signoff/posy_ladder.toml model --corner tt` on a copy with the second patch reports the row missed at 0.5938, and tests/test_posy_model.py applies both patches. Neither row nor the master bench would see the circuit's own decode switched by bit 4 alone, because boundary_pf comes from the drawn capacitor and the master bench sets no trial code above 15. The bank's step table has a bench of its own (model_bank, posy_bank alone), because a slip in posy_bank also changes the schematic of the drawn two-port, and signoff then refuses its extracted netlist to every bench that lists it. The planted fault tests/faults/bank_unit_missing.patch leaves one unit of bit 3 out, which takes the smallest step from 2.54 % to 0 % (code 7 to 8) and the largest from 3.95 % to 5.64 % at tt. In a run of scripts/posy_model.py outside signoff at tt, with the patched bank in the master and in C2 and the extracted two-port unchanged, the master's balance moved from code 12.832 to 13.830, the shunt pole at code 12 from 0.7892 to 0.7680 us, and the model's search from code 12 (117.47 kHz) to code 13 (115.85 kHz).
