@@ -17,6 +17,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from posy_model import ModelError, model_figures
+
 ROOT = Path(__file__).resolve().parents[1]
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -321,15 +323,9 @@ def figures(output, names, deck):
     return values
 
 
-def model_figures(work_dir, code, f3db_khz):
-    """The model's own search and edge at this corner, against the transistors."""
-    raise SearchError("the real-number model is not built yet, so model_error_pct has no value")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="tuning path search, then the whole filter's edge")
-    parser.add_argument("--model", action="store_true", help="compare the model at the corners")
-    arguments = parser.parse_args(argv)
+    parser.parse_args(argv)
 
     directory = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -363,14 +359,14 @@ def main(argv=None):
     print(f"f3db_khz = {measured['filter_f3db']:.4f}")
     print(f"passband_db = {passband['passband_db']:.4f}")
 
+    # The model's parameters come from block runs of this corner alone, never
+    # from the two decks above, so that its agreement row can fail.
     if seed:
         print(f"mismatch sample, seed {seed}: the model is compared at the corners only")
-    elif arguments.model:
-        print(f"corner {corner} (no seed): the model is compared")
-        for name, value in model_figures(directory, code, measured["filter_f3db"]).items():
-            print(f"{name} = {value}")
     else:
-        print(f"corner {corner} (no seed): the model is not compared, --model not given")
+        print(f"corner {corner} (no seed): the model is compared")
+        for name, value in model_figures(directory / "model", code, measured["filter_f3db"]).items():
+            print(f"{name} = {value}")
 
     print(f"cpu_transient_s = {transient_cpu:.1f}")
     print(f"cpu_ac_s = {ac_cpu:.1f}")
@@ -381,6 +377,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SearchError, KeyError, subprocess.TimeoutExpired) as error:
+    except (SearchError, ModelError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"search: {error}", file=sys.stderr)
         sys.exit(1)

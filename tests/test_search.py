@@ -77,9 +77,11 @@ def test_garbled_figure_fails():
         search.figures("search_code = twelve\n", ("search_code",), "deck")
 
 
-def test_model_is_not_faked():
-    with pytest.raises(search.SearchError, match="not built"):
-        search.model_figures(Path("."), 12, 117.0)
+@pytest.mark.parametrize("code, f3db_khz", [(40, 117.0), (-1, 117.0), (12, 0.0)])
+def test_model_refuses_a_transistor_figure_out_of_range(tmp_path, monkeypatch, code, f3db_khz):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(search.ModelError, match="out of range"):
+        search.model_figures(tmp_path, code, f3db_khz)
 
 
 # ------------------------------------------------------------------------------
