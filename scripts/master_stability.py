@@ -85,7 +85,7 @@ def state_name(state):
     return f"{'reset' if reset else 'run'}_phase{1 if clock else 2}_code{code}_{'crossed' if chop else 'straight'}"
 
 
-def control_lines(supply):
+def control_lines(supply, sweeps, prefix=""):
     # Newton iteration first: the configuration's pseudo-transient operating
     # point would see the inductors open and leave the outputs at a rail.
     lines = [".control", "optran 1 1 1 10n 5u 0"]
@@ -95,8 +95,21 @@ def control_lines(supply):
                   f"alter vchop dc = {chop * supply:g}"]
         lines += [f"alter vb{bit} dc = {supply * ((code >> bit) & 1):g}" for bit in range(5)]
         lines += ["op", f'echo "op {state_name(state)} $&v(intp) $&v(intn) $&v(vcm)"', "destroy"]
-        lines += [f"sp dec 10 {SWEEP_START_HZ:g} 100meg", f"write {state_name(state)}.raw", "destroy"]
+        lines += [f"sp {sweeps[state]}", f"write {prefix}{state_name(state)}.raw", "destroy"]
     return lines + ["echo loop_runs_done", ".endc", ".end"]
+
+
+def port_run(circuit, sweeps, supply, directory, prefix):
+    """Operating levels and port admittance of every state from one run."""
+    deck = circuit + "\n".join(control_lines(supply, sweeps, prefix)) + "\n"
+    output = stability.run_ngspice(deck, directory, f"{prefix}master_ports")
+    if "loop_runs_done" not in output:
+        raise StabilityError(f"loop runs stopped early, see {prefix}master_ports.log")
+    levels = dict((words[1], [float(word) for word in words[2:5]])
+                  for words in (line.split() for line in output.splitlines()) if words[:1] == ["op"])
+    admittance = {state: stability.port_admittance(stability.read_raw(directory / f"{prefix}{state_name(state)}.raw"), 4)
+                  for state in STATES}
+    return levels, admittance
 
 
 def main():
@@ -104,13 +117,22 @@ def main():
     supply = float(os.environ["SIGNOFF_VDD"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
-    deck = circuit_text(header, netlist) + "\n".join(control_lines(supply)) + "\n"
-    output = stability.run_ngspice(deck, directory, "master_ports")
-    if "loop_runs_done" not in output:
-        raise StabilityError("loop runs stopped early, see master_ports.log")
+    circuit = circuit_text(header, netlist)
+    coarse_sweep = f"dec 10 {SWEEP_START_HZ:g} 100meg"
+    levels, coarse = port_run(circuit, {state: coarse_sweep for state in STATES}, supply, directory, "")
 
-    levels = dict((words[1], [float(word) for word in words[2:5]])
-                  for words in (line.split() for line in output.splitlines()) if words[:1] == ["op"])
+    # one refined sweep a state over its crossings and peaks
+    gains, bands, sweeps = {}, {}, {}
+    for state in STATES:
+        frequency, admittance = coarse[state]
+        gains[state] = [stability.tian_loop_gain(admittance, PORTS, SERIES, SHUNT, sign) for sign in (-1, 1)]
+        bands[state] = stability.refine_bands(frequency, gains[state])
+        if not bands[state]:
+            raise StabilityError(f"{state_name(state)}: no crossing to refine")
+        start, stop = stability.refined_span(bands[state])
+        sweeps[state] = f"dec {stability.REFINED_PER_DECADE} {start:.6g} {stop:.6g}"
+    _, fine = port_run(circuit, sweeps, supply, directory, "refined_")
+
     worst = {"dm": (1e9, ""), "cm": (1e9, "")}
     for state in STATES:
         name = state_name(state)
@@ -121,9 +143,11 @@ def main():
         if max(abs(intp - vcm), abs(intn - vcm)) > OUTPUT_WINDOW_V:
             raise StabilityError(f"{name}: outputs {intp:.3f} and {intn:.3f} V, not within "
                                  f"{OUTPUT_WINDOW_V} V of vcm {vcm:.3f} V")
-        frequency, admittance = stability.port_admittance(stability.read_raw(directory / f"{name}.raw"), 4)
-        for mode, sign in (("dm", -1), ("cm", 1)):
-            loop = stability.tian_loop_gain(admittance, PORTS, SERIES, SHUNT, sign)
+        fine_frequency, admittance = fine[state]
+        fine_gains = [stability.tian_loop_gain(admittance, PORTS, SERIES, SHUNT, sign) for sign in (-1, 1)]
+        frequency, merged = stability.merge_sweeps(coarse[state][0], gains[state], fine_frequency,
+                                                   fine_gains, bands[state])
+        for mode, loop in zip(("dm", "cm"), merged):
             margin = stability.phase_margin(frequency, loop)
             print(f"{mode} {name}: {margin:.1f} deg", file=sys.stderr)
             if margin < worst[mode][0]:

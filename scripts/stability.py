@@ -39,6 +39,7 @@ OP_SHORT = "optran 0 0 0 10n 3u 0"
 # loads of 165 kOhm and more; shunt ports hang 1 GOhm on each OTA output.
 SERIES_Z0 = 1.0
 SHUNT_Z0 = 1e9
+COARSE_SWEEP = "dec 10 10 100meg"
 
 
 class StabilityError(RuntimeError):
@@ -279,9 +280,126 @@ def return_ratio(v_driver, v_inject, i_break, i_inject):
     return (t_voltage * t_current - 1) / (t_voltage + t_current + 2)
 
 
-def wrap_degrees(angle):
-    """An angle in degrees, brought into (-180, 180]."""
-    return angle - 360.0 * np.ceil((angle - 180.0) / 360.0)
+# A sweep must resolve every unity crossing and every peak of the loop gain
+# above PEAK_FLOOR: at 10 points a decade a resonant excursion above unity
+# can fall between two samples and leave a passing margin. The coarse sweep
+# is therefore refined over half a decade around each such feature, and
+# phase_margin refuses a sweep that is not dense there.
+PEAK_FLOOR = 0.5
+PEAK_PROMINENCE = 1.01
+REFINE_HALF_DECADE = 0.25
+REFINED_PER_DECADE = 200
+RESOLVED_HALF_DECADE = 0.15
+RESOLVED_PER_DECADE = 150
+PHASE_STEP_DEG = 30.0
+
+
+def checked_sweep(frequency, loop_gain):
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if frequency.shape != loop_gain.shape or len(frequency) < 3 or np.any(np.diff(frequency) <= 0):
+        raise StabilityError("loop gain is not a rising frequency sweep")
+    if not np.all(np.isfinite(loop_gain)) or np.any(loop_gain == 0):
+        raise StabilityError("loop gain holds a non-number or a zero")
+    return frequency, loop_gain
+
+
+def loop_features(frequency, loop_gain):
+    """(kind, frequency) of every feature that a sweep must resolve.
+
+    Crossings sit at the middle of the step in which the gain passes one,
+    peaks at the sample of a local maximum above PEAK_FLOOR that stands
+    PEAK_PROMINENCE above the lowest gain within half a decade on each side,
+    and phase steps at the middle of any step above PEAK_FLOOR whose phase
+    moves by more than PHASE_STEP_DEG, which a resonance between samples
+    leaves."""
+    frequency, loop_gain = checked_sweep(frequency, loop_gain)
+    position = np.log10(frequency)
+    magnitude = np.abs(loop_gain)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    middle = 10 ** ((position[:-1] + position[1:]) / 2)
+    features = []
+
+    above = magnitude > 1
+    for index in np.nonzero(above[:-1] != above[1:])[0]:
+        features.append(("crossing", middle[index]))
+
+    for index in range(1, len(magnitude) - 1):
+        peak = magnitude[index]
+        if peak <= PEAK_FLOOR or peak < magnitude[index - 1] or peak < magnitude[index + 1]:
+            continue
+        left = magnitude[(position >= position[index] - REFINE_HALF_DECADE) & (position < position[index])]
+        right = magnitude[(position <= position[index] + REFINE_HALF_DECADE) & (position > position[index])]
+        if peak >= PEAK_PROMINENCE * left.min() and peak >= PEAK_PROMINENCE * right.min():
+            features.append(("peak", frequency[index]))
+
+    steep = (np.abs(np.diff(phase)) > PHASE_STEP_DEG) & (np.maximum(magnitude[:-1], magnitude[1:]) > PEAK_FLOOR)
+    for index in np.nonzero(steep)[0]:
+        features.append(("phase step", middle[index]))
+    return features
+
+
+def refine_bands(frequency, loop_gains):
+    """Merged (low, high) bands of half a decade around the features of
+    every loop gain on one sweep, clipped to the sweep."""
+    frequency = np.asarray(frequency, dtype=float)
+    lowest, highest = np.log10(frequency[0]), np.log10(frequency[-1])
+    spans = []
+    for loop_gain in loop_gains:
+        for _, where in loop_features(frequency, loop_gain):
+            centre = np.log10(where)
+            spans.append((max(lowest, centre - REFINE_HALF_DECADE), min(highest, centre + REFINE_HALF_DECADE)))
+    bands = []
+    for low, high in sorted(spans):
+        if bands and low <= bands[-1][1]:
+            bands[-1] = (bands[-1][0], max(bands[-1][1], high))
+        else:
+            bands.append((low, high))
+    return [(10 ** low, 10 ** high) for low, high in bands]
+
+
+def refined_span(bands):
+    """Start and stop of one refined sweep over every band, a step wider on
+    each side so that ngspice's own steps cover the ends."""
+    margin = 10 ** (1 / REFINED_PER_DECADE)
+    return bands[0][0] / margin, bands[-1][1] * margin
+
+
+def merge_sweeps(coarse_frequency, coarse, fine_frequency, fine, bands):
+    """The coarse sweep with its points inside the fine sweep's range
+    replaced by the fine sweep, which must cover every band at
+    RESOLVED_PER_DECADE at least; coarse and fine are lists of vectors."""
+    coarse_frequency = np.asarray(coarse_frequency, dtype=float)
+    fine_frequency = np.asarray(fine_frequency, dtype=float)
+    if len(fine_frequency) < 2 or np.any(np.diff(fine_frequency) <= 0):
+        raise StabilityError("refined sweep is not a rising frequency sweep")
+    if np.diff(np.log10(fine_frequency)).max() > 1 / RESOLVED_PER_DECADE:
+        raise StabilityError(f"refined sweep has fewer than {RESOLVED_PER_DECADE} points a decade")
+    for low, high in bands:
+        if fine_frequency[0] > low * (1 + 1e-9) or fine_frequency[-1] < high * (1 - 1e-9):
+            raise StabilityError(f"refined sweep does not cover {low:.4g} to {high:.4g} Hz")
+    outside = (coarse_frequency < fine_frequency[0]) | (coarse_frequency > fine_frequency[-1])
+    frequency = np.concatenate([coarse_frequency[outside], fine_frequency])
+    order = np.argsort(frequency, kind="stable")
+    merged = [np.concatenate([np.asarray(a)[outside], np.asarray(b)])[order] for a, b in zip(coarse, fine)]
+    return frequency[order], merged
+
+
+def unresolved(frequency, loop_gain):
+    """Features of a loop gain that its sweep does not resolve, as text."""
+    position = np.log10(np.asarray(frequency, dtype=float))
+    step = np.diff(position)
+    found = []
+    for kind, where in loop_features(frequency, loop_gain):
+        if kind == "phase step":
+            found.append(f"{kind} near {where:.4g} Hz")
+            continue
+        centre = np.log10(where)
+        near = (position[1:] > centre - RESOLVED_HALF_DECADE) & (position[:-1] < centre + RESOLVED_HALF_DECADE)
+        widest = step[near].max()
+        if widest > 1 / RESOLVED_PER_DECADE:
+            found.append(f"{kind} near {where:.4g} Hz at {1 / widest:.0f} points a decade")
+    return found
 
 
 def phase_margin(frequency, loop_gain):
@@ -290,26 +408,25 @@ def phase_margin(frequency, loop_gain):
     The loop must be negative feedback at its lowest frequency, where the
     loop gain lies within 90 deg of the positive real axis; otherwise the
     margin has no meaning and the loop fails. The phase is unwrapped from
-    there, and each margin is brought into (-180, 180] deg."""
-    frequency = np.asarray(frequency, dtype=float)
-    loop_gain = np.asarray(loop_gain, dtype=complex)
-    if frequency.shape != loop_gain.shape or len(frequency) < 3 or np.any(np.diff(frequency) <= 0):
-        raise StabilityError("loop gain is not a rising frequency sweep")
-    if not np.all(np.isfinite(loop_gain)):
-        raise StabilityError("loop gain holds a non-number")
-
+    there and never wrapped again, so a loop that has turned through more
+    than 360 deg reads a margin below -180 deg. Every crossing and peak must
+    be resolved (refine_bands)."""
+    frequency, loop_gain = checked_sweep(frequency, loop_gain)
     magnitude = np.log10(np.abs(loop_gain))
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     if magnitude[0] <= 0:
         raise StabilityError("loop gain is below one at the lowest frequency")
     if abs(phase[0]) >= 90:
         raise StabilityError(f"loop gain phase {phase[0]:.1f} deg at {frequency[0]:g} Hz is not negative feedback")
+    missed = unresolved(frequency, loop_gain)
+    if missed:
+        raise StabilityError("sweep does not resolve the loop gain: " + ", ".join(missed))
 
     margins = []
     for index in np.nonzero(np.sign(magnitude[:-1]) != np.sign(magnitude[1:]))[0]:
         share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
         crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
-        margins.append(wrap_degrees(180.0 + crossing_phase))
+        margins.append(180.0 + crossing_phase)
     if not margins:
         raise StabilityError("loop gain never crosses one")
     return min(margins)
@@ -351,9 +468,29 @@ Xdut vdd 0 inp inn outp outn vcm clk rst_n tune_start tune_done
 + test_mode code_force0 code_force1 code_force2 code_force3 code_force4
 + code_search0 code_search1 code_search2 code_search3 code_search4
 + mux_sel0 mux_sel1 atest posy_ladder
-Cadc_p  outp  0 2p
-Cadc_n  outn  0 2p
-Cpad    atest 0 10p
+Cadc_p   outp         0 2p
+Cadc_n   outn         0 2p
+Cpad     atest        0 10p
+Cclk     clk          0 1p
+Crst     rst_n        0 1p
+Cstart   tune_start   0 1p
+Ctest    test_mode    0 1p
+Csel0    mux_sel0     0 1p
+Csel1    mux_sel1     0 1p
+Cforce0  code_force0  0 1p
+Cforce1  code_force1  0 1p
+Cforce2  code_force2  0 1p
+Cforce3  code_force3  0 1p
+Cforce4  code_force4  0 1p
+Cinp     inp          0 1p
+Cinn     inn          0 1p
+Cvcm     vcm          0 1p
+Cdone    tune_done    0 1p
+Csearch0 code_search0 0 1p
+Csearch1 code_search1 0 1p
+Csearch2 code_search2 0 1p
+Csearch3 code_search3 0 1p
+Csearch4 code_search4 0 1p
 """
 
 
@@ -461,13 +598,22 @@ def searched_code(circuit, directory, supply):
     return code if abs(lower - EDGE_TARGET_HZ) <= abs(upper - EDGE_TARGET_HZ) else code + 1
 
 
-def loop_runs(codes, supply, name):
-    """Control lines: per code, one S-parameter run over the probed ports."""
+def loop_runs(sweeps, supply, name):
+    """Control lines: one S-parameter run over the probed ports for each
+    (code, sweep) pair, written to name_code.raw."""
     lines = [".control", OP_SHORT, "alter @vinp[acmag] = 0", "alter @vinn[acmag] = 0"]
-    for code in codes:
+    for code, sweep in sweeps:
         lines += force_code(code, supply)
-        lines += ["sp dec 10 10 100meg", f"write {name}_{code}.raw", "destroy"]
+        lines += [f"sp {sweep}", f"write {name}_{code}.raw", "destroy"]
     return lines + ["echo loop_runs_done", ".endc", ".end"]
+
+
+def port_run(circuit, sweeps, supply, directory, name, count):
+    """Frequency and port admittance of each code from one ngspice run."""
+    output = run_ngspice(circuit + "\n".join(loop_runs(sweeps, supply, name)) + "\n", directory, name)
+    if "loop_runs_done" not in output:
+        raise StabilityError(f"loop runs stopped early, see {name}.log")
+    return {code: port_admittance(read_raw(directory / f"{name}_{code}.raw"), count) for code, _ in sweeps}
 
 
 def read_raw(path):
@@ -566,34 +712,49 @@ def main():
         print(f"posy_wave_series: {form}", file=sys.stderr)
 
     circuit, _ = circuit_text(header, netlist)
-    code = searched_code(circuit, directory, supply)
-    codes = sorted({code, 0, 31})
+    searched = searched_code(circuit, directory, supply)
+    codes = sorted({searched, 0, 31})
 
     ladder = (ROOT / "cells" / "posy_ladder.spice").read_text()
     worst = {"dm": (1e9, ""), "cm": (1e9, "")}
     measured = 0
     for instance, _ in ladder_two_ports(ladder):
         circuit, placements = circuit_text(header, netlist, ported=instance)
-        name = f"ports_{instance}"
-        output = run_ngspice(circuit + "\n".join(loop_runs(codes, supply, name)) + "\n", directory, name)
-        if "loop_runs_done" not in output:
-            raise StabilityError(f"loop runs stopped early, see {name}.log")
         count = 4 * len(placements)
         series = [index for _, ports in placements for index in (ports[0] - 1, ports[1] - 1)]
         shunt = [index for _, ports in placements for index in (ports[2] - 1, ports[3] - 1)]
-        for code_value in codes:
-            frequency, admittance = port_admittance(read_raw(directory / f"{name}_{code_value}.raw"), count)
-            for placement, ports in placements:
-                for mode, sign in (("dm", -1), ("cm", 1)):
-                    margin = phase_margin(frequency, tian_loop_gain(admittance, ports, series, shunt, sign))
-                    measured += 1
-                    print(f"{mode} code {code_value:2d} {placement}: {margin:.1f} deg", file=sys.stderr)
-                    if margin < worst[mode][0]:
-                        worst[mode] = (margin, f"{placement} at code {code_value}")
+        loops = [(placement, ports, mode, sign) for placement, ports in placements
+                 for mode, sign in (("dm", -1), ("cm", 1))]
+
+        # coarse sweep, then one refined sweep a code over its features
+        coarse = port_run(circuit, [(code, COARSE_SWEEP) for code in codes], supply, directory,
+                          f"ports_{instance}", count)
+        gains, spans = {}, []
+        for code in codes:
+            frequency, admittance = coarse[code]
+            gains[code] = [tian_loop_gain(admittance, ports, series, shunt, sign) for _, ports, _, sign in loops]
+            bands = refine_bands(frequency, gains[code])
+            if not bands:
+                raise StabilityError(f"{instance} at code {code}: no crossing to refine")
+            start, stop = refined_span(bands)
+            spans.append((code, bands, f"dec {REFINED_PER_DECADE} {start:.6g} {stop:.6g}"))
+        fine = port_run(circuit, [(code, sweep) for code, _, sweep in spans], supply, directory,
+                        f"refined_{instance}", count)
+
+        for code, bands, _ in spans:
+            fine_frequency, admittance = fine[code]
+            fine_gains = [tian_loop_gain(admittance, ports, series, shunt, sign) for _, ports, _, sign in loops]
+            frequency, merged = merge_sweeps(coarse[code][0], gains[code], fine_frequency, fine_gains, bands)
+            for (placement, _, mode, _), loop in zip(loops, merged):
+                margin = phase_margin(frequency, loop)
+                measured += 1
+                print(f"{mode} code {code:2d} {placement}: {margin:.1f} deg", file=sys.stderr)
+                if margin < worst[mode][0]:
+                    worst[mode] = (margin, f"{placement} at code {code}")
     if measured != 2 * 6 * len(codes):
         raise StabilityError(f"{measured} loop gains measured, not {2 * 6 * len(codes)}")
 
-    print(f"code = {code}")
+    print(f"code = {searched}")
     print(f"pm_diff_deg = {worst['dm'][0]:.2f}")
     print(f"pm_cm_deg = {worst['cm'][0]:.2f}")
     print(f"worst differential placement: {worst['dm'][1]}", file=sys.stderr)

@@ -13,48 +13,69 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import stability  # noqa: E402
 
-FREQUENCY = np.logspace(3, 9, 601)
+FREQUENCY = np.logspace(3, 9, 1201)
+# the bench's coarse sweep
+COARSE = np.logspace(1, 8, 71)
+
+
+def poles(frequency, gain, real, pair=None):
+    """gain over real poles and an optional (frequency, damping) pole pair."""
+    s = 2j * np.pi * np.asarray(frequency)
+    loop = gain + 0j
+    for pole in real:
+        loop = loop / (1 + s / (2 * np.pi * pole))
+    if pair:
+        omega = 2 * np.pi * pair[0]
+        loop = loop / (1 + 2 * pair[1] * s / omega + (s / omega) ** 2)
+    return loop
 
 
 def two_pole(gain, first_pole, second_pole):
-    s = 2j * np.pi * FREQUENCY
-    return gain / ((1 + s / (2 * np.pi * first_pole)) * (1 + s / (2 * np.pi * second_pole)))
+    return poles(FREQUENCY, gain, (first_pole, second_pole))
 
 
-def exact_margin(gain, first_pole, second_pole):
-    magnitude = np.abs(two_pole(gain, first_pole, second_pole))
-    fine = np.logspace(3, 9, 200001)
-    s = 2j * np.pi * fine
-    loop = gain / ((1 + s / (2 * np.pi * first_pole)) * (1 + s / (2 * np.pi * second_pole)))
-    crossing = np.argmin(np.abs(np.abs(loop) - 1))
-    assert magnitude[0] > 1
-    return 180 + np.degrees(np.angle(loop[crossing]))
+def exact_margin(gain, real, pair=None):
+    """Margin at the lowest crossing from a sweep of 20000 points a decade."""
+    fine = np.logspace(1, 9, 160001)
+    loop = poles(fine, gain, real, pair)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    above = np.abs(loop) > 1
+    return min(180 + phase[index] for index in np.nonzero(above[:-1] != above[1:])[0])
+
+
+def refined(gain, real, pair=None):
+    """The bench's path: coarse sweep, refine bands, one fine sweep, merge."""
+    coarse = poles(COARSE, gain, real, pair)
+    bands = stability.refine_bands(COARSE, [coarse])
+    start, stop = stability.refined_span(bands)
+    count = int(np.ceil(stability.REFINED_PER_DECADE * np.log10(stop / start))) + 1
+    fine_frequency = np.logspace(np.log10(start), np.log10(stop), count)
+    frequency, (loop,) = stability.merge_sweeps(COARSE, [coarse], fine_frequency,
+                                                [poles(fine_frequency, gain, real, pair)], bands)
+    return frequency, loop
 
 
 def test_two_pole_margin():
     loop = two_pole(1000, 10e3, 20e6)
-    assert stability.phase_margin(FREQUENCY, loop) == pytest.approx(exact_margin(1000, 10e3, 20e6), abs=0.2)
+    assert stability.phase_margin(FREQUENCY, loop) == pytest.approx(exact_margin(1000, (10e3, 20e6)), abs=0.2)
 
 
 def test_margin_of_a_well_split_loop_is_high():
     assert stability.phase_margin(FREQUENCY, two_pole(1000, 10e3, 200e6)) > 80
 
 
+def test_refined_sweep_gives_the_margin_of_a_dense_one():
+    frequency, loop = refined(1000, (10e3, 20e6))
+    assert len(frequency) < 300
+    assert stability.phase_margin(frequency, loop) == pytest.approx(exact_margin(1000, (10e3, 20e6)), abs=0.2)
+
+
 def test_worst_crossing_wins_in_either_order():
-    low = 180 - 40
-    high = 180 - 100
-    # a loop that crosses one twice: down, up, down again, with its phase set by hand
-    magnitude = np.where(FREQUENCY < 1e5, 10.0, np.where(FREQUENCY < 1e7, 0.1, np.where(FREQUENCY < 1e8, 10.0, 0.1)))
-    for first, second in ((low, high), (high, low)):
-        # negative feedback at the lowest frequencies, as a real loop
-        phase = np.where(FREQUENCY < 1e4, -10, np.where(FREQUENCY < 3e6, -first, -second))
-        loop = magnitude * np.exp(1j * np.radians(phase))
-        assert stability.phase_margin(FREQUENCY, loop) == pytest.approx(180 - max(first, second), abs=1e-6)
-
-
-def three_pole(gain, pole):
-    s = 2j * np.pi * FREQUENCY
-    return gain / (1 + s / (2 * np.pi * pole)) ** 3
+    # a loop that crosses one three times: a resonant pair lifts it above one
+    # again after its first crossing
+    for pair in ((3e6, 0.05), (3e6, 0.3)):
+        frequency, loop = refined(300, (3e3,), pair)
+        assert stability.phase_margin(frequency, loop) == pytest.approx(exact_margin(300, (3e3,), pair), abs=0.5)
 
 
 def test_negated_loop_fails():
@@ -71,17 +92,58 @@ def test_unstable_three_pole_loop_has_negative_margin():
     gain, pole = 1000.0, 1e5
     crossing = pole * np.sqrt(gain ** (2 / 3) - 1)
     exact = 180 - 3 * np.degrees(np.arctan(crossing / pole))
-    margin = stability.phase_margin(FREQUENCY, three_pole(gain, pole))
+    margin = stability.phase_margin(FREQUENCY, poles(FREQUENCY, gain, (pole,) * 3))
     assert margin == pytest.approx(exact, abs=0.5)
     assert margin < 0
 
 
-def test_margin_is_wrapped():
-    assert stability.wrap_degrees(180) == 180
-    assert stability.wrap_degrees(-180) == 180
-    assert stability.wrap_degrees(245.6) == pytest.approx(-114.4)
-    assert stability.wrap_degrees(-200) == pytest.approx(160)
-    assert stability.wrap_degrees(45) == 45
+@pytest.mark.parametrize("count, exact", [(4, -167.1), (5, -241.3)])
+def test_many_pole_loops_read_their_unwrapped_margin(count, exact):
+    # gain 1e5 with equal poles at 10 kHz: five poles cross one at -421 deg,
+    # which a margin wrapped into (-180, 180] read as +118.7 deg
+    frequency, loop = refined(1e5, (10e3,) * count)
+    margin = stability.phase_margin(frequency, loop)
+    assert margin == pytest.approx(exact, abs=0.5)
+    assert margin < 60
+
+
+# loops between two-ports whose pole pair lifts the gain above one between
+# the coarse sweep's samples; both oscillate when closed
+RESONANT = [(53.5, (29.9e3, 12.0e6), (5.88e6, 0.105)),
+            (407, (859, 10.2e6), (3.02e6, 0.051))]
+
+
+@pytest.mark.parametrize("gain, real, pair", RESONANT)
+def test_resonant_loop_between_samples_fails(gain, real, pair):
+    frequency, loop = refined(gain, real, pair)
+    margin = stability.phase_margin(frequency, loop)
+    assert margin == pytest.approx(exact_margin(gain, real, pair), abs=1.0)
+    assert margin < 0
+
+
+@pytest.mark.parametrize("gain, real, pair", RESONANT + [(1000, (10e3, 20e6), None), (1e5, (10e3,) * 5, None)])
+def test_coarse_sweep_is_refused(gain, real, pair):
+    with pytest.raises(stability.StabilityError, match="does not resolve"):
+        stability.phase_margin(COARSE, poles(COARSE, gain, real, pair))
+
+
+def test_refined_bands_hold_every_crossing_and_peak():
+    gain, real, pair = RESONANT[1]
+    bands = stability.refine_bands(COARSE, [poles(COARSE, gain, real, pair)])
+    for where in (3.02e6, 3.5e5):
+        assert any(low < where < high for low, high in bands)
+
+
+def test_merge_refuses_a_sparse_or_short_fine_sweep():
+    coarse = poles(COARSE, 1000, (10e3, 20e6))
+    bands = stability.refine_bands(COARSE, [coarse])
+    start, stop = stability.refined_span(bands)
+    sparse = np.logspace(np.log10(start), np.log10(stop), 20)
+    with pytest.raises(stability.StabilityError, match="points a decade"):
+        stability.merge_sweeps(COARSE, [coarse], sparse, [poles(sparse, 1000, (10e3, 20e6))], bands)
+    short = np.logspace(np.log10(start), np.log10(stop) - 0.1, 400)
+    with pytest.raises(stability.StabilityError, match="does not cover"):
+        stability.merge_sweeps(COARSE, [coarse], short, [poles(short, 1000, (10e3, 20e6))], bands)
 
 
 def test_loop_below_one_fails():
