@@ -46,7 +46,7 @@ XMload7 load7 load7 vss vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.6
 * at zero current while the operating point is found, so that every other node
 * starts from its own equilibrium, and let go at t = 0. XHELD is the cell as it
 * is. XDEAD has its start-up removed by holding kick at vss. Leakage alone lifts
-* XDEAD out of zero current after about 13 us at tt and 0.8 us at fast_hot,
+* XDEAD out of zero current after about 13.5 us at tt and 1.2 us at fast_hot,
 * while at slow_cold it stays there, which is where the start-up is needed.
 
 XHELD held_vdd vss held_vcm held0 held1 held2 held3 held4 held5 held6 held7 posy_bias
@@ -87,6 +87,7 @@ optran 1 1 1 10n 5u 0
 save vsense0#branch vsense1#branch vsense2#branch vsense3#branch vsense4#branch
 + vsense5#branch vsense6#branch vsense7#branch vsupply#branch vheldsense#branch
 + vdeadsense#branch vdead#branch vkill#branch vcm dead_vcm
++ @n.xdut.xmkick.nsg13_lv_nmos[ids] @n.xheld.xmkick.nsg13_lv_nmos[ids]
 
 * ------------------------------------------------------------------------------
 * Operating point
@@ -149,12 +150,20 @@ let dead_output_ua = dead_output*1e6
 echo "dead_supply_ua = $&dead_supply_ua"
 echo "dead_output_ua = $&dead_output_ua"
 
-* start-up is the later of the two: the ramp can start a core through
-* coupling alone, the release from zero current cannot
+* start-up is the ramp's settling alone; the held copy has its own row
 let start_us = ramp_start_us
-if held_start_us > start_us
-  let start_us = held_start_us
-end
 echo "start_us = $&start_us"
+
+* A start-up left on adds its kick to the core and lifts the bias, so the
+* kick current of both copies over the last 10 us must have fallen to leakage.
+let kick_to = time[length(time) - 1]
+let kick_from = kick_to - 10e-6
+meas tran kick_ramp max @n.xdut.xmkick.nsg13_lv_nmos[ids] from=$&kick_from to=$&kick_to
+meas tran kick_held max @n.xheld.xmkick.nsg13_lv_nmos[ids] from=$&kick_from to=$&kick_to
+let kick_ua = kick_ramp*1e6
+if kick_held > kick_ramp
+  let kick_ua = kick_held*1e6
+end
+echo "kick_ua = $&kick_ua"
 .endc
 .end
