@@ -121,7 +121,8 @@ def main():
     coarse_sweep = f"dec 10 {SWEEP_START_HZ:g} 100meg"
     levels, coarse = port_run(circuit, {state: coarse_sweep for state in STATES}, supply, directory, "")
 
-    # one refined sweep a state over its crossings and peaks
+    # one refined sweep a state over its crossings and peaks; this circuit
+    # is small, so the bands of a state share one sweep
     gains, bands, sweeps = {}, {}, {}
     for state in STATES:
         frequency, admittance = coarse[state]

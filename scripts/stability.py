@@ -292,6 +292,7 @@ REFINED_PER_DECADE = 200
 RESOLVED_HALF_DECADE = 0.15
 RESOLVED_PER_DECADE = 150
 PHASE_STEP_DEG = 30.0
+MERGE_GAP_DECADES = 0.6
 
 
 def checked_sweep(frequency, loop_gain):
@@ -363,6 +364,19 @@ def refined_span(bands):
     each side so that ngspice's own steps cover the ends."""
     margin = 10 ** (1 / REFINED_PER_DECADE)
     return bands[0][0] / margin, bands[-1][1] * margin
+
+
+def refined_spans(bands):
+    """Start and stop of each refined sweep. Bands closer than
+    MERGE_GAP_DECADES share one sweep, because every sweep of the whole
+    filter costs an operating point, about as much as that many points."""
+    groups = []
+    for band in bands:
+        if groups and np.log10(band[0] / groups[-1][-1][1]) < MERGE_GAP_DECADES:
+            groups[-1].append(band)
+        else:
+            groups.append([band])
+    return [(refined_span(group), group) for group in groups]
 
 
 def merge_sweeps(coarse_frequency, coarse, fine_frequency, fine, bands):
@@ -586,34 +600,44 @@ def edge_at(circuit, directory, code, supply):
 
 
 def searched_code(circuit, directory, supply):
-    """Nearest code to the target edge, by bisection and its upper neighbour."""
+    """Nearest code to the target edge, by bisection and its upper neighbour.
+    The last two runs mostly repeat a code of the bisection, whose edge is kept."""
+    edges = {}
+
+    def edge(code):
+        if code not in edges:
+            edges[code] = edge_at(circuit, directory, code, supply)
+        return edges[code]
+
     code = 0
     for weight in (16, 8, 4, 2, 1):
-        if edge_at(circuit, directory, code + weight, supply) > EDGE_TARGET_HZ:
+        if edge(code + weight) > EDGE_TARGET_HZ:
             code += weight
     if code == 31:
         return code
-    lower = edge_at(circuit, directory, code, supply)
-    upper = edge_at(circuit, directory, code + 1, supply)
+    lower, upper = edge(code), edge(code + 1)
     return code if abs(lower - EDGE_TARGET_HZ) <= abs(upper - EDGE_TARGET_HZ) else code + 1
 
 
-def loop_runs(sweeps, supply, name):
+def loop_runs(sweeps, supply):
     """Control lines: one S-parameter run over the probed ports for each
-    (code, sweep) pair, written to name_code.raw."""
+    (raw file, code, sweep)."""
     lines = [".control", OP_SHORT, "alter @vinp[acmag] = 0", "alter @vinn[acmag] = 0"]
-    for code, sweep in sweeps:
+    for raw, code, sweep in sweeps:
         lines += force_code(code, supply)
-        lines += [f"sp {sweep}", f"write {name}_{code}.raw", "destroy"]
+        lines += [f"sp {sweep}", f"write {raw}", "destroy"]
     return lines + ["echo loop_runs_done", ".endc", ".end"]
 
 
 def port_run(circuit, sweeps, supply, directory, name, count):
-    """Frequency and port admittance of each code from one ngspice run."""
-    output = run_ngspice(circuit + "\n".join(loop_runs(sweeps, supply, name)) + "\n", directory, name)
+    """Frequency and port admittance of each sweep from one ngspice run;
+    sweeps lists (key, code, sweep), and the answer is keyed alike."""
+    files = [(key, f"{name}_{index}.raw", code, sweep) for index, (key, code, sweep) in enumerate(sweeps)]
+    output = run_ngspice(circuit + "\n".join(loop_runs([(raw, code, sweep) for _, raw, code, sweep in files],
+                                                          supply)) + "\n", directory, name)
     if "loop_runs_done" not in output:
         raise StabilityError(f"loop runs stopped early, see {name}.log")
-    return {code: port_admittance(read_raw(directory / f"{name}_{code}.raw"), count) for code, _ in sweeps}
+    return {key: port_admittance(read_raw(directory / raw), count) for key, raw, _, _ in files}
 
 
 def read_raw(path):
@@ -726,25 +750,29 @@ def main():
         loops = [(placement, ports, mode, sign) for placement, ports in placements
                  for mode, sign in (("dm", -1), ("cm", 1))]
 
-        # coarse sweep, then one refined sweep a code over its features
-        coarse = port_run(circuit, [(code, COARSE_SWEEP) for code in codes], supply, directory,
+        # coarse sweep, then refined sweeps over the features of each code
+        coarse = port_run(circuit, [(code, code, COARSE_SWEEP) for code in codes], supply, directory,
                           f"ports_{instance}", count)
-        gains, spans = {}, []
+        gains, refined = {}, []
         for code in codes:
             frequency, admittance = coarse[code]
             gains[code] = [tian_loop_gain(admittance, ports, series, shunt, sign) for _, ports, _, sign in loops]
             bands = refine_bands(frequency, gains[code])
             if not bands:
                 raise StabilityError(f"{instance} at code {code}: no crossing to refine")
-            start, stop = refined_span(bands)
-            spans.append((code, bands, f"dec {REFINED_PER_DECADE} {start:.6g} {stop:.6g}"))
-        fine = port_run(circuit, [(code, sweep) for code, _, sweep in spans], supply, directory,
+            for index, ((start, stop), group) in enumerate(refined_spans(bands)):
+                refined.append(((code, index), code, f"dec {REFINED_PER_DECADE} {start:.6g} {stop:.6g}", group))
+        fine = port_run(circuit, [(key, code, sweep) for key, code, sweep, _ in refined], supply, directory,
                         f"refined_{instance}", count)
 
-        for code, bands, _ in spans:
-            fine_frequency, admittance = fine[code]
-            fine_gains = [tian_loop_gain(admittance, ports, series, shunt, sign) for _, ports, _, sign in loops]
-            frequency, merged = merge_sweeps(coarse[code][0], gains[code], fine_frequency, fine_gains, bands)
+        for code in codes:
+            frequency, merged = coarse[code][0], gains[code]
+            for key, _, _, group in refined:
+                if key[0] != code:
+                    continue
+                fine_frequency, admittance = fine[key]
+                fine_gains = [tian_loop_gain(admittance, ports, series, shunt, sign) for _, ports, _, sign in loops]
+                frequency, merged = merge_sweeps(frequency, merged, fine_frequency, fine_gains, group)
             for (placement, _, mode, _), loop in zip(loops, merged):
                 margin = phase_margin(frequency, loop)
                 measured += 1

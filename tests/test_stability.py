@@ -356,3 +356,18 @@ def test_netlist_without_the_two_port_fails(tmp_path):
     netlist.write_text((ROOT / "cells" / "posy_ota.spice").read_text())
     with pytest.raises(stability.StabilityError, match="no .subckt posy_wave_series"):
         stability.circuit_text(tmp_path / "header.spice", netlist)
+
+
+def test_distant_bands_take_their_own_sweeps():
+    # a loop that crosses near 60 kHz and peaks to 0.75 at 1 MHz
+    gain, real, pair = 600.0, (100.0,), (1e6, 0.04)
+    coarse = poles(COARSE, gain, real, pair)
+    bands = stability.refine_bands(COARSE, [coarse])
+    spans = stability.refined_spans(bands)
+    assert len(spans) == 2
+    frequency, merged = COARSE, [coarse]
+    for (start, stop), group in spans:
+        count = int(np.ceil(stability.REFINED_PER_DECADE * np.log10(stop / start))) + 1
+        fine = np.logspace(np.log10(start), np.log10(stop), count)
+        frequency, merged = stability.merge_sweeps(frequency, merged, fine, [poles(fine, gain, real, pair)], group)
+    assert stability.phase_margin(frequency, merged[0]) == pytest.approx(exact_margin(gain, real, pair), abs=0.5)
