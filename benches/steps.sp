@@ -47,6 +47,28 @@ Cadc_p outp 0 2p
 Cadc_n outn 0 2p
 Cpad   atest 0 10p
 
+* pad load of every pin
+Cclk     clk          0 1p
+Crst     rst_n        0 1p
+Cstart   tune_start   0 1p
+Ctest    test_mode    0 1p
+Csel0    mux_sel0     0 1p
+Csel1    mux_sel1     0 1p
+Cforce0  code_force0  0 1p
+Cforce1  code_force1  0 1p
+Cforce2  code_force2  0 1p
+Cforce3  code_force3  0 1p
+Cforce4  code_force4  0 1p
+Cinp     inp          0 1p
+Cinn     inn          0 1p
+Cvcm     vcm          0 1p
+Cdone    tune_done    0 1p
+Csearch0 code_search0 0 1p
+Csearch1 code_search1 0 1p
+Csearch2 code_search2 0 1p
+Csearch3 code_search3 0 1p
+Csearch4 code_search4 0 1p
+
 .control
 save outp outn vdd xdut.fcode0 xdut.fcode1 xdut.fcode2 xdut.fcode3 xdut.fcode4
 
@@ -55,10 +77,12 @@ save outp outn vdd xdut.fcode0 xdut.fcode1 xdut.fcode2 xdut.fcode3 xdut.fcode4
 * at most against the configured 5 us one, at the three corners.
 optran 0 0 0 10n 3u 0
 
-op
-let supply_now = v(vdd)
+* The supply comes from its source and the bank gate levels from the
+* operating point that each ac run keeps (op1, destroyed after each code),
+* so that no operating point is found twice.
+option keepopinfo
+let supply_now = @vdd[dc]
 set supply = "$&supply_now"
-destroy
 
 * accumulators live in the const plot, which outlasts every analysis
 setplot const
@@ -87,21 +111,19 @@ dowhile code < 32
   let force = bit * vdd_value
   alter vforce4 dc = $&force
 
-  * bank gate levels at codes that set and clear every bit
-  if (code eq 0) + (code eq 10) + (code eq 21) + (code eq 31)
-    op
-    let half = v(vdd) / 2
-    let seen = (v(xdut.fcode0) gt half) + 2*(v(xdut.fcode1) gt half) + 4*(v(xdut.fcode2) gt half)
-    + + 8*(v(xdut.fcode3) gt half) + 16*(v(xdut.fcode4) gt half)
-    set seen_code = "$&seen"
-    destroy
-  else
-    set seen_code = "$&code"
-  end
-
   ac dec 50 1k 1meg
   .include $ROOT/benches/measure_edge.inc
   set edge = "$&f3db"
+  destroy
+
+  * bank gate levels from the operating point that the ac run keeps; a
+  * missing plot leaves -1, which counts as an error
+  set seen_code = "-1"
+  setplot op1
+  let half = v(vdd) / 2
+  let seen = (v(xdut.fcode0) gt half) + 2*(v(xdut.fcode1) gt half) + 4*(v(xdut.fcode2) gt half)
+  + + 8*(v(xdut.fcode3) gt half) + 16*(v(xdut.fcode4) gt half)
+  set seen_code = "$&seen"
   destroy
 
   setplot const
@@ -121,6 +143,7 @@ let f3db_code0_khz = edges[0] / 1e3
 let f3db_code31_khz = edges[31] / 1e3
 
 print edges
+rusage all
 echo "f3db_code0_khz = $&f3db_code0_khz"
 echo "f3db_code31_khz = $&f3db_code31_khz"
 echo "code_errors = $&code_errors"

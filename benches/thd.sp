@@ -47,6 +47,28 @@ Cadc_p outp 0 2p
 Cadc_n outn 0 2p
 Cpad   atest 0 10p
 
+* pad load of every pin
+Cclk     clk          0 1p
+Crst     rst_n        0 1p
+Cstart   tune_start   0 1p
+Ctest    test_mode    0 1p
+Csel0    mux_sel0     0 1p
+Csel1    mux_sel1     0 1p
+Cforce0  code_force0  0 1p
+Cforce1  code_force1  0 1p
+Cforce2  code_force2  0 1p
+Cforce3  code_force3  0 1p
+Cforce4  code_force4  0 1p
+Cinp     inp          0 1p
+Cinn     inn          0 1p
+Cvcm     vcm          0 1p
+Cdone    tune_done    0 1p
+Csearch0 code_search0 0 1p
+Csearch1 code_search1 0 1p
+Csearch2 code_search2 0 1p
+Csearch3 code_search3 0 1p
+Csearch4 code_search4 0 1p
+
 .control
 save outp outn vdd xdut.fcode0 xdut.fcode1 xdut.fcode2 xdut.fcode3 xdut.fcode4
 
@@ -55,10 +77,9 @@ save outp outn vdd xdut.fcode0 xdut.fcode1 xdut.fcode2 xdut.fcode3 xdut.fcode4
 * at most against the configured 5 us one, at the three corners.
 optran 0 0 0 10n 3u 0
 
-op
-let supply_now = v(vdd)
+* the supply from its source, so that no operating point is spent on it
+let supply_now = @vdd[dc]
 set supply = "$&supply_now"
-destroy
 
 * ------------------------------------------------------------------------------
 * Code by a 5-step ac bisection on the edge, then the nearer neighbour
@@ -71,6 +92,7 @@ let code = 0
 let weight = 16
 let failed_measures = 0
 let best_error = 1e9
+let measured = vector(32) * 0
 
 let step = 0
 dowhile step < 7
@@ -83,28 +105,36 @@ dowhile step < 7
   end
   let trial = trial - 32 * (trial gt 31)
 
-  let bit = trial - 2*floor(trial/2)
-  let force = bit * vdd_value
-  alter vforce0 dc = $&force
-  let bit = floor(trial/2) - 2*floor(trial/4)
-  let force = bit * vdd_value
-  alter vforce1 dc = $&force
-  let bit = floor(trial/4) - 2*floor(trial/8)
-  let force = bit * vdd_value
-  alter vforce2 dc = $&force
-  let bit = floor(trial/8) - 2*floor(trial/16)
-  let force = bit * vdd_value
-  alter vforce3 dc = $&force
-  let bit = floor(trial/16)
-  let force = bit * vdd_value
-  alter vforce4 dc = $&force
+  * steps 5 and 6 mostly repeat a code of the bisection, whose edge is kept
+  let known = measured[trial]
+  if known gt 0
+    set edge = "$&known"
+  else
+    let bit = trial - 2*floor(trial/2)
+    let force = bit * vdd_value
+    alter vforce0 dc = $&force
+    let bit = floor(trial/2) - 2*floor(trial/4)
+    let force = bit * vdd_value
+    alter vforce1 dc = $&force
+    let bit = floor(trial/4) - 2*floor(trial/8)
+    let force = bit * vdd_value
+    alter vforce2 dc = $&force
+    let bit = floor(trial/8) - 2*floor(trial/16)
+    let force = bit * vdd_value
+    alter vforce3 dc = $&force
+    let bit = floor(trial/16)
+    let force = bit * vdd_value
+    alter vforce4 dc = $&force
 
-  ac dec 50 10k 1meg
-  .include $ROOT/benches/measure_edge.inc
-  set edge = "$&f3db"
-  destroy
+    ac dec 50 10k 1meg
+    .include $ROOT/benches/measure_edge.inc
+    set edge = "$&f3db"
+    destroy
 
-  setplot const
+    setplot const
+    let measured[trial] = $edge
+  end
+
   if $edge le 0
     let failed_measures = failed_measures + 1
   end
@@ -150,6 +180,7 @@ tran 50n 300u 0 50n
 linearize v(outp) v(outn)
 let out = v(outp) - v(outn)
 wrdata thd.data out
+rusage all
 .endc
 
 .end

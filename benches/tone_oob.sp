@@ -62,6 +62,28 @@ Cadc_p outp 0 2p
 Cadc_n outn 0 2p
 Cpad   atest 0 10p
 
+* pad load of every pin
+Cclk     clk          0 1p
+Crst     rst_n        0 1p
+Cstart   tune_start   0 1p
+Ctest    test_mode    0 1p
+Csel0    mux_sel0     0 1p
+Csel1    mux_sel1     0 1p
+Cforce0  code_force0  0 1p
+Cforce1  code_force1  0 1p
+Cforce2  code_force2  0 1p
+Cforce3  code_force3  0 1p
+Cforce4  code_force4  0 1p
+Cinp     inp          0 1p
+Cinn     inn          0 1p
+Cvcm     vcm          0 1p
+Cdone    tune_done    0 1p
+Csearch0 code_search0 0 1p
+Csearch1 code_search1 0 1p
+Csearch2 code_search2 0 1p
+Csearch3 code_search3 0 1p
+Csearch4 code_search4 0 1p
+
 .control
 save outp outn vcm vdd xdut.l1_b1p xdut.l1_b1n xdut.l1_b2p xdut.l1_b2n xdut.c2_b1p xdut.c2_b1n
 + xdut.c2_b2p xdut.c2_b2n xdut.l3_b1p xdut.l3_b1n

@@ -310,7 +310,7 @@ def loop_features(frequency, loop_gain):
 
     Crossings sit at the middle of the step in which the gain passes one,
     peaks at the sample of a local maximum above PEAK_FLOOR that stands
-    PEAK_PROMINENCE above the lowest gain within half a decade on each side,
+    PEAK_PROMINENCE above the lowest gain within a quarter decade each side,
     and phase steps at the middle of any step above PEAK_FLOOR whose phase
     moves by more than PHASE_STEP_DEG, which a resonance between samples
     leaves."""
