@@ -86,16 +86,21 @@ def state_name(state):
 
 
 def control_lines(supply, sweeps, prefix=""):
-    # Newton iteration first: the configuration's pseudo-transient operating
-    # point would see the inductors open and leave the outputs at a rail.
-    lines = [".control", "optran 1 1 1 10n 5u 0"]
+    # Newton iteration, then source stepping: the configuration's
+    # pseudo-transient operating point would see the inductors open and leave
+    # the outputs at a rail. gmin stepping fails here in both its forms before
+    # source stepping converges, at eight times the cost, and source stepping
+    # without the Newton attempt before it diverged after an S-parameter run.
+    # The levels come from the operating point that each S-parameter run
+    # keeps (op1, destroyed after each state), so none is found twice.
+    lines = [".control", "optran 0 0 1 10n 5u 0", "option keepopinfo"]
     for state in STATES:
         reset, clock, code, chop = state
         lines += [f"alter vreset dc = {reset * supply:g}", f"alter vclk dc = {clock * supply:g}",
                   f"alter vchop dc = {chop * supply:g}"]
         lines += [f"alter vb{bit} dc = {supply * ((code >> bit) & 1):g}" for bit in range(5)]
-        lines += ["op", f'echo "op {state_name(state)} $&v(intp) $&v(intn) $&v(vcm)"', "destroy"]
         lines += [f"sp {sweeps[state]}", f"write {prefix}{state_name(state)}.raw", "destroy"]
+        lines += ["setplot op1", f'echo "op {state_name(state)} $&v(intp) $&v(intn) $&v(vcm)"', "destroy"]
     return lines + ["echo loop_runs_done", ".endc", ".end"]
 
 
