@@ -31,10 +31,9 @@ GIVEN_CELLS = ("posy_ota", "posy_wave_series")
 LEAF_CELLS = ("posy_bank", "posy_bias", "posy_comparator", "posy_mux")
 EDGE_TARGET_HZ = 116.7e3
 
-# The runs here are small-signal, so a 3 us pseudo-transient serves their
-# operating points (the configured one runs 5 us; the steps bench's edges
-# moved by 0.02 % at most between the two).
-OP_SHORT = "optran 0 0 0 10n 3u 0"
+# The runs here are small-signal, so their operating points try gmin and
+# source stepping first and fall back to a 3 us pseudo-transient.
+OP_SHORT = "optran 0 1 1 10n 3u 0"
 # Series ports close each break at the operating point through 1 Ohm, against
 # loads of 165 kOhm and more; shunt ports hang 1 GOhm on each OTA output.
 SERIES_Z0 = 1.0
@@ -587,26 +586,13 @@ def run_ngspice(deck_text, directory, name):
     return result.stdout
 
 
-def edge_at(circuit, directory, code, supply):
-    control = [".control", OP_SHORT, *force_code(code, supply), "ac dec 50 10k 1meg",
-               "let hdb = db(v(outp) - v(outn))", "meas ac gain_dc find hdb at=10k",
-               "let level = gain_dc - 3.0103", "meas ac edge when hdb=level fall=1",
-               'echo "edge_hz = $&edge"', ".endc", ".end"]
-    output = run_ngspice(circuit + "\n".join(control) + "\n", directory, f"edge_{code}")
-    match = re.search(r"^edge_hz = (\S+)", output, re.M)
-    if not match:
-        raise StabilityError(f"no edge at code {code}")
-    return float(match.group(1))
-
-
-def searched_code(circuit, directory, supply):
-    """Nearest code to the target edge, by bisection and its upper neighbour.
-    The last two runs mostly repeat a code of the bisection, whose edge is kept."""
-    edges = {}
-
+def nearest_code(edges):
+    """Nearest code to the target edge, by bisection and its upper neighbour,
+    from the edges measured at each code; a code missing from edges is an
+    error."""
     def edge(code):
         if code not in edges:
-            edges[code] = edge_at(circuit, directory, code, supply)
+            raise StabilityError(f"no edge at code {code}")
         return edges[code]
 
     code = 0
@@ -617,6 +603,65 @@ def searched_code(circuit, directory, supply):
         return code
     lower, upper = edge(code), edge(code + 1)
     return code if abs(lower - EDGE_TARGET_HZ) <= abs(upper - EDGE_TARGET_HZ) else code + 1
+
+
+def edge_search_lines(supply):
+    """Control lines of the code search in one run: five bisection steps and
+    the two neighbours, each code measured once."""
+    lines = [".control", OP_SHORT, "setplot const", "let edges = vector(32) * 0",
+             "let code = 0", "let weight = 16", "let step = 0"]
+    lines += ["dowhile step < 7",
+              "  let trial = code + weight",
+              "  if step eq 5",
+              "    let trial = code",
+              "  end",
+              "  if step eq 6",
+              "    let trial = code + (code < 31)",
+              "  end",
+              "  let known = edges[trial]",
+              "  if known eq 0"]
+    for bit in range(5):
+        lines += [f"    let force = {supply:g} * (floor(trial / {2 ** bit}) - 2 * floor(trial / {2 ** (bit + 1)}))",
+                  f"    alter vforce{bit} dc = $&force"]
+    lines += ["    ac dec 50 10k 1meg",
+              "    let hdb = db(v(outp) - v(outn))",
+              "    meas ac gain_dc find hdb at=10k",
+              "    let level = gain_dc - 3.0103",
+              "    meas ac edge when hdb=level fall=1",
+              "    set edge = \"$&edge\"",
+              "    destroy",
+              "    setplot const",
+              "    let edges[trial] = $edge",
+              "    echo \"edge_hz $&trial = $edge\"",
+              "  end",
+              "  let known = edges[trial]",
+              "  if step < 5",
+              f"    if known gt {EDGE_TARGET_HZ:g}",
+              "      let code = trial",
+              "    end",
+              "  end",
+              "  let weight = weight / 2",
+              "  let step = step + 1",
+              "end",
+              "echo edge_search_done", ".endc", ".end"]
+    return lines
+
+
+def searched_code(circuit, directory, supply):
+    """The code search's edges from one ngspice run, and the nearest code."""
+    output = run_ngspice(circuit + "\n".join(edge_search_lines(supply)) + "\n", directory, "edge_search")
+    if "edge_search_done" not in output:
+        raise StabilityError("code search stopped early, see edge_search.log")
+    edges = {}
+    for match in re.finditer(r"^edge_hz (\S+) = (.*)$", output, re.M):
+        try:
+            code, edge = int(float(match.group(1))), float(match.group(2))
+        except ValueError as error:
+            raise StabilityError(f"unparsed edge line: {match.group(0)}") from error
+        if not 0 <= code <= 31 or code in edges or not edge > 0:
+            raise StabilityError(f"bad edge line: {match.group(0)}")
+        edges[code] = edge
+    return nearest_code(edges)
 
 
 def loop_runs(sweeps, supply):

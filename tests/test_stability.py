@@ -371,3 +371,37 @@ def test_distant_bands_take_their_own_sweeps():
         fine = np.logspace(np.log10(start), np.log10(stop), count)
         frequency, merged = stability.merge_sweeps(frequency, merged, fine, [poles(fine, gain, real, pair)], group)
     assert stability.phase_margin(frequency, merged[0]) == pytest.approx(exact_margin(gain, real, pair), abs=0.5)
+
+
+# ------------------------------------------------------------------------------
+# Code search
+# ------------------------------------------------------------------------------
+
+def falling_edges(step=0.97, first=180e3):
+    return {code: first * step ** code for code in range(32)}
+
+
+def test_search_takes_the_nearest_code():
+    edges = falling_edges()
+    best = min(edges, key=lambda code: abs(edges[code] - stability.EDGE_TARGET_HZ))
+    assert stability.nearest_code(edges) == best
+
+
+def test_search_needs_only_the_codes_it_visits():
+    edges = falling_edges()
+    code = stability.nearest_code(edges)
+    visited = {16, 8, 12, 14, 15}
+    assert stability.nearest_code({k: edges[k] for k in visited}) == code
+
+
+def test_search_fails_on_a_missing_edge():
+    edges = falling_edges()
+    del edges[16]
+    with pytest.raises(stability.StabilityError):
+        stability.nearest_code(edges)
+
+
+def test_search_run_forces_every_bit():
+    lines = stability.edge_search_lines(1.2)
+    assert sum(line.strip().startswith(f"alter vforce{bit} ") for bit in range(5) for line in lines) == 5
+    assert "echo edge_search_done" in lines
