@@ -72,10 +72,9 @@ Csearch4 code_search4 0 1p
 .control
 save outp outn vdd xdut.fcode0 xdut.fcode1 xdut.fcode2 xdut.fcode3 xdut.fcode4
 
-* Every operating point here feeds small-signal runs or a long transient, so
-* a 3 us pseudo-transient serves: the steps bench's 32 edges moved by 0.02 %
-* at most against the configured 5 us one, at the three corners.
-optran 0 0 0 10n 3u 0
+* Every operating point here feeds a small-signal run, so gmin and source
+* stepping come first and a 3 us pseudo-transient only where they fail.
+optran 0 1 1 10n 3u 0
 
 * The supply comes from its source and the bank gate levels from the
 * operating point that each ac run keeps (op1, destroyed after each code),
