@@ -22,6 +22,8 @@ from pathlib import Path
 
 import numpy as np
 
+from search import project_text
+
 ROOT = Path(__file__).resolve().parents[1]
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -538,7 +540,9 @@ def circuit_text(header, netlist, ported=None):
         if cell not in defined:
             parts.append((cells / f"{cell}.spice").read_text())
 
-    ladder = (cells / "posy_ladder.spice").read_text().replace("$ROOT", str(ROOT))
+    # posy_ladder with its tuning path read in and $ROOT filled in, so that
+    # the deck names the cosimulation library by its path
+    ladder = project_text(cells / "posy_ladder.spice")
     two_ports = dict(ladder_two_ports(ladder))
     if ported is not None and ported not in two_ports:
         raise StabilityError(f"posy_ladder has no two-port {ported}")
@@ -784,7 +788,7 @@ def main():
     searched = searched_code(circuit, directory, supply)
     codes = sorted({searched, 0, 31})
 
-    ladder = (ROOT / "cells" / "posy_ladder.spice").read_text()
+    ladder = project_text(ROOT / "cells" / "posy_ladder.spice")
     worst = {"dm": (1e9, ""), "cm": (1e9, "")}
     measured = 0
     for instance, _ in ladder_two_ports(ladder):
