@@ -25,8 +25,15 @@ later, and signoff/pending lists it.
      - serious
      - Master fixed capacitance C0 - Cu/2 (and (m - 1)(C0 - Cu/2) with bit 4),
        made by switched half units of opposite charge.
-     - tune.f3db_khz at every corner. Not yet: the model's sweep of the need over
-       every code, and the listed crossing run at rhigh bcs, cmim wcs, 27 C.
+     - tune.f3db_khz at every corner. Own row model_code_error on the model
+       bench's sweep of the need over every code, 16 needs a step (at most half
+       a step): 0.4688 at the three corners with the master's boundary
+       capacitor at trial code 16, 0.656 without it, 0.969 with the half unit
+       left out of the model's master (tests/faults/model_half_unit_dropped.patch)
+       and 0.594 with the boundary capacitor switched by bit 4 alone
+       (tests/faults/model_boundary_on_bit4.patch), both in
+       tests/test_posy_model.py. The rounding crossing (rhigh bcs, cmim wcs,
+       27 C) runs in make crossings (doc/crossings.md).
    * - DR-2
      - ngspice rebuilds d_cosim at every analysis and its outputs read 0 at the
        operating point, so a code mux inside the logic would put code 0 on every
@@ -348,3 +355,171 @@ in the last column, on a planted slip or on a known-bad input.
      - The noise stays within its row with the wider bank. The dynamic range
        row is a stretch row and stays missed at this power, about 68 dB.
      - noise row at every corner; dynamic_range printed.
+
+4. Review of the corners, the drawn two-port and the search bench
+=================================================================
+
+The landing with corners closed and posy_wave_series drawn and extracted
+(d7bb9ce), and then the plan of the search bench, were read at a design review.
+The table below keeps each finding (R3-n), its fix and the test or run that
+covers it. R3-6 to R3-10 concern the bank and the drawn two-port; they are
+repaired together with the next bank, which is drawn and extracted after the
+whole specification stands, so that the bank, the master's bank and the
+two-port are drawn once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R3-1
+     - ngspice stopped the whole-circuit search transient of mismatch sample 7
+       at 82.501 us (timestep too small at clk), so the three mismatch rows
+       stood in signoff/pending.
+     - serious
+     - Search bench (scripts/search.py): the tuning path (cells/posy_tuning.spice,
+       bias, master, comparator, mux, logic in d_cosim and the code drivers)
+       searches on transistors, then the whole posy_ladder runs ac in test mode
+       at the found code. posy_ladder instantiates posy_tuning first, so one
+       seed gives its devices the same draws in both decks and in the whole
+       circuit. Every pin of every whole-circuit bench and search deck has a
+       1 pF pad.
+     - Rows f3db_tuned_mismatch and passband_mismatch on search.f3db_khz and
+       search.passband_db, code_margin_mismatch on search.code, at all 8
+       samples. Both decks of each sample print the core bias current. The
+       whole-circuit tune bench of sample 7 ran through once outside CI (code
+       12, 116.538 kHz, 0.1348 dB, bias 4.89654 uA as in the search bench's
+       sample 7).
+   * - R3-2
+     - A loop of gain 1e5 with five poles at 10 kHz read +118.7 deg (true
+       margin -241 deg): each margin was wrapped into (-180, 180].
+     - serious
+     - The margin is 180 deg plus the phase unwrapped from the lowest
+       frequency, with no wrap, at every unity crossing.
+     - tests/test_stability.py: four- and five-pole loops read their unwrapped
+       margins and fail; the negated loop fails. Both many-pole cases passed
+       the former script.
+   * - R3-3
+     - A start-up stuck on (sense gate at vss) settled the bias at 15.3, 31.8
+       and 52.1 uA and passed every row; start_us was the later of the ramp
+       and the held copy.
+     - serious
+     - startup.start_us is the ramp's settling alone. Own rows startup_bias
+       (6 to 15 uA, 40 us after the ramp, at every corner) and startup_kick
+       (at most 0.01 uA in the kick device over the last 10 us). The start-up
+       fault aims at the held copy's row; startup_needed says that only
+       slow_cold tests the need for a start-up.
+     - [[fault]] tests/faults/startup_stuck_on.patch fails startup_bias;
+       tests/faults/startup_gate_at_vss.patch fails startup_released.
+   * - R3-4
+     - doc/crossings.md recorded commit b665b20.
+     - medium
+     - make crossings rerun at the head of the search bench and model.
+     - doc/crossings.md (its header names the commit of the run).
+   * - R3-5
+     - The clean-clone run of d7bb9ce took 357 CPU minutes (294.5 in the quiet
+       run of 4b27867); a 2-core CI machine would not finish in 120 minutes.
+     - serious
+     - The eight whole-circuit mismatch transients leave for the search bench;
+       the master_loop, stability and steps operating points take gmin and
+       source stepping first; the code search of the stability bench runs in
+       one ngspice run; the model is skipped at the mismatch samples. The
+       warm-up stays at 16 cycles, not 8, because the master OTA settles in
+       7.14 us at slow_cold (doc/failures.md, section 2).
+     - CPU_RESULT
+   * - R3-6
+     - The bank's track plan couples each bit's switched node to vg by 0.8 to
+       58 fF, unrelated to its weight; the drawn pole steps 2.10 to 4.27 %.
+     - serious
+     - Not yet: shields and collector order come with the next bank, drawn
+       after the specification stands, the master's bank from the same cell.
+     - Not yet. The step rows read the schematic bank today
+       (model_bank_step_min and model_bank_step_max, steps bench).
+   * - R3-7
+     - The corners need codes 0.2 to 28.8 with the extracted two-port, the
+       largest step is 3.95 % against 4 %, and slow_cold ends on code 1 only
+       through the master's tracking error.
+     - serious
+     - Not yet: a bank with range to spare at steps of 3.6 % or less, reviewed
+       before it is drawn.
+     - Not yet. code_margin and code_margin_mismatch hold codes 1 to 30 today.
+   * - R3-8
+     - The OTA pin plan makes the two-port's sides differ (60.4 against 75.4
+       fF); common mode to differential -67.3 dB at 100 kHz.
+     - medium
+     - Not yet: mirrored pin order and shielded summing pairs come with the
+       next drawing of the two-port.
+     - Not yet.
+   * - R3-9
+     - Feedback and input arrays are common-centroid only p against n; a
+       gradient of 0.9 %/100 um uses up the 0.5 % of the DC row.
+     - medium
+     - Not yet: interleaved feedback and input units come with the next
+       drawing.
+     - Not yet.
+   * - R3-10
+     - 19.9 % of the cell is empty; each bank's dummy ring is 38 % of its MIM.
+     - medium
+     - Not yet: OTAs in the centre column and one dummy ring a 2 by 2 block
+       come with the next drawing.
+     - Not yet.
+   * - R3-11
+     - One bank table and one time constant for all three two-ports cannot
+       describe L1 and L3 drawn and C2 schematic; fitting the time constant to
+       the filter ac would make the row pass by construction.
+     - serious
+     - Each model parameter comes from its own block alone at the corner of
+       the run: the series pole from the extracted posy_wave_series, the shunt
+       pole from posy_wave_shunt, the OTA pole from each two-port's own excess
+       phase, the bank from posy_bank; none from the search transient or the
+       filter ac.
+     - Row model_agreement on search.model_error_pct at every corner: -0.16 %
+       (tt, signoff sim search), -0.26 % (slow_cold) and -0.54 % (fast_hot)
+       against the transistor edges.
+   * - R3-12
+     - A model master from R_m and the bank table picks codes 0 and 29 where
+       the transistors pick 1 and 28; at tt the balance sits 0.17 of a code
+       from a decision.
+     - serious
+     - The master's fractional balance comes from posy_master alone fed by
+       posy_bias, interpolated between the codes around the balance; the
+       search bench prints both balances and their distance to a decision.
+     - search.model_code against search.code at every corner (12, 1 and 28);
+       search.balance_code (posy_master alone) and search.model_balance_code
+       (the model's master), 12.831 and 12.831 at tt, each 0.169 from a
+       decision (search.balance_decision_distance and
+       search.model_balance_decision_distance).
+   * - R3-13
+     - A resonant loop (pole pair at 5.88 MHz, damping 0.105) read +78.8 deg
+       between the samples of a 10 points a decade sweep.
+     - serious
+     - Every sampled crossing and every local maximum above 0.5 is swept again
+       at 200 points a decade over half a decade, and phase_margin refuses a
+       feature that is not resolved.
+     - tests/test_stability.py: both resonant loops fail (-47.2 and -34.0
+       deg), and a coarse sweep of either is refused; both passed the former
+       script.
+   * - R3-14
+     - A bank slip reaches only the master and C2, because L1 and L3 are
+       extracted, and moves the whole filter's steps by tenths of a percent.
+     - medium
+     - The fault's row holds the schematic bank's own step table from the
+       model's block run (model_bank bench, posy_bank alone).
+     - [[fault]] tests/faults/bank_unit_missing.patch fails model_bank_step_min
+       (smallest step 2.54 % to 0 %, largest 3.95 % to 5.64 % at tt). Run by
+       hand outside signoff at tt: the master's balance moved from code 12.832
+       to 13.830 and the model's search from code 12 to 13.
+   * - R3-15
+     - code_search, code_master and tune_done switch on the same clock edge,
+       so a deck read as tune_done rises can catch a bit in transit.
+     - medium
+     - The tune and search decks read both codes one clock period after
+       tune_done rises.
+     - Own rows code_master_settled (tune, every corner) and
+       code_master_settled_mismatch (search, 8 samples) hold the differing bits
+       at 0; read at the deciding edge by hand at slow_cold the count was 2.
+

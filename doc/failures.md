@@ -83,6 +83,12 @@ The whole run's CPU time is set mostly by the search transient of the tune bench
 | wiring capacitors below 0.1 fF dropped from the own netlist | two-port alone: about 10 s of 58 | 1432 capacitors holding 45.6 fF (0.38 %); passband transfer within 6.5e-5, 2.8 % at 100 MHz | not taken: not exact, and it would need the wave rows and a whole run again |
 | series rhigh units of each resistor merged into one device of fitted length | two-port alone: about 13 s of 58 | the 15 inner nodes and their wiring capacitance go, and the 32 contact heads become 2 | not taken: not exact |
 
+| eight whole-circuit mismatch transients of the tune bench | about 160 CPU minutes of the clean-clone run of d7bb9ce | none: the search bench runs the tuning path on transistors with its own mismatch draws, then the whole filter's ac at the found code; whole-circuit sample 7 outside CI and the search bench's sample 7 share the core bias current (4.89654 uA) | taken: search bench 3.2 to 4.4 CPU minutes a sample (signoff sim, 8 samples at tt) |
+| master_loop: the levels from each S-parameter run's own operating point (option keepopinfo), Newton iteration and then source stepping | 308 s before, 13 s after at tt; 278 and 20 s at slow_cold (command wall time) | every margin and every level unchanged (levels within 1 uV at slow_cold); source stepping alone diverged to NaN after the previous state's run | taken |
+| stability: gmin and source stepping before the 3 us pseudo-transient for every operating point, and the code search's bisection in one ngspice run | 1069 s before, 756 s after at tt (extracted posy_wave_series) | code 12 both; margins 81.50 and 77.30 deg before, 81.53 and 77.31 after, every margin within 0.1 deg; edges of the search's codes within 4 Hz of the pseudo-transient's | taken |
+| steps: gmin and source stepping before the 3 us pseudo-transient for the 32 operating points | 598 s before, 462 s after at tt; 529 s after at slow_cold | every edge within 0.0035 %; steps 2.31149 and 2.31159 %, 3.8036 and 3.80349 %; source stepping alone took 33 s a point against 23 s | taken |
+| steps: each code's operating point started from the previous code's solution | not reached | not reached | dropped: every ac run overwrites ngspice's solution vector (section 2) |
+
 Each figure comes from the schematic at tt unless a corner is named, CPU seconds from `time` around one `signoff sim` run beside other runs on the 8 cores, so the times compare only roughly; the counts of points and iterations do not depend on the load.
 
 ## 4. Layout
@@ -96,3 +102,17 @@ Each failure below was met while drawing posy_wave_series (layout/, `make layout
 | whole filter | with the extracted two-port in L1 and L3 the search at tt ended on code 14, edge 111.80 kHz, below the 112.03 kHz limit | the drawn pole of B2/A1 at code 13 is 6.8 % longer than the schematic's (1.2605 against 1.18 us): each OTA output couples to the opposite summing node (75.6 fF from b2p to sum2n), and inside each bank the drive plate couples to vg and to the upper plate (64 and 58 fF); the 16 units of each 240 kOhm resistor also bring 15 more contact pairs than the schematic's single device (about 1 %) | the master trim is derived again on the extracted two-port: the steps bench puts 116.7 kHz at code 12.29 at tt (13.52 on the schematic), and trim_length goes from 8.12 to 12.64 um, which balances the master bench at code 12.83 |
 | whole filter | Magic's netlist of the two-port doubled the CPU time of the whole-filter benches (thd at tt: 330 against 164 s) | every finger of a transistor is its own instance (542 MOS against 276), and the 320 shorted dummy MIM pieces each bring a node | make extracted reduces the netlist (scripts/reduce_extracted.py): fingers become m copies of one finger and shorted dummies are dropped; the operating point is identical, ac within 1e-8 up to 100 MHz, and thd at tt costs about 1.26 times the schematic's |
 | reduce_extracted.py | fingers merged into one device with ng fingers moved the ac response by 4.5e-5 at 1 MHz and 1.6 % at 100 MHz | the kit divides the outer fringe capacitance (cfrw) by ng, so a 40 um by 0.3 um NMOS of four fingers has 75.5 fF of gate capacitance as one device and 87.5 fF as four | m copies of one finger, which match the separate fingers |
+
+## 5. Real-number model
+
+Each failure below was met while building the model (model/, scripts/posy_model.py) at tt unless a corner is named, with `signoff sim signoff/posy_ladder.toml model` or the block decks of scripts/posy_model.py run by hand.
+
+| Part | Failure | Cause | Fix |
+|---|---|---|---|
+| posy_model.py, two-port runs | Newton iteration met a singular matrix in the operating point of the extracted posy_wave_series | the extracted netlist's floating nets | gmin and source stepping first, the pseudo-transient as the fallback |
+| model, OTA pole | the model read 118.75 kHz at tt against 117.66 kHz on transistors | posy_ota's loop-gain crossing in its placement (9.50 MHz) is not the integrator's closed-loop pole | the pole comes from the two-port's own excess phase at 1 MHz beyond the lossy integrator's (5.0 to 5.7 MHz at tt); the crossing is printed as a reference |
+| model, master | the first window after the warm-up read about 50 mV lower at slow_cold than a window that follows another | the master's OTA and integrator have not reached their periodic state in the first window | each master run leads with a window that is discarded |
+| model, master | the first master run's two codes need not bracket the balance | a guess that lies near a whole code | the guess scales the typical need by the shunt two-port's resistance against typical, and a guess within 0.15 of a whole code takes that neighbour too; the balance is always bracketed, and up to four master runs are made |
+| model fault | one unit left out of posy_bank also changed the schematic of the drawn two-port, and signoff refused its extracted netlist to every bench that lists it | posy_wave_series' schematic instantiates posy_bank, so the patch breaks the extracted check of the model bench | the bank's step table has a bench of its own (model_bank, posy_bank alone), which the fault patches |
+| model, code-error row (DR-1) | model.code_error_steps read 0.656 at every corner against at most 0.5 | the master removes m Cu/2 with bit 4, while the bank's step from 15 to 16 is 0.157 pF against m Cu = 0.211 pF, so the first decision sat 0.17 of a step below its middle | posy_master switches a 27.0 fF boundary capacitor onto each plate while the trial code is exactly 16, and the model adds boundary_pf from the drawn ratio; 0.4688 at the three corners, the sweep's own floor |
+
