@@ -69,6 +69,11 @@ Csearch2 code_search2 0 1p
 Csearch3 code_search3 0 1p
 Csearch4 code_search4 0 1p
 
+* KLU, because the default sparse solver spent 82 s of 102 s factoring in
+* 40 us of the thd transient at slow_cold, against 1.2 s with KLU at the same
+* time points and iterations. KLU breaks .noise, which no analysis here runs.
+.options klu
+
 .control
 save outp outn vdd xdut.fcode0 xdut.fcode1 xdut.fcode2 xdut.fcode3 xdut.fcode4
 

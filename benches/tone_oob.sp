@@ -84,6 +84,9 @@ Csearch2 code_search2 0 1p
 Csearch3 code_search3 0 1p
 Csearch4 code_search4 0 1p
 
+* KLU: see benches/steps.sp
+.options klu
+
 .control
 save outp outn vcm vdd xdut.l1_b1p xdut.l1_b1n xdut.l1_b2p xdut.l1_b2n xdut.c2_b1p xdut.c2_b1n
 + xdut.c2_b2p xdut.c2_b2n xdut.l3_b1p xdut.l3_b1n

@@ -61,7 +61,9 @@ def misses(lines, rows):
 def echoed(out, name, bench, keys):
     """Figures echoed by a run, read from its ngspice log."""
     figures = {}
-    for log in (out / name).glob(f"spec/{bench}/*/run.log"):
+    # a deck bench logs to run.log, a command bench to command.log
+    logs = [*(out / name).glob(f"spec/{bench}/*/run.log"), *(out / name).glob(f"spec/{bench}/*/command.log")]
+    for log in logs:
         for line in log.read_text(errors="replace").splitlines():
             key, _, value = line.partition(" = ")
             if key.strip() in keys:

@@ -532,7 +532,8 @@ def circuit_text(header, netlist, ported=None):
         if cell not in defined:
             raise StabilityError(f"{netlist} holds no .subckt {cell}; the bench's cell must list it")
 
-    parts = [f"* posy-ladder loop gain\n.include {header}\n.include {STDCELL}\n"]
+    # KLU: see benches/steps.sp
+    parts = [f"* posy-ladder loop gain\n.include {header}\n.include {STDCELL}\n.options klu\n"]
     parts.append(given)
     for leaf in LEAF_CELLS:
         parts.append((cells / f"{leaf}.spice").read_text())

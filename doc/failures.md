@@ -62,6 +62,7 @@ Each entry is a failure met while designing posy-ladder, with its cause and its 
 | stability.py | a resonant loop (DC gain 53.5, poles at 29.9 kHz and 12.0 MHz, a pole pair at 5.88 MHz with damping 0.105) read +78.8 deg; a second (gain 407, poles at 859 Hz and 10.2 MHz, damping 0.051 at 3.02 MHz) read +87.4 deg | at 10 points a decade the excursion above unity lies between two samples | every sampled crossing, every local maximum above 0.5 and every large phase jump is swept again at 200 points a decade over half a decade, and phase_margin refuses a feature with fewer than 150 points a decade around it; both loops now read -47.2 and -34.0 deg, and a coarse sweep of either is refused |
 | startup bench | a start-up left on (XMsense's gate at vss) settled the bias at 15.3, 31.8 and 52.1 uA (slow_cold, tt, fast_hot) against 7.4, 10.1 and 14.3 uA, and every row passed; start_us was the later of the ramp's settling and the held copy's release | no row looked at the settled current or at the start-up's own current | start_us is the ramp's settling alone; own rows startup_bias (6 to 15 uA) and startup_kick (0.01 uA at most in the last 10 us); the stuck-on slip is a planted fault |
 | startup bench | signoff refused kick_ua (a leakage of a few pA) as a figure without its unit's prefix | signoff's unit check takes a figure far below its limit for a wrong prefix | the bench lists kick_ua in as_printed |
+| thd bench | in the clean-clone run of 6b8a2fa the run at slow_cold had not ended after its 30-minute time-out, and the whole run failed; the 3 MHz out-of-band tone of make crossings at slow_cold timed out as well | at slow_cold the default sparse solver spent four fifths of the transient in factoring (82 of 102 s in 40 us against 2.8 of 17 s at tt), and the run shared the machine with make crossings | KLU for the decks that run no .noise (section 3): 231 s at slow_cold |
 | steps bench | each code's operating point could not start from the previous code's solution | every ac run overwrites ngspice's solution vector, and Newton iteration on the whole filter did not converge even from an unchanged operating point | not done; the bank levels are read from each ac run's own operating point (option keepopinfo) instead of four more operating points |
 
 ## 3. Run time
@@ -87,6 +88,7 @@ The whole run's CPU time is set mostly by the search transient of the tune bench
 | master_loop: the levels from each S-parameter run's own operating point (option keepopinfo), Newton iteration and then source stepping | 308 s before, 13 s after at tt; 278 and 20 s at slow_cold (command wall time) | every margin and every level unchanged (levels within 1 uV at slow_cold); source stepping alone diverged to NaN after the previous state's run | taken |
 | stability: gmin and source stepping before the 3 us pseudo-transient for every operating point, and the code search's bisection in one ngspice run | 1069 s before, 756 s after at tt (extracted posy_wave_series) | code 12 both; margins 81.50 and 77.30 deg before, 81.53 and 77.31 after, every margin within 0.1 deg; edges of the search's codes within 4 Hz of the pseudo-transient's | taken |
 | steps: gmin and source stepping before the 3 us pseudo-transient for the 32 operating points | 598 s before, 462 s after at tt; 529 s after at slow_cold | every edge within 0.0035 %; steps 2.31149 and 2.31159 %, 3.8036 and 3.80349 %; source stepping alone took 33 s a point against 23 s | taken |
+| KLU in place of the default sparse solver for the thd, steps, tone_oob and stability runs, which run no .noise | thd at slow_cold, 40 us of its transient: 101.7 s against 11.4 s, of which factoring 82.2 s against 1.2 s, at the same 808 time points and 1614 iterations; whole bench (signoff sim, one corner, CPU): thd 208 s at tt and 231 s at slow_cold, against 529 s at tt and a time-out after 30 minutes at slow_cold in the clean-clone run of 6b8a2fa (beside other runs); steps 184 s at tt and 194 s at slow_cold against 462 and 529 s; stability 520 s at tt and 387 s at slow_cold against 756 s at tt; tone_oob at 3 MHz, slow_cold, 218 s against a time-out in make crossings | thd at tt -100.34 against -100.32 dB, fundamental 0.7924 Vpp both; every step and edge of the steps bench within 0.0001 %; every margin of the stability bench unchanged (81.53 and 77.31 deg at tt, 84.05 and 78.51 at slow_cold) | taken; the tune and search benches keep the default solver, because KLU breaks .noise and saved 6 % on the search transient at tt |
 | steps: each code's operating point started from the previous code's solution | not reached | not reached | dropped: every ac run overwrites ngspice's solution vector (section 2) |
 
 Each figure comes from the schematic at tt unless a corner is named, CPU seconds from `time` around one `signoff sim` run beside other runs on the 8 cores, so the times compare only roughly; the counts of points and iterations do not depend on the load.
