@@ -12,11 +12,12 @@ posy-ladder power-up, search, idle, then test-mode ac and noise at the found cod
 * ------------------------------------------------------------------------------
 * Timing
 * ------------------------------------------------------------------------------
-* The third clock edge (3.5 us) starts the search, which takes 16 warm-up
-* cycles and 18 cycles a bit, so the last bit is decided on the edge at
-* search_end. Every later event and window of the deck follows it.
+* The logic releases its reset on the clock edge at 2.5 us and takes
+* tune_start two edges later, so the edge at 5.5 us starts the search. It
+* takes 16 warm-up cycles and 18 cycles a bit, so the last bit is decided on
+* the edge at search_end. Every later event and window of the deck follows it.
 
-.param    search_end   = 109.5u
+.param    search_end   = 111.5u
 .csparam  search_end_s = {search_end}
 
 * ------------------------------------------------------------------------------

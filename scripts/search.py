@@ -74,9 +74,11 @@ def warmup_cycles():
 def search_end(warmup):
     """Time of the clock edge that decides the last bit.
 
-    tune_start rises at 1.2 us and takes two clock edges of synchronisation,
-    so the third edge (3.5 us) starts the warm-up; then 18 cycles a bit."""
-    start = CLOCK_FIRST_RISE + 3 * PERIOD
+    rst_n rises at 1 us and is released inside the logic on the edge at
+    2.5 us. tune_start, high from 1.2 us, is then sampled from 3.5 us and
+    takes two edges of synchronisation, so the edge at 5.5 us starts the
+    warm-up; then 18 cycles a bit."""
+    start = CLOCK_FIRST_RISE + 5 * PERIOD
     return start + (warmup + 18 * 5) * PERIOD
 
 

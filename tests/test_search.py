@@ -39,13 +39,14 @@ def instances(text):
 # ------------------------------------------------------------------------------
 
 def test_search_end_of_the_former_warmup():
-    # the tune bench read tune_done rising at 125.51 us with 32 warm-up cycles
-    assert search.search_end(32) == pytest.approx(125.5e-6)
+    # the tune bench read tune_done rising at 125.51 us with 32 warm-up cycles,
+    # before the reset synchroniser added two edges
+    assert search.search_end(32) == pytest.approx(127.5e-6)
 
 
 def test_search_end_follows_the_warmup():
-    assert search.search_end(16) == pytest.approx(109.5e-6)
-    assert search.search_end(8) == pytest.approx(101.5e-6)
+    assert search.search_end(16) == pytest.approx(111.5e-6)
+    assert search.search_end(8) == pytest.approx(103.5e-6)
 
 
 def test_warmup_is_read_from_the_logic():
@@ -106,7 +107,7 @@ def test_tuning_deck_instantiates_the_tuning_path_first(tmp_path):
     header, netlist = given_netlist(tmp_path)
     deck = search.tuning_deck(header, netlist, 16)
     assert instances(deck)[0] == "xtuning"
-    assert "tran 10n 0.000112 0 20n" in deck
+    assert "tran 10n 0.000114 0 20n" in deck
 
 
 def test_filter_deck_instantiates_the_ladder_first(tmp_path):
