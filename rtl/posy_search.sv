@@ -46,7 +46,7 @@ module posy_search #(
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) start_sync <= '0;
-        else        start_sync <= {start_sync[1:0], tune_start};
+        else          start_sync <= {start_sync[1:0], tune_start};
     end
 
     wire start_edge = start_sync[1] & ~start_sync[2];
