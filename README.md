@@ -149,7 +149,7 @@ The ports of posy_ladder are listed below. Digital levels are vss and vdd.
 | outp, outn | analog out | to the ADC, 2 pF per side |
 | vcm | analog out | vdd/2 |
 | clk | in | 1 MHz reference |
-| rst_n | in | reset, active low |
+| rst_n | in | reset, active low, asserted at once and released on the second rising clock edge |
 | tune_start | in | a rising edge starts a search, also at power-up and during a search |
 | tune_done | out | falls when a search starts, rises with the new code after the master has powered down |
 | test_mode | in | high: the filter banks take code_force |
@@ -158,7 +158,7 @@ The ports of posy_ladder are listed below. Digital levels are vss and vdd.
 | mux_sel0, mux_sel1 | in | 00 off, 01 master integrator (intp), 10 B1 of L1 (positive side), 11 off |
 | atest | analog out | test pad |
 
-A search runs as follows. rst_n is released first, with the supply up, and a rising edge of tune_start is taken after two clock cycles of synchronisation. The search then takes 16 warm-up cycles and 18 cycles a bit (reset, 16 cycles of integration, decision), about 109 us at 1 MHz, after which master_en falls and tune_done rises with the new code. code_search, code_master and tune_done change on the same clock edge, so a tester reads the code one clock period after tune_done rises. rst_n's release is not yet synchronised to clk.
+A search runs as follows. rst_n is released first, with the supply up. Its release passes two flops clocked by clk, so the logic leaves reset on the second rising edge after rst_n rises, while a falling rst_n resets every flop at once. A rising edge of tune_start is taken after two clock cycles of synchronisation, on the third rising edge after it. The search then takes 16 warm-up cycles and 18 cycles a bit (reset, 16 cycles of integration, decision), 106 cycles from the edge that takes the start, after which master_en falls and tune_done rises with the new code. In the tune and search benches rst_n rises at 1 us and tune_start at 1.2 us, so the search starts on the edge at 5.5 us and ends on the edge at 111.5 us. code_search, code_master and tune_done change on the same clock edge, so a tester reads the code one clock period after tune_done rises.
 
 The warm-up covers the start-up of the master OTA, which is powered down between searches. The table below gives the time after master_en rises until each quantity stays within 1 mV of its settled value, and for the filter OTAs and the bias the time after the supply ramp ends (whole circuit on transistors, 34 us transient of the tune bench's sequence run by hand with the sign-off models at each corner, schematic blocks and extracted L1 and L3, 32 warm-up cycles). The master OTA's outputs sit at vss for up to 2.5 us after enable and then slew at about 130 mV/us, so slow_cold is the longest. Every quantity settles within half of the 16 warm-up cycles (8 us), and the comparator's latch nodes are precharged at the end of the ramp.
 
@@ -176,11 +176,13 @@ The master trim (trim_length in posy_master) is a design constant. It was set at
 
 ## 5. Benches
 
-Every bench is a plain ngspice deck in benches/, except search and stability, which are commands (scripts/search.py and scripts/stability.py). stability inserts its ports into copies of the OTA and two-port netlists. It breaks each OTA output with a series port and puts a shunt port on each output pin; one S-parameter run a code for each two-port (8 ports, one operating point) gives the port admittances, from which Tian's voltage and current injections are solved, differential and common mode, with every other loop closed. At tt (signoff sim) it gave the same margin, to 0.1 deg, on each of the 36 loops as 72 separate injection runs of ac, which took four times as long.
+Every bench is a plain ngspice deck in benches/, except search, stability and logic, which are commands (scripts/search.py, scripts/stability.py and scripts/logic_bench.py). stability inserts its ports into copies of the OTA and two-port netlists. It breaks each OTA output with a series port and puts a shunt port on each output pin; one S-parameter run a code for each two-port (8 ports, one operating point) gives the port admittances, from which Tian's voltage and current injections are solved, differential and common mode, with every other loop closed. At tt (signoff sim) it gave the same margin, to 0.1 deg, on each of the 36 loops as 72 separate injection runs of ac, which took four times as long.
 
 The bench lists posy_ota and posy_wave_series as its cells, so signoff hands the script the extracted, flat posy_wave_series of L1 and L3 while the cell has a layout, and the schematic otherwise. In the flat netlist no OTA instance is left to swap, so each output net is broken in place. An element with a node on the output net and another on a net of the same OTA instance (xota1_gatep, xota1_nbias, xota1_zp) goes to the driver side of the break, which takes the output stage, the sinks, the off switch and the Miller capacitor, as in the schematic probe. Elements on the sense net (xota1_cms) stay on the pin, with the two-port's resistors and banks and the wiring capacitance to other nets. An output with nothing of its OTA on it fails the bench.
 
 The search bench carries the mismatch run. The filter's banks take code_search only when a search ends, so the filter has no part in the search, and the whole-circuit transient is not needed to find the code. scripts/search.py first runs the on-chip search of posy_tuning alone on transistors, with the clock, reset, tune_start and mux_sel sequence of the tune bench, pads on every pin, the mux's wave input tied to vcm, and each filter bias output loaded by the enable switch and input diode of an OTA. It reads code_search and code_master one clock period after tune_done rises. It then runs the whole posy_ladder in test mode at that code: the operating point with the bank gate levels checked against the code, and ac for the edge and the passband deviation, with the measurement lines of the tune bench. Both decks instantiate posy_tuning first, as posy_ladder does, and the kit draws its mismatch in instance order under one seed, so the tuning path's devices take the same draws in both decks and in the whole circuit. Each deck prints the core current of posy_bias (bias_ua, bias_ac_ua), which shows it. The command tells a mismatch sample from a corner by SIGNOFF_SEED, which signoff sets for a sample only. The model's agreement at the corners is called through model_figures behind the switch --model.
+
+After the reset synchroniser moved the search two clock edges later, `signoff sim signoff/posy_ladder.toml search --corner tt --samples 0` read code 12, code_master_differs 0, tune_done_ok 1, tune_done at 111.51 us and 117.66 kHz, as before the change, in 347.5 CPU seconds. Mismatch samples 1 to 3 of the same run without --samples 0 read code 12, tune_done at 111.51 us and 116.55 to 116.75 kHz (the run was stopped after them). The model bench at tt read model.code_error_steps 0.4688 and code 12 at 117.47 kHz, also unchanged, in 125.1 CPU seconds.
 
 The time of each run is given below, from the clean-clone run of section 2 (wall time of each run, one run of ngspice a core, eight at once on 8 cores).
 
@@ -193,8 +195,48 @@ The time of each run is given below, from the clean-clone run of section 2 (wall
 | thd | 3 corners | 4.5 to 16.7 min | 5-step ac bisection of the code, then 300 us of a 10 kHz, 0.8 Vpp tone; scripts/thd.py takes the FFT of the last two periods |
 | startup | 3 corners, ramps of 1 us and 1 ms | under 2 min | posy_bias after a ramp, plus two copies released from zero current on a steady supply, one without its start-up |
 | master_loop | 3 corners | about 1 min | loop gain of the master OTA in every static state from S-parameter ports (scripts/master_stability.py) |
+| logic | once, no corner | 18.8 CPU seconds (signoff sim, one run alone) | posy_search inside the model, self-checked in Icarus and Verilator, and the four-state reset test in Icarus |
 
 The block benches (ota, bank, wave, comparator, mux, master) are in the same configuration for `signoff sim`; `signoff run` does not run them, since no row uses them. The whole run of section 2.1 took 40.0 minutes on 8 cores, beyond the 30-minute aim, mostly in the eleven tune transients, which run about 125 us of the master's switching each with the extracted two-port in L1 and L3. An earlier try with the trtol that ngspice sets for XSPICE circuits and 10 us pseudo-transients ran past its 40-minute time-out in every tune run, and failed CI after 90 minutes (doc/failures.md).
+
+The logic bench (scripts/logic_bench.py) checks rtl/posy_search.sv inside the real-number model of section 8. model/posy_logic_bench.sv drives posy_ladder_model through the cases below and counts its own failed checks. It is compiled and run in Icarus (iverilog -g2012) and in Verilator (--binary --timing), and logic.failures is the sum of the two counts, which are also printed as logic.failures_icarus and logic.failures_verilator. The model reads the parameters of the model bench at tt (tests/cases/model_tt.params, written by `make model-params`). For each search the bench sets the master's need to the bank capacitance of the wanted code, which lies half a unit above that code's decision, or beyond the bank for codes 0 and 31. Every event is counted by its rising clock edge after the request, and the bench moves its inputs 250 ns before a rising edge. A simulator that does not compile or run, a count that is missing, garbled or unequal to the FAIL lines printed, or a different number of checks in the two simulators stops the bench with an error and no figure.
+
+The cases run in one simulation, in the order below.
+
+| Case | Need | Checked |
+|---|---|---|
+| power-up | code 10 | rst_n and tune_start rise at 1.25 us, between the clock edges at 0.5 and 1.5 us as in the decks; master_en rises on the edge at 5.5 us and tune_done at 111.5 us, with code 10 |
+| second search | code 21 | master_en rises and tune_done falls on edge 3; code_search holds 10 until tune_done rises on edge 109 with code 21, on the edge on which master_en falls |
+| ends of the bank | below code 0, above code 31 | codes 0 and 31 on the same schedule |
+| restart | code 6, then code 25 | a second request 53 edges into the search; trial code 16 on edge 3 after it, master_en high and tune_done low throughout, code 25 on edge 109 |
+| reset | code 3 | rst_n falls 66 edges into the search, with chop high; 1 ns later, over three edges held and for 20 edges after the release with tune_start low, code_search and code_master read 13 and tune_done, master_en, int_reset, chop and strobe are low; then a search to code 3 |
+| clock stop | code 21 | the clock held low for 50 periods in the window of bit 3; nothing moves while it stands, and the search ends on code 21 on edge 109, 50 us late |
+| test mode | code 27 | code_force 7, then 30 from edge 60; the three two-ports take code_force at once while code_search reads 21 and then 27, and take 27 when test_mode falls |
+
+model/posy_logic_reset.sv runs in Icarus alone, whose four-state logic starts every flop unknown. rst_n starts undriven and falls at 100 ns, before the first clock edge. The 21 output bits (tune_done and code_search at the model's pins, and every output of posy_search) are sampled 50 ns later, after two rising edges in reset, three edges after the release, and 30 us into a search. logic.unknown_outputs counts the bits found unknown in any sample.
+
+`signoff sim signoff/posy_ladder.toml logic --corner tt` met both rows: 130 checks in each simulator with no failure, and no unknown output in four samples. It took 18.8 CPU seconds, of which 6.7 s in the Icarus run, 11.4 s in Verilator's compilation, 0.6 s in its run and 0.2 s in the reset test.
+
+Each check was seen to fail on a copy of the project with one change, run by scripts/logic_bench.py. The table gives what the bench printed.
+
+| Change in the copy | logic.failures (each simulator) | logic.unknown_outputs | First check failed |
+|---|---|---|---|
+| start taken from the first synchroniser flop (tests/faults/start_from_first_stage.patch) | 48 (24) | 0 | power-up: master_en on edge 4 after the release of rst_n, not 5 |
+| rst_n used as the reset without its synchroniser | 4 (2) | 0 | power-up: master_en on edge 3, tune_done at 109.5 us |
+| start taken only while idle | 8 (4) | 0 | restart: trial code 12 at the new start, tune_done on edge 56 |
+| master_en left out of the reset | 8 (4) | 1 | reset asserted: master_en 1 |
+| chop left out of the reset | 6 (3) | 1 | reset asserted: chop 1 |
+| kept bit inverted on the last step | 42 (21) | 0 | power-up: code 11, not 10 |
+| code_search set at every decision | 28 (14) | 0 | second search, last bit: code_search 21, not 10 |
+| tune_done not cleared by a new start | 64 (32) | 0 | second search, last bit: tune_done high |
+| the model's code mux with its inputs swapped | 30 (15) | 0 | test mode: L1 code 21, not 7 |
+| clock stop case expecting code 22 | 4 (2) | 0 | clock stop: code_search 21, not 22 |
+| clock stop case expecting no delay | 2 (1) | 0 | clock stop: tune_done 158.25 us after the request, not 108.25 us |
+| the failures line left out of the bench | error, exit 1 | | Icarus: failures printed 0 times |
+| the unknown_outputs line left out of the reset test | error, exit 1 | | Icarus reset test: unknown_outputs printed 0 times |
+| a semicolon left out of posy_search | error, exit 1 | | the Icarus compilation ended with exit code 2 |
+
+The planted fault tests/faults/start_from_first_stage.patch fails spec:logic_bench. `signoff sim signoff/posy_ladder.toml logic --corner tt` on a patched copy reported the row missed at 48. The fault has not yet been run by `signoff run`.
 
 ## 6. Layout
 
@@ -242,7 +284,7 @@ The layout fault tests/faults/resistor_unit_crossed.patch moves the last unit of
 - The master's trim (trim_length in posy_master) is set at typical from the whole filter with the extracted two-port in L1 and L3, so that the search lands on the code nearest 116.7 kHz there (section 6).
 - The resistors of the two-ports are single rhigh instances in the schematic, each of the length of its units in series; the layout draws them as 16 units of 10.14 um, whose 15 extra contact pairs add about 1 % (242.4 against 240.0 kOhm), which the extracted netlist carries.
 - Both configurations simulate the two-port on its own netlist, build/extracted/posy_wave_series.reduced.spice, which `make extracted` writes from Magic's netlist with scripts/reduce_extracted.py. The fingers of each transistor become m copies of one finger (542 MOS instances down to 276), and the shorted dummies are dropped (320 MIM pieces and 4 MOS). Every MIM piece, rhigh unit, wiring capacitor and floating-net tie stays. The fingers are not merged into one device with ng fingers, because the kit divides the outer fringe capacitance (cfrw) by ng, which took 12 fF off the gate of a four-finger NMOS of 40 um by 0.3 um.
-- The rows code_master_settled and code_master_settled_mismatch count the bits in which code_search and code_master differ one clock period after tune_done rises. Both codes and tune_done change on the deciding clock edge, and the search bench's deck at slow_cold, read at that edge (109.5035 us) instead, gave code_search 13 (the reset code) against code_master 1, so code_master_differs = 2, which fails the row (hand run of the bench's own deck with the reading time changed). Read as tune_done rises (109.511 us) it gave 0, and one period later 0.
+- The rows code_master_settled and code_master_settled_mismatch count the bits in which code_search and code_master differ one clock period after tune_done rises. Both codes and tune_done change on the deciding clock edge, and the search bench's deck at slow_cold, read at that edge (109.5035 us, before the reset synchroniser moved the search two edges later) instead, gave code_search 13 (the reset code) against code_master 1, so code_master_differs = 2, which fails the row (hand run of the bench's own deck with the reading time changed). Read as tune_done rises (109.511 us) it gave 0, and one period later 0.
 - Every pin of the whole-circuit benches and of the search bench's decks has a 1 pF pad beside its source resistance (100 ohm on clk, 1 kOhm on the other digital pins, 500 ohm on inp and inn), and the output pins tune_done and code_search0..4 and vcm carry 1 pF too. In the block benches the clock of the master and the selects of the mux come from their pins in the same way. The comparator's strobe, the master's control lines and the bank codes are driven on the chip by kit buffers or tied, so their benches keep those drivers.
 
 ## 8. Model
