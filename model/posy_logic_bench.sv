@@ -9,10 +9,9 @@ module posy_logic_bench;
     localparam real PERIOD_NS  = 1000.0;
     localparam int  RESET_CODE = 13;
 
-    // From the first clock edge after a request: two edges of
-    // synchronisation, the edge that takes the start, 16 warm-up cycles and
-    // 18 cycles a bit. The tune and search decks end the search on edge 111
-    // after rst_n rises, two edges of reset release more.
+    // Edges counted from the request: two of synchronisation, the one that
+    // takes the start, 16 warm-up cycles and 18 cycles a bit. At power-up the
+    // reset release adds two more, so the decks' search ends on edge 111.
     localparam int START_EDGE = 3;
     localparam int DONE_EDGE  = 3 + 16 + 18 * 5;
 
