@@ -23,14 +23,29 @@ module posy_search #(
 );
 
     // -------------------------------------------------------------------------
+    // Reset
+    // -------------------------------------------------------------------------
+
+    // rst_n asserts at once and is released through two flops, so that no
+    // other flop leaves reset close to a clock edge
+    logic [1:0] reset_sync;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) reset_sync <= '0;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    wire reset_n = reset_sync[1];
+
+    // -------------------------------------------------------------------------
     // Start request
     // -------------------------------------------------------------------------
 
     // tune_start comes from a pin with no relation to clk
     logic [2:0] start_sync;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) start_sync <= '0;
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) start_sync <= '0;
         else        start_sync <= {start_sync[1:0], tune_start};
     end
 
@@ -52,8 +67,8 @@ module posy_search #(
     // cmp high: the resistor's charge won, so the trial capacitance is too small
     wire [4:0] kept = cmp ? trial : (trial & ~trial_bit);
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             state       <= IDLE;
             count       <= '0;
             bit_index   <= 3'd4;
