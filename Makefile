@@ -15,6 +15,7 @@ COSIM_DIR := build/cosim
 LOGIC_DIR := build/logic
 GDS_DIR   := build/gds
 PEX_DIR   := build/extracted
+FLOW_DIR  := build/flow
 CONFIG    := signoff/posy_ladder.toml
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS       := $(GDS_DIR)/posy_ota.gds $(GDS_DIR)/posy_bank.gds $(GDS_DIR)/posy_wave_series.gds
@@ -29,7 +30,7 @@ DEB_PACKAGES := make patch g++ python3-numpy python3-pytest
 export LIBERTY_TYPICAL LOGIC_DIR PDK_ROOT
 export TMPDIR := /tmp
 
-.PHONY: all packages rtl logic layout extracted layout-png test tune signoff check crossings clean
+.PHONY: all packages rtl logic flow flow-png layout extracted layout-png test tune signoff check crossings clean
 
 all: rtl logic layout extracted
 
@@ -72,6 +73,15 @@ $(LOGIC_DIR)/posy_search.v: rtl/posy_search.sv scripts/synth_logic.tcl
 
 $(LOGIC_DIR)/power.spice: $(LOGIC_DIR)/posy_search.v scripts/logic_power.tcl
 	sta -no_init -no_splash -exit scripts/logic_power.tcl
+
+# the kit's stock OpenROAD flow and the timing of both corners, as the flow
+# bench runs them, in build/flow; the picture in doc/ is remade by hand
+flow:
+	$(PYTHON) scripts/flow.py --run $(FLOW_DIR)
+
+flow-png:
+	test -f $(FLOW_DIR)/results/ihp-sg13g2/posy_search/base/6_final.gds || $(MAKE) flow
+	klayout -zz -r scripts/layout_png.py -rd gds=$(FLOW_DIR)/results/ihp-sg13g2/posy_search/base/6_final.gds -rd png=doc/posy_search.png
 
 # ------------------------------------------------------------------------------
 # Layout
