@@ -74,8 +74,8 @@ $(LOGIC_DIR)/posy_search.v: rtl/posy_search.sv scripts/synth_logic.tcl
 $(LOGIC_DIR)/power.spice: $(LOGIC_DIR)/posy_search.v scripts/logic_power.tcl
 	sta -no_init -no_splash -exit scripts/logic_power.tcl
 
-# the kit's stock OpenROAD flow and the timing of both corners, as the flow
-# bench runs them, in build/flow; the picture in doc/ is remade by hand
+# the kit's stock OpenROAD flow and the timing of both corners in build/flow,
+# as the flow bench runs them; flow-png remakes the picture in doc/ from it
 flow:
 	$(PYTHON) scripts/flow.py --run $(FLOW_DIR)
 

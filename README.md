@@ -232,6 +232,39 @@ The trim does not track every term (R2-8): at slow_cold the search ends on code 
 
 The layout fault tests/faults/resistor_unit_crossed.patch moves the last unit of the first half of every resistor pair into the other chain, so that each pair becomes 17 and 15 units. signoff's fault run caught it in LVS.
 
+### 6.1 Search logic
+
+posy_search is placed and routed by the kit's stock OpenROAD flow (ORFS in $FLOW_HOME, platform ihp-sg13g2), which reads rtl/posy_search.sv where it stands. scripts/flow.py runs the flow with flow/config.mk in a folder of its own (orfs/ in the bench's run folder under signoff, build/flow for `make flow`). It then times the routed block in one OpenROAD session for each corner, with only that corner's Liberty loaded, the parasitics that OpenRCX extracted in the flow's last step, and flow/posy_search.sdc read after the tree. Any figure that the script cannot read (a missing report or count, a check_setup warning, a side with no constrained path) ends the bench with an error. `make flow-png` draws the picture below from build/flow with scripts/layout_png.py.
+
+![posy_search layout](doc/posy_search.png)
+
+The constraints are a 1000 ns clk with 0.2 ns of setup and 0.05 ns of hold uncertainty, a derate of 0.95 early and 1.05 late on every cell and net delay, and port budgets of 0 to 200 ns on tune_start, rst_n, cmp and every output, counted from the registers' mean clock arrival. The inputs are driven by sg13g2_buf_4, and every output carries 10 fF. The flow settings that differ from the platform's are listed below.
+
+| Setting | Value | Reason |
+|---|---|---|
+| CORNERS | slow fast | the stock flow repairs only the corners that it is given |
+| SLOW_LIB_FILES, FAST_LIB_FILES | sg13g2_stdcell_slow_1p08V_125C, sg13g2_stdcell_fast_1p32V_m40C | the kit's slow and fast views of the 1.2 V cells. Their temperatures lie beyond those of slow_cold (0 C) and fast_hot (70 C) |
+| HOLD_SLACK_MARGIN | 0.1 ns | hold is repaired on estimated wires, and judged on extracted ones |
+| CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.65 | |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the Liberty fanout limit of 8 binds the clock tree too |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | the port budgets count from the tree's mean arrival, so the SDC is read again and timing is repaired once the tree is built |
+| MAKE_TRACKS | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 | the platform's tracks miss the cells' grid |
+| FASTROUTE_TCL | layer adjustment 0.3 | |
+| FILL_CELLS | sg13g2_fill_1, _2, _4 and _8 | decap cells break rule M1.b |
+| NUM_CORES, OR_SEED | 1, 1 | one thread and a fixed seed |
+
+The results below come from `signoff sim signoff/posy_ladder.toml flow --corner tt` at commit 342fbb1, on the routed and extracted block. `make flow` gave the same figures. The cell count takes every instance of LEF class CORE (logic, flops, clock and repair buffers, the tie cell) and leaves out the 381 fill cells. The kit has no tap cell.
+
+| Figure | slow | fast | Limit |
+|---|---|---|---|
+| setup slack | 798.684 ns | 799.347 ns | at least 0 |
+| hold slack | 0.342 ns | 0.114 ns | at least 0 |
+| routing violations after detailed routing | 0 | | 0 |
+| die area | 14369 um2 (119.87 by 119.87 um) | | |
+| standard cells | 196, 3242 um2 | | |
+
+The worst hold path runs from the code_search[4] register to its output port at the fast corner. The whole signoff sim command took 79 CPU seconds (user and system, from bash's time) on one thread, of which the bench reported 77.9 s in its children. The flow's `make lvs` fails as installed, so the routed block has no LVS, and nothing stands in for it. KLayout's DRC was not run on it either.
+
 ## 7. Notes
 
 - The logic's supply power is not in the transistor current, since d_cosim draws none. tune.power_mw adds the logic's power at 1 MHz from the typical Liberty of sg13g2_stdcell (build/logic/power.spice, made by scripts/logic_power.tcl from the Yosys netlist), and tune.power_analog_mw is the transistor part alone.
