@@ -118,3 +118,19 @@ Each failure below was met while building the model (model/, scripts/posy_model.
 | model fault | one unit left out of posy_bank also changed the schematic of the drawn two-port, and signoff refused its extracted netlist to every bench that lists it | posy_wave_series' schematic instantiates posy_bank, so the patch breaks the extracted check of the model bench | the bank's step table has a bench of its own (model_bank, posy_bank alone), which the fault patches |
 | model, code-error row (DR-1) | model.code_error_steps read 0.656 at every corner against at most 0.5 | the master removes m Cu/2 with bit 4, while the bank's step from 15 to 16 is 0.157 pF against m Cu = 0.211 pF, so the first decision sat 0.17 of a step below its middle | posy_master switches a 27.0 fF boundary capacitor onto each plate while the trial code is exactly 16, and the model adds boundary_pf from the drawn ratio; 0.4688 at the three corners, the sweep's own floor |
 
+## 6. Search logic and its flow
+
+Each failure below was met while building the logic bench (scripts/logic_bench.py, `signoff sim signoff/posy_ladder.toml logic`) or the flow bench (scripts/flow.py, `signoff sim signoff/posy_ladder.toml flow`).
+
+| Part | Failure | Cause | Fix |
+|---|---|---|---|
+| posy_search | rst_n's release was not synchronised to clk (R2-13) | the asynchronous release went straight into every flop | a two-flop synchroniser, asserted at once and released on the second rising edge; the search ends on the edge at 111.5 us instead of 109.5 us, and the tune and search decks moved with it |
+| logic bench, reset case | with chop left out of the reset, the main bench still passed, and only the Icarus reset test saw it | the reset came 60 edges into the search, while chop was low | the reset comes at edge 66, with chop checked high just before it |
+| logic bench | the number of checks changed with the logic's behaviour (128 against 130 with tune_done not cleared by a new start) | two checks were chosen from the logic's own state at the request | the expected state comes from the bench's sequence, one check on each branch |
+| logic bench, clock-stop case | with its expectation edited, the check's message printed the unedited value (158.25 against 158.25 us) | the check and its message used separate expressions | one variable serves both |
+| logic bench, Verilator | the first compilation stopped on WIDTHEXPAND warnings | a 5-bit reset code passed where an int was expected | the constant is an int |
+| model parameter file | a header line in tests/cases/model_tt.params made every model module read no parameter | the model's reader stops at the first line that is not a name, an index and a value | the bench copies the file without its header for each run |
+| flow.py, routing violations | a broken last "Number of violations" line was read as an earlier iteration's count (18) | the pattern skipped lines that it could not read | the script reads the last count only and checks it against the router's DRC report |
+| flow.py, figures | INF and nan were taken as slacks | float() reads them | non-finite figures fail the bench |
+| posy_search flow at a 1 ns period (a scratch test of the bench, not the design) | hold at the fast corner missed by 0.011 ns | the flow's setup repair took the hold margin | none needed at the design's 1000 ns period, where hold slack is 0.114 ns at the fast corner |
+
