@@ -50,15 +50,15 @@ def read_values(path):
 
 
 def number(value):
-    return f"{value:.4g}"
+    return f"{value:.5g}"
 
 
 def limit_text(row):
     parts = []
     if "min" in row:
-        parts.append(f"at least {number(row['min'])}")
+        parts.append(f"at least {row['min']:g}")
     if "max" in row:
-        parts.append(f"at most {number(row['max'])}")
+        parts.append(f"at most {row['max']:g}")
     return ", ".join(parts)
 
 
