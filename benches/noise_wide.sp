@@ -1,0 +1,113 @@
+posy-ladder output noise to 10 MHz in test mode at a forced code
+
+* ==============================================================================
+* noise_wide.sp  Output noise from .noise, in band and to 10 MHz
+* ==============================================================================
+
+.include $ROOT/cells/posy_wave_shunt.spice
+.include $ROOT/cells/posy_master.spice
+.include $ROOT/cells/posy_ladder.spice
+
+.param code = 12
+.csparam code_value = {code}
+
+Vdd     vdd        0 dc {vdd}
+Vclk    clk_src    0 dc 0
+Vrst    rst_src    0 dc 0
+Vstart  start_src  0 dc 0
+Vtest   test_src   0 dc {vdd}
+Vsel0   sel0_src   0 dc 0
+Vsel1   sel1_src   0 dc 0
+Vforce0 force0_src 0 dc {vdd*(code - 2*floor(code/2))}
+Vforce1 force1_src 0 dc {vdd*(floor(code/2) - 2*floor(code/4))}
+Vforce2 force2_src 0 dc {vdd*(floor(code/4) - 2*floor(code/8))}
+Vforce3 force3_src 0 dc {vdd*(floor(code/8) - 2*floor(code/16))}
+Vforce4 force4_src 0 dc {vdd*floor(code/16)}
+
+Rclk    clk_src    clk         100
+Rrst    rst_src    rst_n       1k
+Rstart  start_src  tune_start  1k
+Rtest   test_src   test_mode   1k
+Rsel0   sel0_src   mux_sel0    1k
+Rsel1   sel1_src   mux_sel1    1k
+Rforce0 force0_src code_force0 1k
+Rforce1 force1_src code_force1 1k
+Rforce2 force2_src code_force2 1k
+Rforce3 force3_src code_force3 1k
+Rforce4 force4_src code_force4 1k
+
+Vinp inp_src 0 dc {vdd/2} ac  0.5
+Vinn inn_src 0 dc {vdd/2} ac -0.5
+Rinp inp_src inp 500
+Rinn inn_src inn 500
+
+Xdut vdd 0 inp inn outp outn vcm clk rst_n tune_start tune_done
++ test_mode code_force0 code_force1 code_force2 code_force3 code_force4
++ code_search0 code_search1 code_search2 code_search3 code_search4
++ mux_sel0 mux_sel1 atest posy_ladder
+
+Cadc_p outp 0 2p
+Cadc_n outn 0 2p
+Cpad   atest 0 10p
+
+* pad load of every pin
+Cclk     clk          0 1p
+Crst     rst_n        0 1p
+Cstart   tune_start   0 1p
+Ctest    test_mode    0 1p
+Csel0    mux_sel0     0 1p
+Csel1    mux_sel1     0 1p
+Cforce0  code_force0  0 1p
+Cforce1  code_force1  0 1p
+Cforce2  code_force2  0 1p
+Cforce3  code_force3  0 1p
+Cforce4  code_force4  0 1p
+Cinp     inp          0 1p
+Cinn     inn          0 1p
+Cvcm     vcm          0 1p
+Cdone    tune_done    0 1p
+Csearch0 code_search0 0 1p
+Csearch1 code_search1 0 1p
+Csearch2 code_search2 0 1p
+Csearch3 code_search3 0 1p
+Csearch4 code_search4 0 1p
+
+* KLU breaks .noise, so this deck keeps the default sparse solver.
+
+.control
+* .noise keeps nothing under a save list
+save all
+optran 0 1 1 10n 3u 0
+option keepopinfo
+
+* the band of the noise row, as tune.sp integrates it
+noise v(outp, outn) vinp dec 50 100 200k
+setplot noise2
+let noise_band_uvrms = 1e6 * onoise_total
+echo "noise_band_uvrms = $&noise_band_uvrms"
+
+* bank gate levels of the operating point kept by the noise run
+setplot op1
+let half = v(vdd) / 2
+let seen = (v(xdut.fcode0) gt half) + 2*(v(xdut.fcode1) gt half) + 4*(v(xdut.fcode2) gt half)
++ + 8*(v(xdut.fcode3) gt half) + 16*(v(xdut.fcode4) gt half)
+let code_error = abs(seen - code_value)
+echo "code_error = $&code_error"
+
+* plot names start again at noise1 once every plot is gone
+destroy all
+
+* to 10 MHz, the band that an ADC sampling at a few MHz folds back
+noise v(outp, outn) vinp dec 25 100 10meg
+setplot noise2
+let noise_wide_uvrms = 1e6 * onoise_total
+echo "noise_wide_uvrms = $&noise_wide_uvrms"
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+let density_nv = 1e9 * onoise_spectrum
+wrdata noise.data density_nv
+rusage all
+.endc
+
+.end
