@@ -1,12 +1,16 @@
-posy-ladder THD at 10 kHz, 0.8 Vpp differential, in test mode
+posy-ladder THD of a full-scale tone, 0.8 Vpp differential, in test mode
 
 * ==============================================================================
-* thd.sp  THD at 10 kHz, full scale, at the bisected code
+* thd.sp  THD of a full-scale tone at the bisected code
 * ==============================================================================
 
 .include $ROOT/cells/posy_wave_shunt.spice
 .include $ROOT/cells/posy_master.spice
 .include $ROOT/cells/posy_ladder.spice
+
+* The last 200 us of the run hold whole periods of 10 kHz (2) and of 95 kHz
+* (19) on the 50 ns grid, so thd.py can take either.
+.param tone = 10k
 
 Vdd     vdd    0 dc {vdd}
 Vclk    clk_src    0 dc 0
@@ -33,8 +37,8 @@ Rforce2 force2_src code_force2 1k
 Rforce3 force3_src code_force3 1k
 Rforce4 force4_src code_force4 1k
 
-Vinp inp_src 0 dc {vdd/2} ac  0.5 sin({vdd/2}  0.2 10k 0)
-Vinn inn_src 0 dc {vdd/2} ac -0.5 sin({vdd/2} -0.2 10k 0)
+Vinp inp_src 0 dc {vdd/2} ac  0.5 sin({vdd/2}  0.2 {tone} 0)
+Vinn inn_src 0 dc {vdd/2} ac -0.5 sin({vdd/2} -0.2 {tone} 0)
 Rinp inp_src inp 500
 Rinn inn_src inn 500
 
@@ -76,6 +80,8 @@ Csearch4 code_search4 0 1p
 
 .control
 save outp outn vdd xdut.fcode0 xdut.fcode1 xdut.fcode2 xdut.fcode3 xdut.fcode4
++ xdut.l1_b1p xdut.l1_b1n xdut.l1_b2p xdut.l1_b2n xdut.c2_b1p xdut.c2_b1n
++ xdut.c2_b2p xdut.c2_b2n xdut.l3_b1p xdut.l3_b1n
 
 * Every operating point here feeds small-signal runs or a long transient, so
 * a 3 us pseudo-transient serves: the steps bench's 32 edges moved by 0.02 %
@@ -178,10 +184,25 @@ echo "code = $&code"
 echo "failed_measures = $&failed_measures"
 
 * ------------------------------------------------------------------------------
-* Full-scale tone: one period to settle, two recorded
+* Full-scale tone: 100 us to settle, 200 us recorded
 * ------------------------------------------------------------------------------
 
 tran 50n 300u 0 50n
+
+* least distance of any OTA output from a rail while the tone is recorded
+let top = 0
+let bottom = vdd_value
+foreach node xdut.l1_b1p xdut.l1_b1n xdut.l1_b2p xdut.l1_b2n xdut.c2_b1p xdut.c2_b1n xdut.c2_b2p xdut.c2_b2n xdut.l3_b1p xdut.l3_b1n outp outn
+  meas tran node_high max v($node) from=100u to=300u
+  meas tran node_low min v($node) from=100u to=300u
+  let top = max(top, node_high)
+  let bottom = min(bottom, node_low)
+end
+let headroom_top_mv = 1e3 * (vdd_value - top)
+let headroom_bottom_mv = 1e3 * bottom
+echo "headroom_top_mv = $&headroom_top_mv"
+echo "headroom_bottom_mv = $&headroom_bottom_mv"
+
 linearize v(outp) v(outn)
 let out = v(outp) - v(outn)
 wrdata thd.data out

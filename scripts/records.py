@@ -31,8 +31,33 @@ class Run:
     samples: int = 0
 
 
+# codes that the search found at the three corners in the sign-off run
+SEARCHED_CODES = {"tt": 12, "slow_cold": 1, "fast_hot": 28}
+CORNERS = tuple(SEARCHED_CODES)
+VCM_LOADS_OHM = ("1e15", "30meg", "10meg", "3meg", "1meg", "300k")
+VCM_LOADS_F = ("0", "10p", "30p", "60p", "100p")
+MISMATCH_SAMPLES = 8
+
+
 def plan():
     runs = [Run("retune_tt", "retune", "tt")]
+    runs += [Run(f"response_{corner}", "response", corner, (f"code={code}",))
+             for corner, code in SEARCHED_CODES.items()]
+    runs += [Run(f"drift_{corner}", "response", corner, (f"code={SEARCHED_CODES['tt']}",))
+             for corner in ("tt_cold", "tt_hot")]
+    runs += [Run(f"noise_{corner}", "noise_wide", corner, (f"code={code}",))
+             for corner, code in SEARCHED_CODES.items()]
+    runs.append(Run("thd_edge_slow_cold", "thd_edge", "slow_cold", ("tone=95e3",)))
+    runs.append(Run("thd_slow_cold", "thd", "slow_cold"))
+    runs.append(Run("thd_mismatch", "thd", "tt", samples=MISMATCH_SAMPLES))
+    runs.append(Run("rejection_tt", "rejection", "tt", (f"code={SEARCHED_CODES['tt']}",)))
+    runs.append(Run("rejection_mismatch", "rejection", "tt", (f"code={SEARCHED_CODES['tt']}",),
+                    samples=MISMATCH_SAMPLES))
+    for corner in ("tt", "slow_cold"):
+        code = f"code={SEARCHED_CODES[corner]}"
+        runs.append(Run(f"vcm_load_{corner}", "response", corner, (code, "vcm_load_ohm=" + ",".join(VCM_LOADS_OHM))))
+        runs.append(Run(f"vcm_start_{corner}", "vcm_start", corner, (code, "vcm_load_f=" + ",".join(VCM_LOADS_F))))
+    runs += [Run(f"steps_{corner}", "steps", corner) for corner in CORNERS]
     return runs
 
 
@@ -56,6 +81,7 @@ def execute(config, out, run):
     """One signoff sim, its exit status, wall and CPU time kept beside its folder."""
     command = command_of(config, out, run)
     log = out / f"{run.key}.log"
+    commit = git_commit()
     start = time.time()
     with open(log, "w") as stream:
         process = subprocess.Popen(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
@@ -67,7 +93,7 @@ def execute(config, out, run):
         "exit": process.returncode,
         "minutes": (time.time() - start) / 60,
         "cpu_minutes": (usage.ru_utime + usage.ru_stime) / 60,
-        "commit": git_commit(),
+        "commit": commit,
         "finished": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
     }
     (out / f"{run.key}.json").write_text(json.dumps(summary, indent=1) + "\n")
