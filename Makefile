@@ -19,6 +19,12 @@ CONFIG    := signoff/posy_ladder.toml
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS       := $(GDS_DIR)/posy_ota.gds $(GDS_DIR)/posy_bank.gds $(GDS_DIR)/posy_wave_series.gds
 CROSSINGS := crossings/posy_crossings.toml
+RECORDS   := records/posy_records.toml
+
+# a sign-off run folder whose steps runs make records reads instead of
+# running them again, and the records' simulations at once
+STEPS_FROM   ?= build/signoff/posy_ladder
+RECORDS_JOBS ?= 3
 
 # the code that the search found at slow_cold in the last whole run, forced in
 # the out-of-band tone runs of make crossings
@@ -29,7 +35,7 @@ DEB_PACKAGES := make patch g++ python3-numpy python3-pytest
 export LIBERTY_TYPICAL LOGIC_DIR PDK_ROOT
 export TMPDIR := /tmp
 
-.PHONY: all packages rtl logic layout extracted layout-png test tune signoff check crossings clean
+.PHONY: all packages rtl logic layout extracted layout-png test tune signoff check crossings records clean
 
 all: rtl logic layout extracted
 
@@ -149,6 +155,16 @@ check: all test signoff
 
 crossings: all
 	$(PYTHON) scripts/crossings.py --config $(CROSSINGS) --out build/crossings --report doc/crossings.md --oob-code $(OOB_CODE)
+
+# ------------------------------------------------------------------------------
+# Records of the datasheet, outside CI
+# ------------------------------------------------------------------------------
+# A run whose summary is in build/records is not run again, so the long
+# search under a tone runs once; remove build/records to run everything.
+
+records: all
+	$(PYTHON) scripts/records.py --config $(RECORDS) --out build/records --report doc/records.md \
+	    --data doc/data --jobs $(RECORDS_JOBS) --steps-from $(STEPS_FROM)
 
 clean:
 	rm -rf build

@@ -134,7 +134,7 @@ Two commands do all the work, as root in a fresh shell. Each first installs the 
 | `make tune` | the whole filter on transistors at the typical corner: power-up, on-chip search, then ac and noise in test mode at the found code. It states its duration (about 20 minutes) and ends with a summary of the code, the -3 dB frequency, the noise, the power and the run time |
 | `make check` | builds the logic library and its power figure, draws the layouts and reduces the two-port's extracted netlist, runs the tests of the scripts, then `signoff run` on signoff/posy_ladder.toml and signoff/posy_wave_series.toml, and fails if either ends SIGNOFF FAIL |
 
-.ci/run installs the same packages, calls `make check` under bash's `time`, which prints the wall and CPU time of the whole run, and prints signoff/pending. `make crossings` runs the block benches at the crossings of the corners and writes doc/crossings.md; it is not part of CI.
+.ci/run installs the same packages, calls `make check` under bash's `time`, which prints the wall and CPU time of the whole run, and prints signoff/pending. `make crossings` runs the block benches at the crossings of the corners and writes doc/crossings.md; it is not part of CI. `make records` runs the datasheet's records (drift and re-search interval, a code step under a full-scale tone, THD near the edge and over the mismatch samples, noise to 10 MHz, supply and common-mode rejection, the allowed load on vcm) and writes doc/records.md and the plot data in doc/data/; it is not part of CI either.
 
 The clean-clone run of section 2.1, with the extracted two-port, took 40.0 minutes on 8 cores and 294.5 CPU minutes. That of commit 06f38d9, on the schematic two-port, took 31.9 minutes and 219.2 CPU minutes. Both are above the 200 CPU minutes that a 2-core CI machine needs to stay within 120 minutes (R2-10, open), and the attempts to cut the run time are in doc/failures.md, section 3.
 
