@@ -209,19 +209,21 @@ class Run:
 
 
 def plan(steps_read):
-    runs = [Run("retune_tt", "retune", "tt")]
-    runs += [Run(f"response_{corner}", "response", corner, (f"code={code}",))
-             for corner, code in SEARCHED_CODES.items()]
-    runs += [Run(f"drift_{corner}", "response", corner, (f"code={SEARCHED_CODES['tt']}",))
-             for corner in ("tt_cold", "tt_hot")]
+    """Every run of the records, the longest first."""
+    tt_code = f"code={SEARCHED_CODES['tt']}"
+    runs = [
+        Run("retune_tt", "retune", "tt"),
+        Run("thd_mismatch", "thd", "tt", samples=MISMATCH_SAMPLES),
+        Run("thd_edge_slow_cold", "thd_edge", "slow_cold", ("tone=95e3",)),
+        Run("thd_slow_cold", "thd", "slow_cold"),
+        Run("rejection_mismatch", "rejection", "tt", (tt_code,), samples=MISMATCH_SAMPLES),
+    ]
     runs += [Run(f"noise_{corner}", "noise_wide", corner, (f"code={code}",))
              for corner, code in SEARCHED_CODES.items()]
-    runs.append(Run("thd_edge_slow_cold", "thd_edge", "slow_cold", ("tone=95e3",)))
-    runs.append(Run("thd_slow_cold", "thd", "slow_cold"))
-    runs.append(Run("thd_mismatch", "thd", "tt", samples=MISMATCH_SAMPLES))
-    runs.append(Run("rejection_tt", "rejection", "tt", (f"code={SEARCHED_CODES['tt']}",)))
-    runs.append(Run("rejection_mismatch", "rejection", "tt", (f"code={SEARCHED_CODES['tt']}",),
-                    samples=MISMATCH_SAMPLES))
+    runs += [Run(f"response_{corner}", "response", corner, (f"code={code}",))
+             for corner, code in SEARCHED_CODES.items()]
+    runs += [Run(f"drift_{corner}", "response", corner, (tt_code,)) for corner in ("tt_cold", "tt_hot")]
+    runs.append(Run("rejection_tt", "rejection", "tt", (tt_code,)))
     for corner in ("tt", "slow_cold"):
         code = f"code={SEARCHED_CODES[corner]}"
         runs.append(Run(f"vcm_load_{corner}", "response", corner,
@@ -919,6 +921,7 @@ def main():
     parser.add_argument("--steps-from", default="", help="a sign-off run folder whose steps runs are read")
     parser.add_argument("--only", nargs="*", default=None, help="run these keys and write no report")
     parser.add_argument("--fresh", action="store_true", help="run again where a run already has a summary")
+    parser.add_argument("--no-run", action="store_true", help="write the report from the runs already made")
     arguments = parser.parse_args()
 
     out = ROOT / arguments.out
@@ -937,6 +940,8 @@ def main():
             return 2
         chosen = [run for run in runs if run.key in arguments.only]
     todo = [run for run in chosen if arguments.fresh or summary_of(out, run.key) is None]
+    if arguments.no_run:
+        todo = []
     with concurrent.futures.ThreadPoolExecutor(max(1, arguments.jobs)) as pool:
         for run, summary in zip(todo, pool.map(lambda run: execute(arguments.config, out, run), todo)):
             print(f"{run.key}: exit {summary['exit']}, {summary['cpu_minutes']:.1f} CPU minutes")
