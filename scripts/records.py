@@ -480,6 +480,10 @@ def record_retune(out, runs, corners):
     except RecordError as error:
         settle_us = None
         record.failures.append(f"output did not settle: {error}")
+    try:
+        fine_us = f"{1e6 * settle_time(time_s, out_v - ideal_after, SETTLE_BOUND_V / 10, step_s):.2f}"
+    except RecordError:
+        fine_us = "not settled"
 
     one_step = len(steps) == 1 and steps[0][1] == RESET_CODE and steps[0][2] == int(code)
     verdicts = {
@@ -514,6 +518,7 @@ def record_retune(out, runs, corners):
          "met" if bottom_mv >= HEADROOM_LIMIT_MV else "missed"),
         ("settling after the step (us)", "not settled" if settle_us is None else f"{settle_us:.2f}",
          f"at most {SETTLE_LIMIT_US:g}", "met" if verdicts["settled"] else "missed"),
+        (f"settling to 0.1 % of full scale ({1e3 * SETTLE_BOUND_V / 10:g} mV) after the step (us)", fine_us, "", ""),
         ("largest error against the ideal in the 20 us after the step (mV)", f"{peak_mv:.2f}", "", ""),
         ("largest error against the ideal at the reset code, 60 us to the step (mV)", f"{floor_mv:.2f}", "", ""),
         ("ideal change of the output from the code step (mV)", f"{ideal_step_mv:.2f}", "", ""),
@@ -773,7 +778,7 @@ def plot_data(out, runs, data_dir, commit, records):
         try:
             action(data_dir / name)
             written.append(name)
-        except (RecordError, OSError, KeyError, StopIteration) as error:
+        except (RecordError, OSError, KeyError, ValueError, StopIteration) as error:
             failures.append(f"{name}: {error}")
 
     def response(path):
