@@ -363,15 +363,25 @@ def edges_of_steps(log):
 
 def take_steps(source, out):
     """Copies the steps logs of a sign-off run folder into the records' own folders."""
-    for corner in CORNERS:
-        log = Path(source) / "spec" / "steps" / corner / "run.log"
-        edges_of_steps(log)
+    logs = {corner: Path(source) / "spec" / "steps" / corner / "run.log" for corner in CORNERS}
+    try:
+        for log in logs.values():
+            edges_of_steps(log)
+    except (RecordError, OSError) as error:
+        print(f"records: steps runs of {source} not taken: {error}", file=sys.stderr)
+        return False
+    for corner, log in logs.items():
         target = out / f"steps_{corner}" / "spec" / "steps" / corner
         target.mkdir(parents=True, exist_ok=True)
         shutil.copy2(log, target / "run.log")
         stamp = datetime.datetime.fromtimestamp(log.stat().st_mtime, datetime.timezone.utc)
-        summary = {"read_from": str(log), "written": stamp.strftime("%Y-%m-%d %H:%M UTC")}
+        tree = subprocess.run(["git", "-C", str(log.parent), "rev-parse", "--short", "HEAD"],
+                              capture_output=True, text=True).stdout.strip()
+        elapsed = re.findall(r"^Total elapsed time \(seconds\) = (\S+)", log.read_text(errors="replace"), re.M)
+        summary = {"read_from": str(log), "written": stamp.strftime("%Y-%m-%d %H:%M UTC"),
+                   "tree_commit": tree or "unknown", "ngspice_minutes": float(elapsed[-1]) / 60 if elapsed else None}
         (out / f"steps_{corner}.json").write_text(json.dumps(summary, indent=1) + "\n")
+    return True
 
 
 # ------------------------------------------------------------------------------
@@ -850,8 +860,10 @@ def run_row(out, run):
     if summary is None:
         return (run.key, run.bench, run.corner, " ".join(run.at) or "-", run.samples or "-", "not run", "", "", "")
     if "read_from" in summary:
-        return (run.key, run.bench, run.corner, "-", "-", f"read from {summary['read_from']}, written "
-                f"{summary['written']}", "", "", "")
+        ngspice = summary.get("ngspice_minutes")
+        return (run.key, run.bench, run.corner, "-", "-", f"{summary.get('tree_commit', 'unknown')} (read from "
+                f"{summary['read_from']}, written {summary['written']})", "", "",
+                "" if ngspice is None else f"{ngspice:.1f} (ngspice's elapsed time)")
     return (run.key, run.bench, run.corner, " ".join(run.at) or "-", run.samples or "-", summary["commit"],
             summary["exit"], f"{summary['minutes']:.1f}", f"{summary['cpu_minutes']:.1f}")
 
@@ -940,8 +952,8 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     steps_source = ""
     if arguments.steps_from and (Path(arguments.steps_from) / "spec" / "steps").is_dir():
-        take_steps(arguments.steps_from, out)
-        steps_source = arguments.steps_from
+        if take_steps(arguments.steps_from, out):
+            steps_source = arguments.steps_from
     steps_read = all((summary_of(out, f"steps_{corner}") or {}).get("read_from") for corner in CORNERS)
     runs = plan(steps_read)
     chosen = runs
