@@ -581,8 +581,11 @@ def record_thd_mismatch(out, runs, corners):
     rows, values = [], []
     for folder in run_folders(out, run):
         code, thd_value, fundamental = needed(echoed(folder), ["code", "thd_db", "fundamental_vpp"], folder.name)
-        rows.append((folder.name.replace("tt_sample_", ""), f"{code:g}", f"{thd_value:.2f}", f"{fundamental:.4f}"))
-        values.append(thd_value)
+        sample = re.search(r"_sample_(\d+)$", folder.name)
+        rows.append((sample.group(1) if sample else "none (nominal)", f"{code:g}", f"{thd_value:.2f}",
+                     f"{fundamental:.4f}"))
+        if sample:
+            values.append(thd_value)
     if len(values) != MISMATCH_SAMPLES:
         record.failures.append(f"{len(values)} of {MISMATCH_SAMPLES} samples gave a THD")
     worst = max(values)
@@ -676,8 +679,8 @@ def record_vcm(out, runs, corners):
         f"A resistive load from vcm to vss is allowed while vcm moves by less than {VCM_SHIFT_LIMIT_MV:g} mV, the "
         f"edge by less than {EDGE_SHIFT_LIMIT_PCT:g} % and the gain at 10 kHz by less than "
         f"{GAIN_SHIFT_LIMIT_DB:g} dB, each against the unloaded filter (test mode at the searched code, ac and its "
-        "operating point). The output common mode follows vcm. A load to vdd moves vcm the other way by about "
-        "as much. A capacitive load leaves the ac response alone but slows vcm after power-up. It is allowed while "
+        "operating point). The output common mode follows vcm. A load to vdd was not simulated. The divider "
+        "is symmetric, so it should move vcm the other way by about as much. A capacitive load leaves the ac response alone but slows vcm after power-up. It is allowed while "
         f"vcm comes within {VCM_SHIFT_LIMIT_MV:g} mV of its final level before the search's first integration "
         f"window opens, {FIRST_WINDOW_US:g} us after the start of the supply ramp (1 us ramp, test mode, transient "
         "of the whole filter).", "",
@@ -757,6 +760,16 @@ def record_vcm(out, runs, corners):
             cap_line = f"At {corner} vcm settles before {FIRST_WINDOW_US:g} us with up to {1e12 * capacitance:.0f} pF."
         record.text += ["", cap_line, ""]
         allowed.append((corner, resistance, current_ua, capacitance))
+    resistance = max(item[1] for item in allowed)
+    current_ua = min(item[2] for item in allowed)
+    capacitances = [item[3] for item in allowed if item[3] is not None and not np.isnan(item[3])]
+    line = (f"The allowed load on vcm is the stricter of the two corners: at least {resistance / 1e6:.1f} MOhm to "
+            f"vss, a dc current of at most {current_ua:.2f} uA")
+    if len(capacitances) == len(allowed):
+        line += f", and at most {1e12 * min(capacitances):.0f} pF."
+    else:
+        line += ". The capacitive load is not bounded at every corner (above)."
+    record.text += [line]
     record.data = {"allowed": allowed}
     return record
 
