@@ -374,6 +374,8 @@ def take_steps(source, out):
         target = out / f"steps_{corner}" / "spec" / "steps" / corner
         target.mkdir(parents=True, exist_ok=True)
         shutil.copy2(log, target / "run.log")
+        if (log.parent / "cells.spice").exists():
+            shutil.copy2(log.parent / "cells.spice", target / "cells.spice")
         stamp = datetime.datetime.fromtimestamp(log.stat().st_mtime, datetime.timezone.utc)
         tree = subprocess.run(["git", "-C", str(log.parent), "rev-parse", "--short", "HEAD"],
                               capture_output=True, text=True).stdout.strip()
