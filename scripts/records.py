@@ -208,7 +208,7 @@ class Run:
     samples: int = 0
 
 
-def plan(steps_read):
+def plan():
     """Every run of the records, the longest first."""
     tt_code = f"code={SEARCHED_CODES['tt']}"
     runs = [
@@ -230,8 +230,7 @@ def plan(steps_read):
                         (code, "vcm_load_ohm=" + ",".join(VCM_LOADS_OHM))))
         runs.append(Run(f"vcm_start_{corner}", "vcm_start", corner,
                         (code, "vcm_load_f=" + ",".join(VCM_LOADS_F))))
-    if not steps_read:
-        runs += [Run(f"steps_{corner}", "steps", corner) for corner in CORNERS]
+    runs += [Run(f"steps_{corner}", "steps", corner) for corner in CORNERS]
     return runs
 
 
@@ -922,6 +921,8 @@ def report(path, config, out, runs, records, written, data_failures, steps_sourc
              "minutes (signoff and every ngspice run that it waited for).", ""]
     text += table(["Run", "Bench", "Corner", "Parameters", "Samples", "Commit", "Exit", "Minutes", "CPU minutes"],
                   [run_row(out, run) for run in runs])
+    total = sum(summary_of(out, run.key).get("cpu_minutes", 0) for run in runs if summary_of(out, run.key))
+    text += ["", f"The runs made here took {total:.1f} CPU minutes in all."]
     failed = [run for run in runs if (summary_of(out, run.key) or {}).get("exit", 0) != 0
               or summary_of(out, run.key) is None]
     text += ["", "Runs that failed or did not run:", ""]
@@ -933,8 +934,16 @@ def report(path, config, out, runs, records, written, data_failures, steps_sourc
     text += ["", f"## {number + 2}. Printed figures", "", "Each run's output from signoff, as printed.", ""]
     for run in runs:
         summary = summary_of(out, run.key) or {}
-        text += [f"### {run.key}", "", "```", f"$ {summary.get('command', ' '.join(command_of(config, out, run)))}"]
-        text += printed_lines(out, run.key) or ["(no output)"]
+        text += [f"### {run.key}", "", "```"]
+        if "read_from" not in summary:
+            text += [f"$ {summary.get('command', ' '.join(command_of(config, out, run)))}"]
+        if "read_from" in summary:
+            log = out / run.key / "spec" / run.bench / run.corner / "run.log"
+            text += [f"(figures of {summary['read_from']})"]
+            text += [line for line in log.read_text(errors="replace").splitlines()
+                     if re.match(r"^[A-Za-z_]\w* = \S+$", line)]
+        else:
+            text += printed_lines(out, run.key) or ["(no output)"]
         text += ["```", ""]
     path.write_text("\n".join(text))
 
@@ -970,7 +979,7 @@ def main():
         if take_steps(arguments.steps_from, out):
             steps_source = arguments.steps_from
     steps_read = all((summary_of(out, f"steps_{corner}") or {}).get("read_from") for corner in CORNERS)
-    runs = plan(steps_read)
+    runs = plan()
     chosen = runs
     if arguments.only is not None:
         unknown = set(arguments.only) - {run.key for run in runs}
