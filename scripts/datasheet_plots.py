@@ -58,15 +58,24 @@ def chebyshev(frequency):
     return magnitude(frequency / EDGE_HZ * edge)
 
 
+def corner_column(rows, corner, path):
+    """The column of a corner, named as {corner}_code{N}_db."""
+    names = [name for name in rows[0] if name.startswith(f"{corner}_code") and name.endswith("_db")]
+    if len(names) != 1:
+        raise PlotError(f"{path} has {len(names)} columns for {corner}")
+    return names[0], column(rows, names[0], path)
+
+
 def ac_plot(data, out):
-    path = data / "ac_corners.csv"
+    path = data / "response.csv"
     rows = table(path)
     frequency = column(rows, "frequency_hz", path)
     figure, axis = plt.subplots(figsize=(7, 4))
     for corner in CORNERS:
-        gain = column(rows, f"{corner}_db", path)
-        axis.semilogx(frequency, gain, color=COLOURS[corner], label=corner)
-    reference = column(rows, "tt_db", path)[0]
+        name, gain = corner_column(rows, corner, path)
+        code = name.split("_code")[1].split("_")[0]
+        axis.semilogx(frequency, gain, color=COLOURS[corner], label=f"{corner}, code {code}")
+    reference = corner_column(rows, "tt", path)[1][0]
     axis.semilogx(frequency, reference + 20 * np.log10(chebyshev(frequency)), "k--", label="ideal, 116.7 kHz")
     axis.set_xlim(frequency[0], frequency[-1])
     axis.set_ylim(reference - 80, reference + 5)
@@ -79,12 +88,12 @@ def ac_plot(data, out):
 
 
 def code_plot(data, out):
-    path = data / "f3db_code.csv"
+    path = data / "edge_by_code.csv"
     rows = table(path)
     code = column(rows, "code", path)
     figure, axis = plt.subplots(figsize=(7, 4))
     for corner in CORNERS:
-        axis.plot(code, column(rows, f"{corner}_khz", path) , "o-", color=COLOURS[corner], label=corner, markersize=3)
+        axis.plot(code, column(rows, f"{corner}_khz", path), "o-", color=COLOURS[corner], label=corner, markersize=3)
     axis.axhspan(EDGE_HZ * 0.96e-3, EDGE_HZ * 1.04e-3, color="0.85", label="116.7 kHz +- 4 %")
     axis.set_xlabel("forced code")
     axis.set_ylabel("-3 dB frequency (kHz)")
@@ -95,12 +104,15 @@ def code_plot(data, out):
 
 
 def thd_plot(data, out):
-    path = data / "thd_spectrum.csv"
+    path = data / "thd_spectrum_slow_cold.csv"
     rows = table(path)
     frequency = column(rows, "frequency_hz", path)
     level = column(rows, "dbc", path)
     figure, axis = plt.subplots(figsize=(7, 4))
-    axis.plot(frequency * 1e-3, level, color="tab:green")
+    # one bin every 5 kHz, so each bin is drawn as a line from the floor
+    floor = -160
+    shown = frequency <= 100e3
+    axis.vlines(frequency[shown] * 1e-3, floor, np.maximum(level[shown], floor), color="tab:green", linewidth=3)
     axis.set_xlim(0, 100)
     axis.set_ylim(-160, 5)
     axis.set_xlabel("frequency (kHz)")
@@ -131,10 +143,34 @@ def searched_plot(data, out):
     lower.axhspan(EDGE_HZ * 0.96e-3, EDGE_HZ * 1.04e-3, color="0.85")
     lower.set_ylabel("-3 dB frequency (kHz)")
     lower.set_xlabel("corner or mismatch sample at tt")
+    lower.tick_params(axis="x", labelrotation=30)
     for axis in (upper, lower):
         axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "searched_codes.png", dpi=100)
+
+
+def rejection_plot(data, out):
+    path = data / "rejection.csv"
+    rows = table(path)
+    frequency = column(rows, "frequency_hz", path)
+    figure, axis = plt.subplots(figsize=(7, 4))
+    traces = (("supply_differential_db", "supply to differential, nominal", "tab:blue", "-"),
+              ("supply_differential_worst_db", "supply to differential, worst sample", "tab:blue", "--"),
+              ("supply_common_db", "supply to output common mode", "tab:purple", "-"),
+              ("common_differential_db", "input common mode to differential, nominal", "tab:red", "-"),
+              ("common_differential_worst_db", "input common mode to differential, worst sample", "tab:red", "--"),
+              ("differential_db", "differential gain", "k", "-"))
+    for name, label, colour, style in traces:
+        axis.semilogx(frequency, column(rows, name, path), linestyle=style, color=colour, label=label)
+    axis.set_xlim(frequency[0], frequency[-1])
+    axis.set_ylim(-140, 10)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("gain to the output (dB)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(out / "rejection.png", dpi=100)
 
 
 def main():
@@ -145,7 +181,7 @@ def main():
     data, out = Path(arguments.data), Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
-        for plot in (searched_plot, ac_plot, code_plot, thd_plot):
+        for plot in (searched_plot, ac_plot, code_plot, thd_plot, rejection_plot):
             plot(data, out)
     except PlotError as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
