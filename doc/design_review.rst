@@ -64,8 +64,12 @@ later, and signoff/pending lists it.
      - serious
      - A search can run at any time, code_search changes only when it ends; the
        datasheet gives the re-search interval.
-     - posy_search updates code_search once per search. Not yet: the model run
-       from 0 C to 70 C and the transistor run of a repeated search.
+     - posy_search updates code_search once per search (logic bench, second
+       search). make records, doc/records.md sections 1 and 2 (schematic, L1
+       and L3 extracted): code 12 held at tt moves the edge +0.229 %/K from 0 to
+       70 C, so the re-search interval is 8.8 K from the worst rounding; a
+       search under a full-scale 10 kHz tone changed the filter's code once
+       (13 to 12) and the output stayed within 2.25 mV of its ideal.
    * - DR-6
      - The CPU budget was undercounted.
      - serious
@@ -114,12 +118,15 @@ later, and signoff/pending lists it.
        1.08 V.
      - minor
      - Stated in the datasheet.
-     - Not yet: the recorded THD run at 95 kHz, slow_cold.
+     - make records, doc/records.md section 3: -82.13 dB at 95 kHz, slow_cold,
+       code 0, every wave node at least 290.7 mV from the rails (schematic).
    * - DR-15
      - The last OTA's wideband noise aliases in the ADC.
      - minor
      - Stated in the datasheet.
-     - Not yet: the recorded .noise run to 10 MHz.
+     - make records, doc/records.md section 4: 136.6, 140.6 and 134.8 uVrms
+       from 100 Hz to 10 MHz at tt, slow_cold and fast_hot (schematic, master
+       idle), against 106.5, 111.1 and 103.4 uVrms to 200 kHz.
    * - DR-16
      - C0 = 5.3 pF left 0.2 % spare at slow_cold code 0.
      - minor
@@ -273,9 +280,11 @@ in the last column, on a planted slip or on a known-bad input.
      - The edge drift after a search and a code change under signal are not
        characterised.
      - medium
-     - Not yet: the re-search interval and the code-change transient come with
-       the datasheet.
-     - Not yet.
+     - The datasheet (doc/datasheet.md, section 6) gives the drift, the
+       re-search interval and the code-change transient.
+     - make records, doc/records.md sections 1 and 2: +0.229 %/K, 8.8 K from
+       the worst rounding; one code step under a full-scale tone, back within
+       0.8 mV of the ideal output 2.32 us after it.
    * - R2-8
      - The master trim also absorbs terms that extraction will move.
      - medium
@@ -328,13 +337,20 @@ in the last column, on a planted slip or on a known-bad input.
    * - R2-12
      - vcm is a bare divider offered to the ADC.
      - minor
-     - Not yet: the datasheet gives its allowed load.
-     - Not yet.
+     - The datasheet gives its allowed load (section 8): at least 4.4 MOhm to
+       vss and at most 52 pF; vcm serves high-impedance loads only.
+     - make records, doc/records.md section 7: the load sweeps at tt and
+       slow_cold, bound by a 10 mV shift of vcm and its settling before the
+       first integration window.
    * - R2-13
      - rst_n's release is not synchronised to clk.
      - minor
-     - Not yet: it comes with the rest of the logic.
-     - Not yet.
+     - Two-flop synchroniser in rtl/posy_search.sv, asserted at once and
+       released on the second rising clock edge; the tune and search decks read
+       at the new times (search ends on the edge at 111.5 us).
+     - Row logic_bench: the power-up case times master_en from the release;
+       with the synchroniser removed it failed 4 checks (2 a simulator), and the
+       planted fault tests/faults/start_from_first_stage.patch fails 48.
    * - R2-14
      - A full-scale tone above the band swings B1 of L1 at full input.
      - minor
@@ -346,15 +362,18 @@ in the last column, on a planted slip or on a known-bad input.
    * - R2-15
      - THD is only simulated on a matched circuit.
      - minor
-     - Not yet: THD over the mismatch samples comes with the datasheet.
-     - Not yet.
+     - Characterised, no change.
+     - make records, doc/records.md section 5: -100.43 to -100.03 dB at 10 kHz
+       over the eight samples at tt, all at code 12 (schematic, L1 and L3
+       extracted).
    * - R2-16
      - Noise was 111 uVrms at slow_cold and rises with a wider bank; 75 dB of
        range needs about five times the capacitance and about 4 mW.
      - minor
      - The noise stays within its row with the wider bank. The dynamic range
        row is a stretch row and stays missed at this power, about 68 dB.
-     - noise row at every corner; dynamic_range printed.
+     - noise row at every corner; dynamic_range printed (stretch goal, missed
+       at 68.1 dB at slow_cold); the datasheet, section 5.5, gives the numbers.
 
 4. Review of the corners, the drawn two-port and the search bench
 =================================================================
