@@ -134,3 +134,14 @@ Each failure below was met while building the logic bench (scripts/logic_bench.p
 | flow.py, figures | INF and nan were taken as slacks | float() reads them | non-finite figures fail the bench |
 | posy_search flow at a 1 ns period (a scratch test of the bench, not the design) | hold at the fast corner missed by 0.011 ns | the flow's setup repair took the hold margin | none needed at the design's 1000 ns period, where hold slack is 0.114 ns at the fast corner |
 
+## 7. Records
+
+Each failure below was met while writing the record benches of `make records` (records/posy_records.toml, scripts/records.py).
+
+| Part | Failure | Cause | Fix |
+|---|---|---|---|
+| noise_wide.sp | .noise saved no vector | a save list restricts the vectors, and .noise then saves nothing | save all before .noise |
+| noise_wide.sp | the second corner's noise plot had no noise1 | ngspice does not number the noise plots from 1 again after some plots are destroyed | destroy all before each .noise |
+| rejection.sp | h[0] stopped the deck | ac lin 1 gives scalars | the single-frequency runs read the scalar |
+| records.py | the search-under-tone record named the commit at which it ended, not the one it ran at | the commit was read when the run's summary was written | the commit is read when a run starts |
+
