@@ -36,7 +36,7 @@ def read_values(path):
     """Values by row name, each a list of (where, value, unit)."""
     values = {}
     with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
+        reader = csv.DictReader(line for line in handle if not line.startswith("#"))
         missing = {"row", "where", "value", "unit"} - set(reader.fieldnames or ())
         if missing:
             raise DatasheetError(f"{path} has no column {', '.join(sorted(missing))}")
