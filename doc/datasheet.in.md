@@ -135,7 +135,7 @@ The THD spectrum at slow_cold, 0.8 Vpp differential at 10 kHz, is plotted below 
 
 ### 5.5 Dynamic range and power
 
-The dynamic range is a stretch goal. Full scale (0.283 Vrms differential) over the output noise gives the figure of section 5.1, about 68 dB, against the goal of 75 dB. The noise is set by the kT/C of the banks against the OTAs' noise, so 75 dB needs the noise divided by 2.2, that is about five times the capacitance, and the OTAs must drive it at the same bandwidth, about five times their current. That is about 4 mW against the limit of 1.2 mW (design review R2-16). The filter therefore meets the noise row and leaves the stretch goal missed at this power.
+The dynamic range is a stretch goal. Full scale (0.283 Vrms differential) over the output noise gives @value dynamic_range slow_cold@ dB at slow_cold, where the noise is @value noise slow_cold@ uVrms, against the goal of 75 dB, which needs 50 uVrms. The noise is set by the kT/C of the banks and the OTAs that drive them, so dividing it by 2.2 takes about five times the capacitance, and the OTAs must drive that at the same bandwidth with about five times their current: about 4 mW against the limit of 1.2 mW (design review R2-16). The filter therefore meets the noise row and leaves the stretch goal missed at this power.
 
 ## 6. Tuning procedure
 
