@@ -73,7 +73,7 @@ def corner_value(values, name, corner):
              if where.split()[0] == corner and not is_sample(where)]
     if not found:
         return "-"
-    if len(found) == 1:
+    if len(found) == 1 or min(found) == max(found):
         return number(found[0])
     return f"{number(min(found))} to {number(max(found))}"
 

@@ -99,7 +99,7 @@ The mismatch run is eight fixed-seed samples at tt. Each sample runs the tuning 
 
 ### 5.3 Frequency response
 
-The whole filter's differential response at the three corners, each at its searched code in test mode, is plotted below against the ideal 0.5 dB Chebyshev prototype with its -3 dB frequency at 116.7 kHz (schematic, response runs of `make records` (doc/records.md, generated at commit cd66227; section 9 there names the commit of each run)).
+The whole filter's differential response at the three corners, each at its searched code in test mode, is plotted below against the ideal 0.5 dB Chebyshev prototype with its -3 dB frequency at 116.7 kHz (schematic, the response runs of `make records` in doc/records.md).
 
 ![ac magnitude](plots/ac_corners.png)
 
@@ -109,7 +109,7 @@ The -3 dB frequency at each forced code is plotted below for the three corners (
 
 ### 5.4 Records beyond the specification
 
-The figures below come from `make records` (doc/records.md, generated at commit cd66227; section 9 there names the commit of each run), outside CI. Each is a schematic figure, with L1 and L3 extracted. The supply and common-mode figures are given as gains from the disturbance to the output, for the nominal circuit and the worst of the eight mismatch samples, since the matched circuit rejects both far better than any real part.
+The figures below come from `make records`, outside CI. doc/records.md, generated at commit cd66227, gives every run with the commit that it ran at. Each is a schematic figure, with L1 and L3 extracted. The supply and common-mode figures are given as gains from the disturbance to the output, for the nominal circuit and the worst of the eight mismatch samples, since the matched circuit rejects both far better than any real part.
 
 | Record | Corner | Value |
 |---|---|---|
@@ -192,7 +192,7 @@ The drawn cell's figures are listed below (`signoff run signoff/posy_wave_series
 | posy_ota, posy_bank | 14099 um2, 23796 um2 |
 | wiring capacitance | 11859 fF |
 | DRC, LVS | no error, match |
-| pole of B2/A1 at code 13, tt | 1.2605 us extracted against 1.18 us schematic |
+| pole of B2/A1 at code 13, tt | 1.2605 us extracted, against 1.18 us on the schematic (doc/design.md, section 3) |
 
 The drawn pole is 6.8 % longer than the schematic's, from the coupling of each OTA output to the opposite summing node and from the banks' drive plates to vg. The master trim is set on the extracted two-port, so the search takes this up. The bank's track plan, its range, the pin symmetry, the ratio matching and the cell's area are to be redrawn with the next bank (design review R3-6 to R3-10).
 
@@ -200,7 +200,7 @@ posy_search is placed and routed by the kit's stock OpenROAD flow (scripts/flow.
 
 @corners flow_setup flow_hold flow_routed@
 
-@flow_text@
+In @run@ the routed block held 196 standard cells (3242 um2, fill cells left out) on a die of 119.87 by 119.87 um (14369 um2). The worst setup slack is 798.68 ns at the slow corner and the worst hold slack 0.114 ns at the fast corner. In the flow bench's run at commit 342fbb1, which gave the same slacks, the worst hold path ran from the code_search[4] register to its output port. The flow's make lvs fails as installed, so the routed block has no LVS, and nothing stands in for it. KLayout's DRC was not run on it either.
 
 ![posy_search layout](posy_search.png)
 
