@@ -38,25 +38,25 @@ The cells are hand-written SPICE subcircuits in cells/, one block a file. The se
 
 ### 2.1 This revision
 
-The table below is the spec table of the whole `signoff run signoff/posy_ladder.toml` made by .ci/run in a clean clone of commit 4b27867 beside ../shared, with an empty HOME. It ended SIGNOFF OPEN (every failed item listed in signoff/pending), and `signoff run signoff/posy_wave_series.toml` in the same run ended SIGNOFF PASS (section 6). The whole run, both configurations, took 40.0 minutes on 8 cores and 294.5 CPU minutes (user 293.9, system 0.6, from bash's time). L1 and L3 simulate the extracted posy_wave_series (capacitance-only extraction of the drawn layout, section 6); C2, the master and every other block are schematic, simulated on transistors with the kit's models, and nothing comes from a model. The mismatch run is eight fixed-seed samples at tt, and the start-up fault (tests/faults/startup_gate_at_vss.patch) and the layout fault were caught in the same run.
+The table below is the spec table of the whole `signoff run signoff/posy_ladder.toml` made by .ci/run in a clean clone of commit 4cc45bf beside ../shared, with an empty HOME. It ended SIGNOFF OPEN, with every failed item listed in signoff/pending (the logic bench and the flow, not built in this revision), and `signoff run signoff/posy_wave_series.toml` in the same run ended SIGNOFF PASS (section 6). L1 and L3 simulate the extracted posy_wave_series (capacitance-only extraction of the drawn layout, section 6); C2, the master and every other block are schematic, simulated on transistors with the kit's models. signoff labels each row "met on the schematic" because the configuration is of kind models. The model_agreement row compares the real-number model (section 8) with these transistor figures. The mismatch run is eight fixed-seed samples at tt on the search bench, and the three planted faults (start-up held off, start-up left on, a bank unit left out) were caught in the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | -3 dB frequency after the on-chip search, typical corner | at least 112.03, at most 121.37 | 117.66 | kHz | tt | 117.66 | 117.66 | met on the schematic |
 | -3 dB frequency after the on-chip search, every corner | at least 112.03, at most 121.37 | 113.35 | kHz | slow_cold | 113.35 | 118.77 | met on the schematic |
-| -3 dB frequency after the on-chip search, mismatch run | at least 112.03, at most 121.37 |  | kHz |  |  |  | not measured |
-| largest deviation from the prototype scaled to the measured edge, up to 0.8 of the ripple edge, mismatch run | at most 0.4 |  | dB |  |  |  | not measured |
+| -3 dB frequency after the on-chip search, mismatch run | at least 112.03, at most 121.37 | 116.26 | kHz | tt sample 4 | 116.26 | 116.75 | met on the schematic |
+| largest deviation from the prototype scaled to the measured edge, up to 0.8 of the ripple edge, mismatch run | at most 0.4 | 0.1984 | dB | tt sample 6 | 0.0731 | 0.1984 | met on the schematic |
 | differential output noise from .noise, 100 Hz to 200 kHz | at most 120 | 111.06 | uVrms | slow_cold | 103.43 | 111.06 | met on the schematic |
 | 0.283 Vrms full scale over the output noise | at least 75 | 68.124 | dB | slow_cold | 68.124 | 68.743 | missed on the schematic (stretch) |
-| supply power with the master idle | at most 1.2 | 0.90943 | mW | tt | 0.90943 | 0.90943 | met on the schematic |
-| THD, 0.8 Vpp differential at 10 kHz, drawn two-port in the filter | at most -60 | -97.94 | dB | fast_hot | -100.41 | -97.94 | met on the schematic |
-| THD, 0.8 Vpp differential at 10 kHz | at most -70 | -97.94 | dB | fast_hot | -100.41 | -97.94 | met on the schematic (stretch) |
-| smallest -3 dB frequency step between forced codes | at least 1 | 2.2221 | % | fast_hot | 2.2221 | 2.3407 | met on the schematic |
-| largest -3 dB frequency step between forced codes | at most 4 | 3.8389 | % | fast_hot | 3.8036 | 3.8389 | met on the schematic |
-| worst differential phase margin of each OTA placement and each loop between two-ports, in the whole filter, at the searched code and codes 0 and 31 | at least 60 | 75.34 | deg | fast_hot | 75.34 | 84.53 | met on the schematic |
-| worst common-mode phase margin of each OTA placement, in the whole filter, at the searched code and codes 0 and 31 | at least 45 | 75.61 | deg | fast_hot | 75.61 | 78.5 | met on the schematic |
-| bias settled within 5 % after the supply ramp ends | at most 20 | 0.48664 | us | slow_cold ramp_us=1 | 0.33099 | 0.48664 | met on the schematic |
-| model against transistors, -3 dB frequency after the search | at most 2 |  | % |  |  |  | not measured |
+| supply power with the master idle | at most 1.2 | 0.90935 | mW | tt | 0.90935 | 0.90935 | met on the schematic |
+| THD, 0.8 Vpp differential at 10 kHz, drawn two-port in the filter | at most -60 | -97.94 | dB | fast_hot | -100.39 | -97.94 | met on the schematic |
+| THD, 0.8 Vpp differential at 10 kHz | at most -70 | -97.94 | dB | fast_hot | -100.39 | -97.94 | met on the schematic (stretch) |
+| smallest -3 dB frequency step between forced codes | at least 1 | 2.2216 | % | fast_hot | 2.2216 | 2.3386 | met on the schematic |
+| largest -3 dB frequency step between forced codes | at most 4 | 3.8389 | % | fast_hot | 3.8035 | 3.8389 | met on the schematic |
+| worst differential phase margin of each OTA placement and each loop between two-ports, in the whole filter, at the searched code and codes 0 and 31 | at least 60 | 75.2 | deg | fast_hot | 75.2 | 84.05 | met on the schematic |
+| worst common-mode phase margin of each OTA placement, in the whole filter, at the searched code and codes 0 and 31 | at least 45 | 75.64 | deg | fast_hot | 75.64 | 78.51 | met on the schematic |
+| bias settled within 5 % after the supply ramp ends | at most 20 | 0.27577 | us | slow_cold ramp_us=1 | 0 | 0.27577 | met on the schematic |
+| model against transistors, -3 dB frequency after the search | at most 2 | -0.16097 | % | tt | -0.54692 | -0.16097 | met on the schematic |
 | self-checking bench around the model, Icarus and Verilator | at most 0 |  |  |  |  |  | not measured |
 | outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
@@ -64,64 +64,38 @@ The table below is the spec table of the whole `signoff run signoff/posy_ladder.
 | routing violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
 | tune_done high and master_en low after the search | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | searched code, at least one code of the bank spare at each end | at least 1, at most 30 | 1 |  | slow_cold | 1 | 28 | met on the schematic |
-| searched code, at least one code of the bank spare at each end, mismatch run | at least 1, at most 30 |  |  |  |  |  | not measured |
+| searched code, at least one code of the bank spare at each end, mismatch run | at least 1, at most 30 | 12 |  | tt sample 1 | 12 | 12 | met on the schematic |
+| tune_done high and master_en low after the search of the tuning path alone, mismatch run | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
+| bits in which code_search and code_master differ one clock period after tune_done rises | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| bits in which code_search and code_master differ one clock period after tune_done rises, tuning path alone, mismatch run | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| bank gate levels at the test-mode operating point against the code that the tuning path found, mismatch run | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | code lines and their complements at the banks against code_search after the search, normal mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | bank gate levels at the test-mode operating point against the searched code | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | supply current at the test-mode operating point, so that a bias resting at zero current fails | at least 300 | 530.09 | uA | slow_cold | 530.09 | 1098.7 | met on the schematic |
-| bank gate levels against the forced code, codes 0, 10, 21 and 31 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| bank gate levels against the forced code, every code from 0 to 31 | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | forced codes whose -3 dB frequency could not be measured | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | bisection steps whose -3 dB frequency could not be measured | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | differential fundamental at the output of the THD run, 0.8 Vpp in at 10 kHz | at least 0.76, at most 0.84 | 0.7907 | Vpp | fast_hot | 0.7907 | 0.7932 | met on the schematic |
-| largest output common-mode error of the six filter OTAs from 20 us after the ramp to the end of the search | at most 50 | 2.7957 | mV | slow_cold | 1.5342 | 2.7957 | met on the schematic |
-| atest against intp during the last bit, mux_sel 01, largest error of four one-period averages over the swing | at most 10 | 0.458 | % | slow_cold | 0.064279 | 0.458 | met on the schematic |
+| largest output common-mode error of the six filter OTAs from 20 us after the ramp to the end of the search | at most 50 | 2.6098 | mV | slow_cold | 1.096 | 2.6098 | met on the schematic |
+| atest against intp during the last bit, mux_sel 01, largest error of four one-period averages over the swing | at most 10 | 0.46311 | % | slow_cold | 0.055944 | 0.46311 | met on the schematic |
 | atest against B1 of L1 with a 100 kHz tone, mux_sel 10, rms error over the swing | at most 10 | 3.1602 | % | slow_cold | 2.1633 | 3.1602 | met on the schematic |
 | bias settled within 5 % after release from zero current on a steady supply | at most 20 | 0.48664 | us | slow_cold | 0.33105 | 0.48664 | met on the schematic |
-| largest supply current of a copy without start-up in 40 us after release from zero current, vcm divider included (a live copy draws about 96 uA) | at most 10 | 3.241 | uA | slow_cold | 3.241 | 3.241 | met on the schematic |
-| worst differential phase margin of the master OTA, reset on and off, phase 1 and 2, codes 0 and 31, chopper straight and crossed | at least 60 | 82.36 | deg | slow_cold | 82.36 | 91.91 | met on the schematic |
-| worst common-mode phase margin of the master OTA in the same states | at least 45 | 81.88 | deg | fast_hot | 81.88 | 84.53 | met on the schematic |
+| largest supply current of a copy without start-up in 40 us after release from zero current, vcm divider included (a live copy draws about 96 uA); only slow_cold tests the need for a start-up | at most 10 | 3.241 | uA | slow_cold | 3.241 | 3.241 | met on the schematic |
+| bias output current 40 us after a 1 us supply ramp, within the band of the three corners, so that a start-up left on fails | at least 6, at most 15 | 14.315 | uA | fast_hot | 7.3797 | 14.315 | met on the schematic |
+| largest current through the start-up's kick device in the last 10 us of the 40 us after the ramp, ramped and released copies (1.8 to 10.4 uA with the start-up left on) | at most 0.01 | 9.7638e-07 | uA | fast_hot | 4.5289e-12 | 9.7638e-07 | met on the schematic |
+| worst differential phase margin of the master OTA, reset on and off, phase 1 and 2, codes 0 and 31, chopper straight and crossed | at least 60 | 82.38 | deg | slow_cold | 82.38 | 91.91 | met on the schematic |
+| worst common-mode phase margin of the master OTA in the same states | at least 45 | 81.91 | deg | fast_hot | 81.91 | 84.55 | met on the schematic |
+| model's search against the need swept over every code, largest distance of the found code's bank capacitance from the need, in steps of the bank around the need | at most 0.5 | 0.4688 |  | tt | 0.4688 | 0.4688 | met on the schematic |
+| smallest step of the schematic bank between neighbouring codes, posy_bank alone | at least 1 | 2.5423 | % | tt | 2.5423 | 2.5425 | met on the schematic |
+| largest step of the schematic bank between neighbouring codes, posy_bank alone | at most 4 | 3.9481 | % | slow_cold | 3.9477 | 3.9481 | met on the schematic |
 
-The searched codes of that run are 12 at tt, 1 at slow_cold and 28 at fast_hot, and 12 in the seven mismatch samples that ended. ngspice stopped the search transient of sample 7 at a clock edge (doc/failures.md, section 2), so the three mismatch rows have no value there and stand in signoff/pending. The other seven samples gave 116.56 to 116.87 kHz and a passband deviation of 0.087 to 0.236 dB (their run logs), and sample 7 on trapezoidal integration gave code 12, 116.39 kHz and 0.162 dB (clean-clone run of commit 2edfdf9, whose tune bench then ran a stopped search again on trapezoidal integration, a run that signoff counts as an error). signoff labels each row "met on the schematic" because the configuration is of kind models, with C2, the master and the other blocks schematic. Every whole-filter bench simulated the extracted posy_wave_series, as the cells file of each run states. The 294.5 CPU minutes are far above the 200 that a 2-core CI machine needs to stay within its 120 minutes (R2-10): each tune run that ended took 18.1 to 20.8 minutes against 14.2 to 16.4 with the schematic two-port (commit 06f38d9), the steps runs 8.1 to 14.8 against 6.6 to 8.0, and the thd runs 4.5 to 16.7 against 3.2 to 3.5.
+The search bench and the whole-circuit tune bench found the same code at each corner: 12 at tt, 1 at slow_cold and 28 at fast_hot (search.code and tune.code), with the same edges (117.662, 113.351 and 118.774 kHz). Every mismatch sample ended on code 12, with edges of 116.26 to 116.75 kHz and passband deviations of 0.073 to 0.198 dB. The core bias current printed by the two decks of each sample agrees to the last digit (4.89654 uA in sample 7, 4.90567 to 5.21268 uA over the eight), which shows that the tuning path takes the same mismatch draws in both decks. The model found the transistors' code at every corner, with its edge 0.16 % (tt), 0.26 % (slow_cold) and 0.55 % (fast_hot) below theirs, and the master's fractional balance of the block run (12.831, 1.053 and 28.415) equal in the model to four digits.
 
-### 2.2 Extracted against schematic
+The whole .ci/run took 32.9 minutes on 8 cores and 154.7 CPU minutes (user 154.1, system 0.6, from bash's time), while two other simulation jobs shared the machine; they are not counted in these figures, though they slow the run. Section 5 gives each bench's CPU time against its cap.
 
-The table below sets each figure of that run beside the clean-clone run of commit 06f38d9, which had the schematic two-port with its wiring estimates and the former trim (8.12 um). The shifts come from the drawn pole (6.8 % longer), the new trim, the wiring estimates that left the schematics, and the searched codes that these move.
+### 2.2 Crossings
 
-| Row | Unit | Schematic, least to greatest | Extracted, least to greatest | Largest shift at one corner or sample |
-|---|---|---|---|---|
-| function_typical | kHz | 115.3 | 117.7 | +2.32 at tt |
-| f3db_tuned | kHz | 115.3 to 118.6 | 113.4 to 118.8 | -3.66 at slow_cold |
-| noise | uVrms | 103.3 to 112 | 103.4 to 111.1 | -0.954 at slow_cold |
-| dynamic_range | dB | 68.05 to 68.76 | 68.12 to 68.74 | +0.0743 at slow_cold |
-| power | mW | 0.9095 | 0.9094 | -4e-05 at tt |
-| thd | dB | -99.98 to -97.89 | -100.4 to -97.94 | -0.88 at slow_cold |
-| thd_stretch | dB | -99.98 to -97.89 | -100.4 to -97.94 | -0.88 at slow_cold |
-| code_step_min | % | 2.381 to 2.441 | 2.222 to 2.341 | -0.163 at fast_hot |
-| code_step_max | % | 3.706 to 3.737 | 3.804 to 3.839 | +0.133 at fast_hot |
-| stability_differential | deg | 75.04 to 83.86 | 75.34 to 84.53 | +0.74 at tt |
-| stability_common_mode | deg | 75.63 to 78.34 | 75.61 to 78.5 | +0.16 at slow_cold |
-| startup | us | 0.331 to 0.4866 | 0.331 to 0.4866 | +0 at tt ramp_us=1 |
-| search_ends |  | 1 | 1 | +0 at tt |
-| code_margin |  | 1 to 29 | 1 to 28 | -2 at tt |
-| code_path |  | 0 | 0 | +0 at tt |
-| bank_levels_tune |  | 0 | 0 | +0 at tt |
-| bias_alive | uA | 530.1 to 1099 | 530.1 to 1099 | -0.01 at fast_hot |
-| bank_levels_steps |  | 0 | 0 | +0 at tt |
-| steps_measured |  | 0 | 0 | +0 at tt |
-| thd_code_measured |  | 0 | 0 | +0 at tt |
-| thd_fundamental | Vpp | 0.791 to 0.7936 | 0.7907 to 0.7932 | -0.0004 at slow_cold |
-| ota_start | mV | 1.744 to 2.868 | 1.534 to 2.796 | -0.209 at fast_hot |
-| test_pad_integrator | % | 0.1211 to 0.4968 | 0.06428 to 0.458 | -0.0871 at tt |
-| test_pad_wave | % | 2.144 to 3.251 | 2.163 to 3.16 | -0.0908 at slow_cold |
-| startup_released | us | 0.331 to 0.4866 | 0.331 to 0.4866 | +0 at tt |
-| startup_needed | uA | 3.241 | 3.241 | +0 at slow_cold |
-| master_loop_differential | deg | 82.39 to 91.95 | 82.36 to 91.91 | -0.04 at fast_hot |
-| master_loop_common_mode | deg | 81.86 to 84.52 | 81.88 to 84.53 | +0.02 at tt |
-
-The edge at tt moved from 115.34 kHz (code 14) to 117.66 kHz (code 12), since the trim is now set on the extracted filter. At slow_cold the search still ends on code 1, whose edge the longer pole brings from 117.01 to 113.35 kHz, 2.9 % low (section 6). The largest step between forced codes grew from 3.74 to 3.84 %, 0.16 % inside its 4 % limit. Noise, THD, phase margins and the test pad figures moved by less than 1 uVrms, 0.9 dB, 0.8 deg and 0.1 % respectively.
-
-### 2.3 Crossings
-
-`make crossings` ran each block's shortest bench at the crossings of the corners, the whole tune run at the rounding case of DR-1 and two out-of-band bursts, outside CI (doc/crossings.md, run of commit b665b20, schematic; its tune run had the search on trapezoidal integration, since dropped). Every block bench ran to its end at every crossing. The only missed rows are startup_needed at the three crossings other than slow_cold, where leakage lifts a core without start-up out of zero current as it does at tt and fast_hot (the row is held at slow_cold for that reason), and the stretch row of the dynamic range. At the rounding case (rhigh bcs with cap_cmim wcs, 27 C) the search ended on code 19 with the edge at 118.35 kHz, 1.4 % above 116.7 kHz. A 0.8 Vpp differential tone at slow_cold (code 1) leaves -59.0 dB at the output at 1 MHz and -75.4 dB at 3 MHz, every wave node stays at least 344 mV from the rails, and the output is back within 2 mV at most 10.3 us after the burst.
+`make crossings` at commit 4cc45bf (doc/crossings.md, outside CI) ran each block's bench at four crossings of the corners, the search bench at all five and the whole tune bench at the rounding case of DR-1 (rhigh bcs with cap_cmim wcs, 27 C), with two out-of-band bursts at slow_cold, all schematic with L1 and L3 extracted. The search ended within 4 % of 116.7 kHz at every crossing, on codes 1 to 28: 113.92 kHz (-2.38 %) at fast_cold_slow_passives, 118.57 kHz (+1.60 %) at fast_hot_low, 118.50 kHz (+1.54 %) at slow_hot_fast_passives and 119.50 kHz (+2.40 %, code 18) at the rounding case, where the whole tune bench found the same code and edge. The rounding case read +1.4 % in the run of b665b20, before the drawn two-port and the new trim. The rows missed are startup_needed at the three crossings other than slow_cold, where leakage alone lifts a core without start-up out of zero current (the row is held at slow_cold for that reason), and the stretch row of the dynamic range. The master block bench stopped with timestep too small at vcm in one of its transients at fast_cold_slow_passives (doc/failures.md, section 1). A 0.8 Vpp differential tone at slow_cold (code 1) leaves -59.0 dB at the output at 1 MHz and -73.5 dB at 3 MHz, every wave node stays at least 348 mV from the rails, and the output is back within 2 mV at most 10.6 us after the burst.
 
 ## 3. Use
 
@@ -136,7 +110,7 @@ Two commands do all the work, as root in a fresh shell. Each first installs the 
 
 .ci/run installs the same packages, calls `make check` under bash's `time`, which prints the wall and CPU time of the whole run, and prints signoff/pending. `make crossings` runs the block benches at the crossings of the corners and writes doc/crossings.md; it is not part of CI.
 
-The clean-clone run of section 2.1, with the extracted two-port, took 40.0 minutes on 8 cores and 294.5 CPU minutes. That of commit 06f38d9, on the schematic two-port, took 31.9 minutes and 219.2 CPU minutes. Both are above the 200 CPU minutes that a 2-core CI machine needs to stay within 120 minutes (R2-10, open), and the attempts to cut the run time are in doc/failures.md, section 3.
+The clean-clone run of section 2.1 took 32.9 minutes on 8 cores and 154.7 CPU minutes, within the 200 CPU minutes that let a 2-core CI machine finish inside its 120 minutes (R2-10, R3-5). The clean-clone runs of 4b27867 and d7bb9ce had taken 294.5 and 357 CPU minutes; the search bench in place of the eight whole-circuit mismatch transients, cheaper operating points and KLU brought it down (doc/failures.md, section 3).
 
 ## 4. Ports
 
@@ -180,21 +154,27 @@ Every bench is a plain ngspice deck in benches/, except search and stability, wh
 
 The bench lists posy_ota and posy_wave_series as its cells, so signoff hands the script the extracted, flat posy_wave_series of L1 and L3 while the cell has a layout, and the schematic otherwise. In the flat netlist no OTA instance is left to swap, so each output net is broken in place. An element with a node on the output net and another on a net of the same OTA instance (xota1_gatep, xota1_nbias, xota1_zp) goes to the driver side of the break, which takes the output stage, the sinks, the off switch and the Miller capacitor, as in the schematic probe. Elements on the sense net (xota1_cms) stay on the pin, with the two-port's resistors and banks and the wiring capacitance to other nets. An output with nothing of its OTA on it fails the bench.
 
-The search bench carries the mismatch run. The filter's banks take code_search only when a search ends, so the filter has no part in the search, and the whole-circuit transient is not needed to find the code. scripts/search.py first runs the on-chip search of posy_tuning alone on transistors, with the clock, reset, tune_start and mux_sel sequence of the tune bench, pads on every pin, the mux's wave input tied to vcm, and each filter bias output loaded by the enable switch and input diode of an OTA. It reads code_search and code_master one clock period after tune_done rises. It then runs the whole posy_ladder in test mode at that code: the operating point with the bank gate levels checked against the code, and ac for the edge and the passband deviation, with the measurement lines of the tune bench. Both decks instantiate posy_tuning first, as posy_ladder does, and the kit draws its mismatch in instance order under one seed, so the tuning path's devices take the same draws in both decks and in the whole circuit. Each deck prints the core current of posy_bias (bias_ua, bias_ac_ua), which shows it. The command tells a mismatch sample from a corner by SIGNOFF_SEED, which signoff sets for a sample only. The model's agreement at the corners is called through model_figures behind the switch --model.
+The search bench carries the mismatch run. The filter's banks take code_search only when a search ends, so the filter has no part in the search, and the whole-circuit transient is not needed to find the code. scripts/search.py first runs the on-chip search of posy_tuning alone on transistors, with the clock, reset, tune_start and mux_sel sequence of the tune bench, pads on every pin, the mux's wave input tied to vcm, and each filter bias output loaded by the enable switch and input diode of an OTA. It reads code_search and code_master one clock period after tune_done rises. It then runs the whole posy_ladder in test mode at that code: the operating point with the bank gate levels checked against the code, and ac for the edge and the passband deviation, with the measurement lines of the tune bench. Both decks instantiate posy_tuning first, as posy_ladder does, and the kit draws its mismatch in instance order under one seed, so the tuning path's devices take the same draws in both decks and in the whole circuit. Each deck prints the core current of posy_bias (bias_ua, bias_ac_ua), which shows it. The command tells a mismatch sample from a corner by SIGNOFF_SEED, which signoff sets for a sample only. The model's agreement is compared at the corners only, where SIGNOFF_SEED is unset, since no row reads it at a sample.
 
-The time of each run is given below, from the clean-clone run of section 2 (wall time of each run, one run of ngspice a core, eight at once on 8 cores).
+The CPU time of each bench in the clean-clone run of section 2.1 is given below against its cap, the share of the 200 CPU minutes set for it. scripts/cpu_by_bench.py read it from /proc twice a second during that run, charging each process to the bench whose run folder it worked in, so a process shorter than half a second is missed.
 
-| Bench | Runs | Time per run | What it does |
-|---|---|---|---|
-| tune | 3 corners | 18.1 to 20.8 min with the former 32 warm-up cycles; 20.7 to 23.8 CPU minutes with 16 (signoff sim of each corner, two runs at once beside other work) | supply ramp, reset, tune_start at the end of the ramp, whole-circuit search with the logic live, idle power, test pad checks, then test mode at the found code: ac, noise |
-| search | 3 corners and 8 mismatch samples | 3.2 to 4.4 CPU minutes, of which 2.8 to 3.3 in the search transient (signoff sim at the three corners and the eight samples, two runs at once beside other work) | search of the tuning path alone on transistors, then the whole filter's operating point and ac in test mode at the found code |
-| stability | 3 corners | 5.2 to 6.8 min | loop gain of all six filter OTAs inside the whole filter, from S-parameter ports and Tian's injections, differential and common mode, at the searched code and codes 0 and 31, with the pad on B1 of L1 |
-| steps | 3 corners | 8.1 to 14.8 min | ac at the 32 forced codes |
-| thd | 3 corners | 4.5 to 16.7 min | 5-step ac bisection of the code, then 300 us of a 10 kHz, 0.8 Vpp tone; scripts/thd.py takes the FFT of the last two periods |
-| startup | 3 corners, ramps of 1 us and 1 ms | under 2 min | posy_bias after a ramp, plus two copies released from zero current on a steady supply, one without its start-up |
-| master_loop | 3 corners | about 1 min | loop gain of the master OTA in every static state from S-parameter ports (scripts/master_stability.py) |
+| Bench | Runs | CPU (min) | Cap (min) | What it does |
+|---|---|---|---|---|
+| tune | 3 corners | 56.0 | 50 | supply ramp, reset, tune_start, whole-circuit search with the logic live, idle power, test pad checks, then test mode at the found code: ac, noise |
+| search | 3 corners | 16.3 | 21 | search of the tuning path alone on transistors, then the whole filter's operating point and ac in test mode at the found code; at the corners the model's block runs and its own search |
+| search | 8 mismatch samples | 29.4 | 36 | the same without the model, 3.6 to 3.7 CPU minutes a sample |
+| model, model_bank and the bank fault | 3 corners, fault at 3 corners | 6.7 | 12 | block runs for the model's parameters, the model's code sweep, the bank's step table |
+| steps | 3 corners | 7.8 | 21 | ac at the 32 forced codes |
+| thd | 3 corners | 9.7 | 18 | 5-step ac bisection of the code, then 300 us of a 10 kHz, 0.8 Vpp tone; scripts/thd.py takes the FFT of the last two periods |
+| stability | 3 corners | 21.1 | 16 | loop gain of all six filter OTAs inside the whole filter, from S-parameter ports and Tian's injections, at the searched code and codes 0 and 31 |
+| startup and its two faults | 3 corners, ramps of 1 us and 1 ms | 3.8 | 8 | posy_bias after a ramp, plus two copies released from zero current on a steady supply, one without its start-up |
+| master_loop | 3 corners | 0.7 | 3 | loop gain of the master OTA in every static state |
+| build, tests and the rest | once | 3.5 | 8 | logic library, layouts, extraction and its reduction, pytest, signoff's own work |
+| whole run | | 154.7 | 200 | |
 
-The block benches (ota, bank, wave, comparator, mux, master) are in the same configuration for `signoff sim`; `signoff run` does not run them, since no row uses them. The whole run of section 2.1 took 40.0 minutes on 8 cores, beyond the 30-minute aim, mostly in the eleven tune transients, which run about 125 us of the master's switching each with the extracted two-port in L1 and L3. An earlier try with the trtol that ngspice sets for XSPICE circuits and 10 us pseudo-transients ran past its 40-minute time-out in every tune run, and failed CI after 90 minutes (doc/failures.md).
+The tune and stability benches are over their caps by 6.0 and 5.1 CPU minutes, and the whole run is 45 CPU minutes inside its budget. The tune bench's time is the whole circuit's search transient, about 134 us of the master's switching with all six filter OTAs live, which the spec's corner rows need. The stability bench's is 27 S-parameter runs a corner, each with its own operating point on the whole filter.
+
+The block benches (ota, bank, wave, comparator, mux, master) are in the same configuration for `signoff sim`; `signoff run` does not run them, since no row uses them.
 
 ## 6. Layout
 
