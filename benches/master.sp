@@ -104,6 +104,11 @@ Xcompare   vdd 0 intp intn strobe decision posy_comparator
 Xmux       vdd 0 intp 0 0 0 atest posy_mux
 Cpad       atest 0 10p
 
+* KLU: with the default sparse solver one transient stopped with timestep
+* too small at vcm at ff, 1.2 V, 0 C with slow passives, and ran through with
+* KLU. KLU breaks .noise, which this bench does not run.
+.options klu
+
 .control
 * gmin and source stepping before the pseudo-transient, which stops with
 * timestep too small at vcm at ff, 1.2 V, 0 C with slow passives. A reset

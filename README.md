@@ -90,6 +90,8 @@ The table below is the spec table of the whole `signoff run signoff/posy_ladder.
 
 The search bench and the whole-circuit tune bench found the same code at each corner, 12 at tt, 1 at slow_cold and 28 at fast_hot (search.code and tune.code), with the same edges. Every mismatch sample ended on code 12, with edges of 116.26 to 116.75 kHz and passband deviations of 0.073 to 0.198 dB, and the core bias current printed by the two decks of each sample agrees to the last digit, which shows that the tuning path takes the same mismatch draws in both. The model found the transistors' code at every corner, with its edge 0.16 to 0.55 % below theirs. posy_search routed to 196 standard cells (3242 um2) on a die of 119.87 by 119.87 um, with 798.68 ns of setup and 0.114 ns of hold slack.
 
+`make crossings` at commit 4cc45bf (doc/crossings.md, outside CI) ran the block benches at four crossings of the corners, the search bench at all five and the whole tune bench at the rounding case of DR-1 (rhigh bcs with cap_cmim wcs, 27 C). The search ended within 4 % of 116.7 kHz at every crossing, on codes 1 to 28, and at +2.40 % (code 18) at the rounding case, where the tune bench found the same code and edge. startup_needed is missed at the three crossings other than slow_cold, where leakage alone lifts a core without start-up out of zero current (the row is held at slow_cold for that reason). The master block bench, which no row reads, stopped with timestep too small at vcm in one of its transients at fast_cold_slow_passives; with KLU, taken since, the same crossing ran through (doc/failures.md, section 1).
+
 ## 3. Use
 
 The project needs the `signoff` sign-off tool, ngspice 45 with Verilator and vlnggen, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts, KLayout, Magic, Netgen and the ihp-sg13g2 kit under PDK_ROOT. `signoff run` judges every row of the specification over the corners and the mismatch run, and its last line is the verdict: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is listed in signoff/pending.

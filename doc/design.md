@@ -166,7 +166,7 @@ The worst hold path runs from the code_search[4] register to its output port at 
 - ngspice has no periodic noise analysis. tune.noise_uvrms is .noise at the operating point in test mode with the master idle, so the noise of the clocked master is not in it.
 - The logic runs in a Verilator library made by vlnggen (build/cosim), because an Icarus VVP cannot restart when ngspice rebuilds d_cosim at the next analysis. Its outputs read 0 at every operating point, so test mode takes the code through the kit muxes in posy_ladder.
 - Every operating point is found by a pseudo-transient of 5 us in 10 ns steps (3 us for the small-signal runs of the steps, thd and stability benches) (optran in the configuration's spice init), because gmin and source stepping fail on the whole filter at slow_cold; at fast_hot its outputs sit 15 uV from those of a 10 us run. The pseudo-transient reads each source at t = 0, so the tune bench flattens its ramped sources before the test-mode analyses. That test-mode operating point takes gmin and source stepping first, since after the search transient the pseudo-transient alone stopped in one mismatch sample (doc/failures.md, section 2).
-- The thd, steps, tone_oob and stability benches run on KLU (.options klu). At slow_cold the default sparse solver spent 82 of 102 s factoring in 40 us of the thd transient, against 1.2 s with KLU at the same time points and iterations, and every figure of those benches stayed within its last digit or 0.02 dB (doc/failures.md, section 3). The tune and search benches keep the default solver, because KLU breaks .noise.
+- The thd, steps, tone_oob, stability and master benches run on KLU (.options klu). At slow_cold the default sparse solver spent 82 of 102 s factoring in 40 us of the thd transient, against 1.2 s with KLU at the same time points and iterations, and every figure of those benches stayed within its last digit or 0.02 dB (doc/failures.md, section 3). The tune and search benches keep the default solver, because KLU breaks .noise.
 - The XSPICE bridges and the logic make ngspice cut its truncation-error factor trtol from 7 to 1 in every run of the whole filter, which doubled the time points; the configuration sets xtrtol = 7. The search transient also takes a charge tolerance of 0.1 pC against the default 0.01 pC: on the master bench at tt this moved the balance point from code 12.098 to 12.101 and each integrator level at the strobe by 1.3 mV at most (codes 11 to 15), at about 40 % fewer time points (tune deck cut at 6 us, tt: 881 against 1551).
 - The master's trim (trim_length in posy_master) is set at typical from the whole filter with the extracted two-port in L1 and L3, so that the search lands on the code nearest 116.7 kHz there (section 3).
 - The resistors of the two-ports are single rhigh instances in the schematic, each of the length of its units in series; the layout draws them as 16 units of 10.14 um, whose 15 extra contact pairs add about 1 % (242.4 against 240.0 kOhm), which the extracted netlist carries.

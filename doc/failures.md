@@ -42,6 +42,7 @@ Each entry is a failure met while designing posy-ladder, with its cause and its 
 | every bench | whole-filter operating point failed at slow_cold after gmin and source stepping, with NaN in the pseudo-transient of 10 us steps | stiff switch and rhigh nodes | optran with 10 ns steps over 10 us for every operating point (a 2 us run left the outputs 7 mV from the true point) |
 | tune bench | test-mode edge of 83 kHz, passband 31 dB off and 0.9 uA of supply current | the pseudo-transient operating point reads each source at t = 0, where the supply ramp is at 0 V | the ramped sources are altered to flat PWLs at their final levels before the test-mode analyses |
 | tune bench | test_pad_integrator read 11.9 % with atest following intp | the rms error took in the charge-packet kicks that the pad's 100 ns RC smooths | the row compares one-clock-period averages of atest and intp |
+| master bench | in make crossings at 4cc45bf one transient stopped at 17.0 us with timestep too small at vcm at fast_cold_slow_passives (ff, 1.2 V, 0 C, slow passives), so one strobe was missed (missed_strobes 1); the same crossing had run through at b665b20 | the default sparse solver, as in the thd bench's slow runs (section 3) | KLU for the master bench: `signoff sim crossings/posy_crossings.toml master --corner fast_cold_slow_passives` ran through (missed_strobes 0, balance at code 1.1625 against 1.1625 with the stopped run) in 8.6 CPU minutes, and at tt the balance stayed at code 12.839 (6.3 CPU minutes). doc/crossings.md keeps the run of 4cc45bf |
 | master bench | timestep too small at slow_cold at clock edges | a node between rhigh segments and an internal branch of the rhigh model | abstol=1e-10 and a 20 ns step cap in the master bench |
 | comparator bench | every decision counted wrong | in a .control let, > redirects to a file | gt and lt |
 | stability bench | 33 minutes at tt (signoff sim, tt, with the bank complements outside the banks) | 72 ac runs of Tian's injections, each with its own 10 us pseudo-transient operating point | one S-parameter run a code for each two-port, with a series port across each OTA break and a shunt port on each OTA output; Tian's injections are solved from the port admittances; 8 minutes at tt, every margin equal to that of the 72 runs to 0.1 deg (83.41 deg differential, 77.18 deg common mode) |
