@@ -9,27 +9,18 @@ import argparse
 import csv
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from crossings import rows_of  # noqa: E402
+
 CORNERS = ("tt", "slow_cold", "fast_hot")
 
 
 class DatasheetError(Exception):
     pass
-
-
-def rows_of(config):
-    """Rows of a configuration and of the files it includes, by name."""
-    data = tomllib.loads((ROOT / config).read_text())
-    rows = {}
-    included = data.get("include", [])
-    for path in [included] if isinstance(included, str) else included:
-        rows.update(rows_of(path))
-    for row in data.get("spec", []):
-        rows[row["name"]] = row
-    return rows
 
 
 def read_values(path):
