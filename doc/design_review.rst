@@ -449,7 +449,10 @@ two-port are drawn once.
        one ngspice run; the model is skipped at the mismatch samples. The
        warm-up stays at 16 cycles, not 8, because the master OTA settles in
        7.14 us at slow_cold (doc/failures.md, section 2).
-     - CPU_RESULT
+     - The clean-clone run of 7f4cb14 took 140.3 CPU minutes (user 139.5,
+       system 0.7) and 20.3 minutes on 8 cores, each bench's CPU time against
+       its cap in the README, section 4; the runs of 4cc45bf (154.7) and
+       125c3ae (150.8) shared the machine with other runs.
    * - R3-6
      - The bank's track plan couples each bit's switched node to vg by 0.8 to
        58 fF, unrelated to its weight; the drawn pole steps 2.10 to 4.27 %.

@@ -37,7 +37,7 @@ The cells are hand-written SPICE subcircuits in cells/, one block a file. The se
 
 ## 2. Results
 
-The table below is the spec table of the whole `signoff run signoff/posy_ladder.toml` made by .ci/run in a clean clone of commit 125c3ae beside ../shared, with an empty HOME. It ended SIGNOFF PASS, and `signoff run signoff/posy_wave_series.toml` in the same run ended SIGNOFF PASS too. L1 and L3 simulate the extracted posy_wave_series (capacitance-only extraction of the drawn layout); C2, the master and every other block are schematic, simulated on transistors with the kit's models, and signoff labels these rows "met on the schematic" because the configuration is of kind models. model_agreement compares the real-number model with the transistors, and the logic and flow rows come from the search logic in Icarus, Verilator and the OpenROAD flow. The mismatch run is eight fixed-seed samples at tt on the search bench, and the four planted faults (start-up held off, start-up left on, a bank unit left out, the search start taken from the first synchroniser flop) were caught in the same run. The two stretch goals are the dynamic range, missed at 68.1 dB against 75 dB (doc/datasheet.md, section 5.5), and the THD at -70 dB, met.
+The table below is the spec table of the whole `signoff run signoff/posy_ladder.toml` made by .ci/run in a clean clone of commit 7f4cb14 beside ../shared, with an empty HOME. It ended SIGNOFF PASS, and `signoff run signoff/posy_wave_series.toml` in the same run ended SIGNOFF PASS too. L1 and L3 simulate the extracted posy_wave_series (capacitance-only extraction of the drawn layout); C2, the master and every other block are schematic, simulated on transistors with the kit's models, and signoff labels these rows "met on the schematic" because the configuration is of kind models. model_agreement compares the real-number model with the transistors, and the logic and flow rows come from the search logic in Icarus, Verilator and the OpenROAD flow. The mismatch run is eight fixed-seed samples at tt on the search bench, and the four planted faults (start-up held off, start-up left on, a bank unit left out, the search start taken from the first synchroniser flop) were caught in the same run. The two stretch goals are the dynamic range, missed at 68.1 dB against 75 dB (doc/datasheet.md, section 5.5), and the THD at -70 dB, met.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -107,26 +107,26 @@ Two commands do all the work, as root in a fresh shell. Each first installs the 
 
 ## 4. CPU time
 
-The whole .ci/run of section 2 took 24.4 minutes on 8 cores and 150.8 CPU minutes (user 150.0, system 0.8, from bash's time), within the 200 CPU minutes that let a 2-core CI machine finish inside its 120 minutes. The make crossings run of the same day shared the machine for the first part of it; it is not counted in these figures, though it slows the run. The clean-clone runs of 4b27867 and d7bb9ce had taken 294.5 and 357 CPU minutes. The search bench in place of the eight whole-circuit mismatch transients, cheaper operating points and KLU brought that down (doc/failures.md, section 3).
+The whole .ci/run of section 2 took 20.3 minutes on 8 cores and 140.3 CPU minutes (user 139.5, system 0.7, from bash's time), with nothing else running on the machine, within the 200 CPU minutes that let a 2-core CI machine finish inside its 120 minutes. A clean-clone run of 125c3ae, with the same benches and figures, had taken 150.8 CPU minutes beside make crossings, and those of 4b27867 and d7bb9ce 294.5 and 357. The search bench in place of the eight whole-circuit mismatch transients, cheaper operating points and KLU brought that down (doc/failures.md, section 3).
 
 The table below gives each bench's CPU time in that run against its cap, the share of the 200 CPU minutes set for it. scripts/cpu_by_bench.py read it from /proc twice a second during the run, charging each process to the bench whose run folder it worked in, so a process shorter than half a second is missed.
 
 | Bench | Runs | CPU (min) | Cap (min) |
 |---|---|---|---|
-| tune | 3 corners | 52.8 | 50 |
-| search | 3 corners, with the model | 16.7 | 21 |
-| search | 8 mismatch samples | 28.0 | 36 |
-| model, model_bank and the bank fault | 3 corners each | 7.1 | 12 |
-| steps | 3 corners | 6.7 | 21 |
-| thd | 3 corners | 8.9 | 18 |
-| stability | 3 corners | 20.8 | 16 |
+| tune | 3 corners | 48.6 | 50 |
+| search | 3 corners, with the model | 15.5 | 21 |
+| search | 8 mismatch samples | 26.0 | 36 |
+| model, model_bank and the bank fault | 3 corners each | 6.4 | 12 |
+| steps | 3 corners | 6.2 | 21 |
+| thd | 3 corners | 8.3 | 18 |
+| stability | 3 corners | 20.0 | 16 |
 | startup and its two faults | 3 corners, ramps of 1 us and 1 ms | 3.7 | 8 |
-| master_loop | 3 corners | 0.8 | 3 |
+| master_loop | 3 corners | 0.7 | 3 |
 | logic, flow and the logic fault | once | 1.2 | 7 |
-| build, tests and the rest | once | 4.2 | 8 |
-| whole run | | 150.8 | 200 |
+| build, tests and the rest | once | 4.0 | 8 |
+| whole run | | 140.3 | 200 |
 
-The tune and stability benches are over their caps by 2.8 and 4.8 CPU minutes, and the whole run is 49 CPU minutes inside its budget. The tune bench's time is the whole circuit's search transient, about 136 us of the master's switching with all six filter OTAs live, which the corner rows need. The stability bench's is 27 S-parameter runs a corner, each with its own operating point on the whole filter.
+The stability bench is over its cap by 4.0 CPU minutes, and the whole run is 60 CPU minutes inside its budget. Its time is 27 S-parameter runs a corner, each with its own operating point on the whole filter. The tune bench, 1.4 CPU minutes inside its cap, spends its time in the whole circuit's search transient, about 136 us of the master's switching with all six filter OTAs live, which the corner rows need.
 
 ## 5. Documents
 

@@ -87,6 +87,8 @@ The table below gives each row of the specification at the three corners after t
 
 @corners function_typical f3db_tuned noise dynamic_range power thd thd_stretch code_step_min code_step_max stability_differential stability_common_mode master_loop_differential master_loop_common_mode startup startup_released startup_needed startup_bias startup_kick code_margin@
 
+The passband deviation from the prototype scaled to the measured edge, up to 0.8 of the ripple edge, is 0.127 dB at tt, 0.110 dB at slow_cold and 0.151 dB at fast_hot (search bench of @run@, printed as search.passband_db; the specification's row on it is held over the mismatch run, section 5.2).
+
 The edge after the search and the searched code at each corner and mismatch sample are plotted below (schematic).
 
 ![searched code and edge](plots/searched_codes.png)

@@ -48,7 +48,7 @@ The search bench carries the mismatch run. The filter's banks take code_search o
 
 After the reset synchroniser moved the search two clock edges later, `signoff sim signoff/posy_ladder.toml search --corner tt --samples 0` read code 12, code_master_differs 0, tune_done_ok 1, tune_done at 111.51 us and 117.66 kHz, as before the change, in 347.5 CPU seconds. Mismatch samples 1 to 3 of the same run without --samples 0 read code 12, tune_done at 111.51 us and 116.55 to 116.75 kHz (the run was stopped after them). The model bench at tt read model.code_error_steps 0.4688 and code 12 at 117.47 kHz, also unchanged, in 125.1 CPU seconds. `signoff sim signoff/posy_ladder.toml tune --corner tt --samples 0` on the same logic saw tune_done rise at 111.51 us and met every row of the bench at tt (code 12, 117.66 kHz, tune_done_ok 1, code_master_differs 0, code_path_errors 0, power 0.909 mW, noise 106.5 uVrms) except the stretch row of the dynamic range (68.49 dB), in 20.4 CPU minutes.
 
-CPU_TABLE
+The CPU time of each bench in the last clean-clone run is given in the README, section 4, against its cap.
 
 The block benches (ota, bank, wave, comparator, mux, master) are in the same configuration for `signoff sim`; `signoff run` does not run them, since no row uses them.
 
