@@ -19,14 +19,20 @@ XMinn         dropn inn   tail  vss sg13_lv_nmos w=40u  l=2u   ng=4 as=10.6p ad=
 XMcascp       gatep vcasc dropp vss sg13_lv_nmos w=20u  l=0.5u ng=2 as=6.8p  ad=3.8p  ps=41.36u pd=20.76u  ; wide and short, low Vgs and small drain cap
 XMcascn       gaten vcasc dropn vss sg13_lv_nmos w=20u  l=0.5u ng=2 as=6.8p  ad=3.8p  ps=41.36u pd=20.76u  ; matches XMcascp
 XMshift       vcasc vcasc tail  vss sg13_lv_nmos w=0.5u l=2u   ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u   ; narrow, Vgs 0.2 V above the cascode at 2 uA
-XMshiftsource vcasc cmfb  vdd   vdd sg13_lv_pmos w=2u   l=1u   ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   ; 2 uA, 0.4 of the CMFB diode
-XMloadp       gatep cmfb  vdd   vdd sg13_lv_pmos w=10u  l=1u   ng=2 as=3.4p  ad=1.9p  ps=21.36u pd=10.76u  ; 10 uA, twice the CMFB diode
-XMloadn       gaten cmfb  vdd   vdd sg13_lv_pmos w=10u  l=1u   ng=2 as=3.4p  ad=1.9p  ps=21.36u pd=10.76u  ; matches XMloadp
+XMshiftsource vcasc cmfb  vdd   vdd sg13_lv_pmos w=1u   l=1u   ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; 2 uA, 0.4 of the CMFB diode in W/L
+XMloadp       gatep cmfb  vdd   vdd sg13_lv_pmos w=10u  l=2u   ng=2 as=3.4p  ad=1.9p  ps=21.36u pd=10.76u  ; 10 uA, twice the CMFB diode, long for flicker
+XMloadn       gaten cmfb  vdd   vdd sg13_lv_pmos w=10u  l=2u   ng=2 as=3.4p  ad=1.9p  ps=21.36u pd=10.76u  ; matches XMloadp
 XMbleedp      gatep nbias vss   vss sg13_lv_nmos w=1u   l=2u   ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; 0.7 uA, a tenth of a unit
 XMbleedn      gaten nbias vss   vss sg13_lv_nmos w=1u   l=2u   ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   ; matches XMbleedp
 
 * The cascode gate rides on the tail, one XMshift Vgs above it, so the input
 * pair keeps about 0.2 V of drain-source voltage across the input common mode.
+
+* The loads' flicker noise reaches the input through gm_load/gm_in. At 1 um
+* long it was a third of the filter's output noise power, so they are 2 um
+* long, and so is their CMFB diode. Longer loads slow the CMFB node: at 4 um
+* the common-mode margin fell to 42 deg at fast_hot. The shift source stays
+* short: at 2u/2u the master's transients stopped with timestep too small.
 
 * The bleeds pull both first-stage outputs down while the input pair is off
 * (outputs and inputs at vss after power-up), so the output stage turns on
@@ -54,8 +60,8 @@ XCcn zn    outn     cap_cmim w=42u l=42u  ; matches XCcp
 XMcmtail     cmtail nbias vss    vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; 10 uA, one unit
 XMcmsense    cmfb   cms   cmtail vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; half the input pair gm at 5 uA, short for low gate cap
 XMcmref      cmref  vcm   cmtail vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; matches XMcmsense
-XMcmfbdiode  cmfb   cmfb  vdd    vdd sg13_lv_pmos w=5u  l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; 5 uA diode, gate of the loads
-XMcmrefdiode cmref  cmref vdd    vdd sg13_lv_pmos w=5u  l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; matches XMcmfbdiode
+XMcmfbdiode  cmfb   cmfb  vdd    vdd sg13_lv_pmos w=5u  l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; 5 uA diode, gate of the loads, their L
+XMcmrefdiode cmref  cmref vdd    vdd sg13_lv_pmos w=5u  l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; matches XMcmfbdiode
 
 XRsensep outp cms  vss rhigh    w=0.5u l=135u  ; 400 kOhm, light load on the output
 XRsensen outn cms  vss rhigh    w=0.5u l=135u  ; matches XRsensep

@@ -306,10 +306,10 @@ NMOS_SLOTS = [
 ]
 
 PMOS_SLOTS = [
-    (("XMcmfbdiode", "5u", "1u", 1, "cmfb", "cmfb", "vdd"),
-     ("XMcmrefdiode", "5u", "1u", 1, "cmref", "cmref", "vdd")),
-    (("XMloadp", "10u", "1u", 2, "gatep", "cmfb", "vdd"),
-     ("XMloadn", "10u", "1u", 2, "gaten", "cmfb", "vdd")),
+    (("XMcmfbdiode", "5u", "2u", 1, "cmfb", "cmfb", "vdd"),
+     ("XMcmrefdiode", "5u", "2u", 1, "cmref", "cmref", "vdd")),
+    (("XMloadp", "10u", "2u", 2, "gatep", "cmfb", "vdd"),
+     ("XMloadn", "10u", "2u", 2, "gaten", "cmfb", "vdd")),
     (("XMoutp", "80u", "0.25u", 8, "outp", "gatep", "vdd"),
      ("XMoutn", "80u", "0.25u", 8, "outn", "gaten", "vdd")),
     (("XMoffgatep", "1u", "0.13u", 1, "gatep", "en", "vdd"),
@@ -338,8 +338,9 @@ def fill_row(slots, kind, start):
 nmos_edge = fill_row(NMOS_SLOTS, "nmos", guard_outer)
 
 # centre PMOS, then mirrored slots
-place("XMshiftsource", "pmos", "2u", "1u", 1, "vcasc", "cmfb", "vdd", -0.84)
-pmos_edge = fill_row(PMOS_SLOTS, "pmos", 0.84)
+shift_width = active_size("pmos", "1u", "1u", 1)[1]
+place("XMshiftsource", "pmos", "1u", "1u", 1, "vcasc", "cmfb", "vdd", -shift_width / 2)
+pmos_edge = fill_row(PMOS_SLOTS, "pmos", shift_width / 2)
 
 nmos_ring = nmos_edge + GAP + 0.8
 pmos_ring = pmos_edge + GAP + 0.8

@@ -20,12 +20,24 @@ CROSSINGS = {
     "fast_cold_slow_passives": "ff, 1.20 V, 0 C, rhigh and cap_cmim wcs",
     "slow_hot_fast_passives": "ss, 1.20 V, 70 C, rhigh and cap_cmim bcs",
     "rounding": "tt, 1.20 V, 27 C, rhigh bcs, cap_cmim wcs",
+    "typical_cold_low": "tt, 1.08 V, 0 C",
+    "typical_cold_high": "tt, 1.32 V, 0 C",
+    "typical_hot_low": "tt, 1.08 V, 70 C",
+    "typical_hot_high": "tt, 1.32 V, 70 C",
+    "slow_cold_high": "ss, 1.32 V, 0 C, rhigh and cap_cmim wcs",
+    "slow_hot_low": "ss, 1.08 V, 70 C, rhigh and cap_cmim wcs",
+    "slow_hot_high": "ss, 1.32 V, 70 C, rhigh and cap_cmim wcs",
+    "fast_cold_low": "ff, 1.08 V, 0 C, rhigh and cap_cmim bcs",
+    "fast_cold_high": "ff, 1.32 V, 0 C, rhigh and cap_cmim bcs",
+    "fast_hot": "ff, 1.32 V, 70 C, rhigh and cap_cmim bcs",
 }
+BLOCK_CROSSINGS = ("slow_cold", "fast_hot_low", "fast_cold_slow_passives", "slow_hot_fast_passives")
 BLOCK_BENCHES = ("ota", "bank", "wave", "comparator", "mux", "master", "master_loop", "startup", "model")
 EDGE_TARGET_KHZ = 116.7
 EDGE_WINDOW_PCT = 4.0
 CODE_RANGE = (1, 30)
-EDGE_BENCHES = ("search", "tune")
+EDGE_BENCHES = ("search_noise", "tune")
+NOISE_LIMIT_UVRMS = 120.0
 TONE_FIGURES = ("residue_db", "headroom_top_mv", "headroom_bottom_mv", "recover_us", "final_error_mv")
 
 
@@ -93,9 +105,15 @@ def tone_figures(out, name):
     return echoed(out, name, "tone_oob", TONE_FIGURES)
 
 
+def searched_noise(out, name):
+    """Output noise of a search_noise run, or None where it is missing."""
+    figures = echoed(out, name, "search_noise", ("noise_uvrms",))
+    return float(figures["noise_uvrms"]) if "noise_uvrms" in figures else None
+
+
 def plan(oob_code):
-    runs = [(bench, corner, ()) for corner in list(CROSSINGS)[:4] for bench in BLOCK_BENCHES]
-    runs += [("search", corner, ()) for corner in CROSSINGS]
+    runs = [(bench, corner, ()) for corner in BLOCK_CROSSINGS for bench in BLOCK_BENCHES]
+    runs += [("search_noise", corner, ()) for corner in CROSSINGS]
     runs.append(("tune", "rounding", ()))
     for tone in ("1meg", "3meg"):
         runs.append(("tone_oob", "slow_cold", (f"code={oob_code}", f"tone={tone}")))
@@ -167,13 +185,13 @@ def report(results, path, config, out):
             text.append(f"- {bench} at {corner}: {item}")
             missed_any = True
         if code != 0 and not misses(lines, rows):
-            text.append(f"- {bench} at {corner}: the run did not end cleanly (exit {code}), see section 5")
+            text.append(f"- {bench} at {corner}: the run did not end cleanly (exit {code}), see section 6")
             missed_any = True
     if not missed_any:
         text.append("- none")
     text += ["", "## 3. Searched edge", "",
-             f"The search bench runs the tuning path's search and the filter's ac at the found code at every "
-             f"crossing, and the whole tune run repeats the rounding case. Each must put the edge within "
+             f"The search_noise bench runs the tuning path's search, then the filter's ac and noise at the "
+             f"found code at every crossing, and the whole tune run repeats the rounding case. Each must put the edge within "
              f"{EDGE_WINDOW_PCT:g} % of {EDGE_TARGET_KHZ:g} kHz, on a code between 1 and 30.", "",
              "| Bench | Corner | Code | Edge (kHz) | Error (%) | Verdict |", "|---|---|---|---|---|---|"]
     for bench, corner, at, code, minutes, lines, command in results:
@@ -186,7 +204,21 @@ def report(results, path, config, out):
         found, khz, error = edge
         verdict = "within" if edge_ok(edge) else "outside"
         text.append(f"| {bench} | {corner} | {found} | {khz:.2f} | {error:+.2f} | {verdict} |")
-    text += ["", "## 4. Out-of-band tone", "",
+    text += ["", "## 4. Output noise", "",
+             f"The differential output noise from .noise, 100 Hz to 200 kHz, at the code that the search found, "
+             f"held to {NOISE_LIMIT_UVRMS:g} uVrms at every crossing by the row noise_searched.", "",
+             "| Corner | Code | Noise (uVrms) | Verdict |", "|---|---|---|---|"]
+    for bench, corner, at, code, minutes, lines, command in results:
+        if bench != "search_noise":
+            continue
+        edge = searched_edge(out, run_name(command), bench)
+        noise = searched_noise(out, run_name(command))
+        if edge is None or noise is None:
+            text.append(f"| {corner} | not measured | not measured | failed |")
+            continue
+        verdict = "met" if noise <= NOISE_LIMIT_UVRMS else "missed"
+        text.append(f"| {corner} | {edge[0]} | {noise:.2f} | {verdict} |")
+    text += ["", "## 5. Out-of-band tone", "",
              "A 0.8 Vpp differential tone at the input from 5 us to 35 us, at the code forced in the run. "
              "The residue is the output's amplitude at the tone against the input's. The headroom is the "
              "least distance of any wave node to a rail during the burst, and the recovery is the time after "
@@ -201,7 +233,7 @@ def report(results, path, config, out):
         settings = dict(item.split("=") for item in at)
         text.append(f"| {settings.get('tone', '-')} | {corner} | {settings.get('code', '-')} | "
                     + " | ".join(values) + " |")
-    text += ["", "## 5. Printed figures", "",
+    text += ["", "## 6. Printed figures", "",
              "Each run's output from signoff, as printed.", ""]
     for bench, corner, at, code, minutes, lines, command in results:
         text += [f"### {bench} at {corner} {' '.join(at)}".rstrip(), "", "```", f"$ {command}"]
@@ -236,6 +268,10 @@ def main():
             edge = searched_edge(out, name, bench)
             if edge is None or not edge_ok(edge):
                 failed.append(f"{bench} at {corner} (code or edge missing, or outside its window)")
+        if bench == "search_noise":
+            noise = searched_noise(out, name)
+            if noise is None or noise > NOISE_LIMIT_UVRMS:
+                failed.append(f"{bench} at {corner} (noise missing or over {NOISE_LIMIT_UVRMS:g} uVrms)")
     for bench, corner, at, code, minutes, lines, _ in results:
         print(f"{bench} {corner} {' '.join(at)}: exit {code}, {minutes:.1f} min, {verdicts(lines)}")
     if failed:

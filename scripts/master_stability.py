@@ -86,14 +86,15 @@ def state_name(state):
 
 
 def control_lines(supply, sweeps, prefix=""):
-    # Newton iteration, then source stepping: the configuration's
+    # Newton iteration, then gmin and source stepping: the configuration's
     # pseudo-transient operating point would see the inductors open and leave
-    # the outputs at a rail. gmin stepping fails here in both its forms before
-    # source stepping converges, at eight times the cost, and source stepping
-    # without the Newton attempt before it diverged after an S-parameter run.
-    # The levels come from the operating point that each S-parameter run
-    # keeps (op1, destroyed after each state), so none is found twice.
-    lines = [".control", "optran 0 0 1 10n 5u 0", "option keepopinfo"]
+    # the outputs at a rail. Without gmin stepping, the chopper-crossed reset
+    # state at fast_hot fell through source stepping into the pseudo-transient,
+    # which met a NaN and never ended; source stepping without the Newton
+    # attempt before it diverged after an S-parameter run. The levels come
+    # from the operating point that each S-parameter run keeps (op1,
+    # destroyed after each state), so none is found twice.
+    lines = [".control", "optran 0 1 1 10n 5u 0", "option keepopinfo"]
     for state in STATES:
         reset, clock, code, chop = state
         lines += [f"alter vreset dc = {reset * supply:g}", f"alter vclk dc = {clock * supply:g}",

@@ -205,8 +205,16 @@ echo "search_bias = $&bias_ua"
     return "\n".join(parts)
 
 
-def filter_deck(header, netlist, code):
-    """The whole filter in test mode at a forced code: operating point and ac."""
+NOISE = f"""
+noise v(outp, outn) vinp dec 50 100 200k
+setplot noise2
+.include {ROOT}/benches/measure_noise.inc
+"""
+
+
+def filter_deck(header, netlist, code, noise=False):
+    """The whole filter in test mode at a forced code: operating point, ac
+    and, where asked, the output noise."""
     forced = "\n".join(f"Vforce{bit} force{bit}_src 0 dc {{{(code >> bit) & 1}*vdd}}" for bit in range(5))
     parts = ["* posy-ladder whole filter in test mode at the searched code"]
     parts += circuit_parts(header, netlist, ("posy_wave_shunt", "posy_master", "posy_ladder"))
@@ -279,7 +287,7 @@ ac dec 100 1k 1meg
 let f3db_khz = f3db / 1e3
 echo "filter_f3db = $&f3db_khz"
 .include {ROOT}/benches/measure_passband.inc
-.endc
+{NOISE if noise else ""}.endc
 .end
 """)
     return "\n".join(parts)
@@ -327,7 +335,8 @@ def figures(output, names, deck):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="tuning path search, then the whole filter's edge")
-    parser.parse_args(argv)
+    parser.add_argument("--noise", action="store_true", help="the filter's output noise at the found code too")
+    arguments = parser.parse_args(argv)
 
     directory = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -345,9 +354,10 @@ def main(argv=None):
         raise SearchError(f"tune_done rose at {found['search_done_us'] * 1e6:.3f} us, "
                           f"not one edge after {expected * 1e6:.1f} us as the logic's schedule says")
 
-    output, ac_cpu = run_ngspice(filter_deck(header, netlist, code), directory, "filter")
+    output, ac_cpu = run_ngspice(filter_deck(header, netlist, code, arguments.noise), directory, "filter")
     measured = figures(output, ("filter_code_error", "filter_supply", "filter_bias", "filter_f3db"), "filter")
     passband = figures(output, ("passband_db",), "filter")
+    noise = figures(output, ("noise_uvrms",), "filter") if arguments.noise else {}
 
     print(f"code = {code}")
     print(f"code_master = {int(round(found['search_code_master']))}")
@@ -360,6 +370,8 @@ def main(argv=None):
     print(f"op_supply_ua = {measured['filter_supply']:.3f}")
     print(f"f3db_khz = {measured['filter_f3db']:.4f}")
     print(f"passband_db = {passband['passband_db']:.4f}")
+    if noise:
+        print(f"noise_uvrms = {noise['noise_uvrms']:.3f}")
 
     # The model's parameters come from block runs of this corner alone, never
     # from the two decks above, so that its agreement row can fail.

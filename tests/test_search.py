@@ -120,6 +120,14 @@ def test_filter_deck_instantiates_the_ladder_first(tmp_path):
     assert "let op_code_error = abs(op_code - 12)" in deck
 
 
+def test_filter_deck_measures_noise_only_when_asked(tmp_path):
+    header, netlist = given_netlist(tmp_path)
+    assert "noise v(" not in search.filter_deck(header, netlist, 12)
+    deck = search.filter_deck(header, netlist, 12, noise=True)
+    assert "noise v(outp, outn) vinp dec 50 100 200k" in deck
+    assert deck.index("noise v(") < deck.index("measure_noise.inc") < deck.index(".endc")
+
+
 def test_every_pin_has_its_pad(tmp_path):
     header, netlist = given_netlist(tmp_path)
     for deck in (search.tuning_deck(header, netlist, 16), search.filter_deck(header, netlist, 12)):

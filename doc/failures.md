@@ -11,6 +11,8 @@ Each entry is a failure met while designing posy-ladder, with its cause and its 
 | posy_ota | output sinks 13 % over their ratio | NMOS DIBL at 0.6 V of Vds against the 0.29 V diode | sinks sized at 3.6 units |
 | posy_ota | extra positive common-mode loop | the cascode gate was fed through rhigh from vdd | cascode gate fed from a PMOS mirrored off the CMFB diode |
 | posy_ota | outputs stayed at vss after enable with both input pairs off (CM error -540 mV) | PMOS loads hold the first stage high and the CMFB acts only through them | bleeds of 0.7 uA pull both first-stage outputs down; error -2 mV |
+| posy_ota | output noise over its 120 uVrms limit with slow devices at 70 C, at the code that the search found (search_noise bench of crossings/posy_crossings.toml, code 5): 122.17 uVrms at slow_hot_low (ss, 1.08 V, 70 C, rhigh, cap_cmim and hbt wcs) and 121.45 uVrms at slow_hot_high (1.32 V), against 106.54 at tt and 111.06 at slow_cold in sign-off; the locked corners put slow devices at 0 C only | per-device .noise at slow_hot_low, integrated from 100 Hz to 200 kHz: rhigh thermal noise 90.0 uVrms, MOS flicker noise 76.8 uVrms (39.5 % of the power), MOS channel noise 26.2 uVrms; the flicker came mostly from the first-stage PMOS loads (10u/1u), 29 uVrms a side in each OTA that makes a B2 wave. From slow_cold (code 1) to slow_hot_low the flicker rose from 64.6 to 76.8 uVrms and the resistors' noise from 86.3 to 90.0 uVrms | loads and CMFB diodes 2 um long: 106.58 and 106.14 uVrms at the two crossings. Tried first with the schematic two-port at slow_hot_low: 4 um gave 101.2 uVrms, but the OTA bench's common-mode margin fell from 75.5 to 42.5 deg at fast_hot (DC gain 65.8 to 58.0 dB); 3 um gave 103.0 uVrms, 51.6 deg and 62.4 dB; 2 um gave 107.1 uVrms, 63.1 deg and 65.8 dB |
+| posy_ota | with the shift source at 2u/2u, the loads' length, the model bench's master run at tt stopped at 34 us and the search transient at slow_hot_high at 88 us, both with timestep too small at xbias.ndiode; KLU ran the search through but not the master run | not found: the master run at tt runs through with the shift source at 2u/1u or 1u/1u, and the search at slow_hot_high at 1u/1u | XMshiftsource 1u/1u, the same W/L and so the same 2 uA: the master run's window levels at tt are 0.16183 and -0.03281 V against 0.16152 and -0.03280 V with the 1 um loads, and the search at slow_hot_high ends on code 5 with the default solver |
 | posy_bias | 18.8 uA instead of 10 uA | moderate inversion needs about 88 mV across the resistor, not 47 mV | 15 kOhm rppd, 10.1 uA at tt |
 | posy_bias | ramp bench blind to a missing start-up | the supply ramp starts the core through leakage and coupling in simulation | a second copy held at zero current by .ic on a steady supply |
 | posy_bias | the held copy started in 0.04 us with or without start-up | its .ic with uic is no equilibrium, and the configuration's pseudo-transient operating point ignores .ic and .nodeset | copies released by .ic without uic from a Newton operating point; a copy without start-up stays at 3.2 uA (divider included) at slow_cold, while leakage lifts it after about 13 us at tt and 0.8 us at fast_hot |
@@ -43,6 +45,7 @@ Each entry is a failure met while designing posy-ladder, with its cause and its 
 | tune bench | test-mode edge of 83 kHz, passband 31 dB off and 0.9 uA of supply current | the pseudo-transient operating point reads each source at t = 0, where the supply ramp is at 0 V | the ramped sources are altered to flat PWLs at their final levels before the test-mode analyses |
 | tune bench | test_pad_integrator read 11.9 % with atest following intp | the rms error took in the charge-packet kicks that the pad's 100 ns RC smooths | the row compares one-clock-period averages of atest and intp |
 | master bench | in make crossings at 4cc45bf one transient stopped at 17.0 us with timestep too small at vcm at fast_cold_slow_passives (ff, 1.2 V, 0 C, slow passives), so one strobe was missed (missed_strobes 1); the same crossing had run through at b665b20 | the default sparse solver, as in the thd bench's slow runs (section 3) | KLU for the master bench: `signoff sim crossings/posy_crossings.toml master --corner fast_cold_slow_passives` ran through (missed_strobes 0, balance at code 1.1625 against 1.1625 with the stopped run) in 8.6 CPU minutes, and at tt the balance stayed at code 12.839 (6.3 CPU minutes). doc/crossings.md keeps the run of 4cc45bf |
+| master_loop bench | with the 2 um OTA loads, the operating point of the chopper-crossed reset state at fast_hot fell through source stepping into the pseudo-transient, which met a NaN (timestep too small at xbias.ndiode) and had not ended after 16 CPU minutes | Newton iteration from the previous state and source stepping both failed there | gmin stepping between them (optran 0 1 1): every state solves; at tt the margins are 89.86 and 72.56 deg, against 89.86 and 71.53 deg with the former order on the same OTA (with its 2u/2u shift source); 63, 71 and 328 CPU seconds at fast_hot, tt and slow_cold against about 14 s each before |
 | master bench | timestep too small at slow_cold at clock edges | a node between rhigh segments and an internal branch of the rhigh model | abstol=1e-10 and a 20 ns step cap in the master bench |
 | comparator bench | every decision counted wrong | in a .control let, > redirects to a file | gt and lt |
 | stability bench | 33 minutes at tt (signoff sim, tt, with the bank complements outside the banks) | 72 ac runs of Tian's injections, each with its own 10 us pseudo-transient operating point | one S-parameter run a code for each two-port, with a series port across each OTA break and a shunt port on each OTA output; Tian's injections are solved from the port admittances; 8 minutes at tt, every margin equal to that of the 72 runs to 0.1 deg (83.41 deg differential, 77.18 deg common mode) |
