@@ -502,13 +502,24 @@ trunk("cms", 0.0, cms_line)
 # Channel
 # ------------------------------------------------------------------------------
 
+# Two stubs of one net that meet their track closer than the Via2 space
+# (an NMOS drain below and a PMOS drain above) share the first one's via.
+VIA2_PITCH = 0.41
+
 reach = {}
+track_vias = {}
 for device in transistors:
     for net, x, y in device.stubs:
         track = TRACK_Y[net]
         low, high = sorted((y, track))
         rect("metal3", x - 0.15, low - 0.15, x + 0.15, high + 0.15, net)
-        square("via2", x, track, 0.19)
+        shared = [other for other in track_vias.get(net, []) if abs(other - x) < VIA2_PITCH]
+        if shared:
+            rect("metal3", min(x, shared[0]) - 0.15, track - 0.15, max(x, shared[0]) + 0.15,
+                 track + 0.15, net)
+        else:
+            square("via2", x, track, 0.19)
+            track_vias.setdefault(net, []).append(x)
         reach.setdefault(net, []).append(x)
 for net, x in landings:
     reach.setdefault(net, []).append(x)

@@ -46,6 +46,8 @@ The bench lists posy_ota and posy_wave_series as its cells, so signoff hands the
 
 The search bench carries the mismatch run. The filter's banks take code_search only when a search ends, so the filter has no part in the search, and the whole-circuit transient is not needed to find the code. scripts/search.py first runs the on-chip search of posy_tuning alone on transistors, with the clock, reset, tune_start and mux_sel sequence of the tune bench, pads on every pin, the mux's wave input tied to vcm, and each filter bias output loaded by the enable switch and input diode of an OTA. It reads code_search and code_master one clock period after tune_done rises. It then runs the whole posy_ladder in test mode at that code: the operating point with the bank gate levels checked against the code, and ac for the edge and the passband deviation, with the measurement lines of the tune bench. Both decks instantiate posy_tuning first, as posy_ladder does, and the kit draws its mismatch in instance order under one seed, so the tuning path's devices take the same draws in both decks and in the whole circuit. Each deck prints the core current of posy_bias (bias_ua, bias_ac_ua), which shows it. The command tells a mismatch sample from a corner by SIGNOFF_SEED, which signoff sets for a sample only. The model's agreement is compared at the corners only, where SIGNOFF_SEED is unset, since no row reads it at a sample.
 
+The crossings configuration (crossings/posy_crossings.toml, `make crossings`) adds the bench search_noise, the same command with --noise, which also runs .noise on the filter deck at the found code (100 Hz to 200 kHz, 50 points a decade, from the input source, as in the tune bench), and the row noise_searched holds that noise to 120 uVrms at every crossing of supply (1.08 and 1.32 V) and temperature (0 and 70 C) with typical, slow and fast devices. The sign-off configuration does not run it, since the three locked corners have the tune bench's noise row.
+
 After the reset synchroniser moved the search two clock edges later, `signoff sim signoff/posy_ladder.toml search --corner tt --samples 0` read code 12, code_master_differs 0, tune_done_ok 1, tune_done at 111.51 us and 117.66 kHz, as before the change, in 347.5 CPU seconds. Mismatch samples 1 to 3 of the same run without --samples 0 read code 12, tune_done at 111.51 us and 116.55 to 116.75 kHz (the run was stopped after them). The model bench at tt read model.code_error_steps 0.4688 and code 12 at 117.47 kHz, also unchanged, in 125.1 CPU seconds. `signoff sim signoff/posy_ladder.toml tune --corner tt --samples 0` on the same logic saw tune_done rise at 111.51 us and met every row of the bench at tt (code 12, 117.66 kHz, tune_done_ok 1, code_master_differs 0, code_path_errors 0, power 0.909 mW, noise 106.5 uVrms) except the stretch row of the dynamic range (68.49 dB), in 20.4 CPU minutes.
 
 The CPU time of each bench in the last clean-clone run is given in the README, section 4, against its cap.

@@ -104,6 +104,7 @@ Each failure below was met while drawing posy_wave_series (layout/, `make layout
 | Part | Failure | Cause | Fix |
 |---|---|---|---|
 | posy_bank | LVS size mismatch on C0 and the upper capacitor | they are drawn as 26 and 25 pieces of the unit array, and one plate of the same capacitance differs from its pieces by 1.07 % in area, beyond the 1 % that LVS allows | the schematic lists the same pieces, 3.253 and 2.083 pF against 3.252 and 2.082 pF as single plates |
+| posy_ota | with the loads and CMFB diodes 2 um long and the shift source 1u/1u, KLayout's DRC found two Via2 spacings (V2.b) in the OTA and four in posy_wave_series | the drain stubs of the cascode from below and of the load from above met the gatep and gaten tracks 0.05 um apart, each with its own via | stubs of one net that meet their track closer than the via pitch share the first via, joined on Metal3 at the track; DRC clean, LVS match |
 | posy_ota, posy_wave_series | LVS refused the schematic | the schematics carried ideal capacitors as wiring estimates | the estimates on the OTA outputs move to the parents that stay schematic (posy_wave_shunt, posy_master), and the internal ones are dropped against the nodes' own capacitance |
 | whole filter | with the extracted two-port in L1 and L3 the search at tt ended on code 14, edge 111.80 kHz, below the 112.03 kHz limit | the drawn pole of B2/A1 at code 13 is 6.8 % longer than the schematic's (1.2605 against 1.18 us): each OTA output couples to the opposite summing node (75.6 fF from b2p to sum2n), and inside each bank the drive plate couples to vg and to the upper plate (64 and 58 fF); the 16 units of each 240 kOhm resistor also bring 15 more contact pairs than the schematic's single device (about 1 %) | the master trim is derived again on the extracted two-port: the steps bench puts 116.7 kHz at code 12.29 at tt (13.52 on the schematic), and trim_length goes from 8.12 to 12.64 um, which balances the master bench at code 12.83 |
 | whole filter | Magic's netlist of the two-port doubled the CPU time of the whole-filter benches (thd at tt: 330 against 164 s) | every finger of a transistor is its own instance (542 MOS against 276), and the 320 shorted dummy MIM pieces each bring a node | make extracted reduces the netlist (scripts/reduce_extracted.py): fingers become m copies of one finger and shorted dummies are dropped; the operating point is identical, ac within 1e-8 up to 100 MHz, and thd at tt costs about 1.26 times the schematic's |
