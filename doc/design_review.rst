@@ -371,9 +371,9 @@ in the last column, on a planted slip or on a known-bad input.
        range needs about five times the capacitance and about 4 mW.
      - minor
      - The noise stays within its row with the wider bank. The dynamic range
-       row is a stretch row and stays missed at this power, about 68 dB.
+       row is a stretch row and stays missed at this power, about 69 dB.
      - noise row at every corner; dynamic_range printed (stretch goal, missed
-       at 68.1 dB at slow_cold); the datasheet, section 5.5, gives the numbers.
+       at 69.1 dB at slow_cold); the datasheet, section 5.5, gives the numbers.
 
 4. Review of the corners, the drawn two-port and the search bench
 =================================================================
@@ -545,3 +545,24 @@ two-port are drawn once.
        code_master_settled_mismatch (search, 8 samples) hold the differing bits
        at 0; read at the deciding edge by hand at slow_cold the count was 2.
 
+
+5. Later findings
+=================
+
+The findings below came from runs of the design after the reviews above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L-1
+     - Noise 122.17 uVrms with ss devices at 1.08 V and 70 C, which no locked
+       corner reaches.
+     - minor
+     - OTA loads 2 um long against their flicker noise.
+     - noise_searched in make crossings: 106.58 uVrms there.

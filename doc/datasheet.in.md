@@ -64,7 +64,7 @@ The pins of posy_ladder are listed below. Digital levels are vss and vdd.
 
 ## 4. Operating conditions
 
-The filter is specified over the conditions below. The three corners of section 5 bound them.
+The filter is specified over the conditions below. The three corners of section 5 bound them for every row but the output noise, which is highest with slow devices at 70 C, where none of the three corners lies. There the noise after the search is 106.58 uVrms at 1.08 V and 106.14 uVrms at 1.32 V (ss devices with rhigh, cap_cmim and hbt wcs), within the limit of 120 uVrms, and the row is met at every crossing of supply and temperature with typical, slow and fast devices, from 80.50 to 106.58 uVrms (`make crossings` at 8bebc14, doc/crossings.md section 4, schematic with L1 and L3 extracted). At tt, 1.08 V and 0 C that run's search stopped with timestep too small, and its two decks run by hand, the search with KLU, gave code 10 and 90.76 uVrms.
 
 | Quantity | Value |
 |---|---|
@@ -87,7 +87,7 @@ The table below gives each row of the specification at the three corners after t
 
 @corners function_typical f3db_tuned noise dynamic_range power thd thd_stretch code_step_min code_step_max stability_differential stability_common_mode master_loop_differential master_loop_common_mode startup startup_released startup_needed startup_bias startup_kick code_margin@
 
-The passband deviation from the prototype scaled to the measured edge, up to 0.8 of the ripple edge, is 0.127 dB at tt, 0.110 dB at slow_cold and 0.151 dB at fast_hot (search bench of @run@, printed as search.passband_db; the specification's row on it is held over the mismatch run, section 5.2).
+The passband deviation from the prototype scaled to the measured edge, up to 0.8 of the ripple edge, is 0.121 dB at tt, 0.104 dB at slow_cold and 0.151 dB at fast_hot (search bench of @run@, printed as search.passband_db; the specification's row on it is held over the mismatch run, section 5.2).
 
 The edge after the search and the searched code at each corner and mismatch sample are plotted below (schematic).
 
@@ -111,20 +111,20 @@ The -3 dB frequency at each forced code is plotted below for the three corners (
 
 ### 5.4 Records beyond the specification
 
-The figures below come from `make records`, outside CI. doc/records.md, generated at commit cd66227, gives every run with the commit that it ran at. Each is a schematic figure, with L1 and L3 extracted. The supply and common-mode figures are given as gains from the disturbance to the output, for the nominal circuit and the worst of the eight mismatch samples, since the matched circuit rejects both far better than any real part.
+The figures below come from `make records`, outside CI. doc/records.md, generated at commit 8bebc14, gives every run with the commit that it ran at. Each is a schematic figure, with L1 and L3 extracted. The supply and common-mode figures are given as gains from the disturbance to the output, for the nominal circuit and the worst of the eight mismatch samples, since the matched circuit rejects both far better than any real part.
 
 | Record | Corner | Value |
 |---|---|---|
 | edge drift with code 12 held, 0 to 70 C | tt | +0.229 %/K (+0.215 %/K from 0 to 27 C, +0.237 %/K from 27 to 70 C) |
 | re-search interval, from the worst rounding of a code (1.90 %) | tt | 8.8 K |
-| THD at 95 kHz, 0.8 Vpp differential, code 0 of the bench's bisection | slow_cold | -82.13 dB, wave nodes at least 290.7 mV from the rails (DR-14) |
-| output noise, 100 Hz to 10 MHz, master idle | tt, slow_cold, fast_hot | 136.6, 140.6 and 134.8 uVrms (DR-15) |
-| THD at 10 kHz, 0.8 Vpp differential, eight mismatch samples | tt | -100.43 to -100.03 dB (R2-15) |
-| supply to differential output at 100 Hz and 100 kHz, nominal | tt | -123.9 and -66.0 dB |
-| supply to differential output at 100 Hz and 100 kHz, worst sample | tt | -49.8 and -48.7 dB |
+| THD at 95 kHz, 0.8 Vpp differential, code 0 of the bench's bisection | slow_cold | -82.14 dB, wave nodes at least 290.8 mV from the rails (DR-14) |
+| output noise, 100 Hz to 10 MHz, master idle | tt, slow_cold, fast_hot | 123.3, 128.3 and 119.0 uVrms (DR-15) |
+| THD at 10 kHz, 0.8 Vpp differential, eight mismatch samples | tt | not recorded: the thd bench's operating point failed in samples 1, 4 and 5 (R2-15) |
+| supply to differential output at 100 Hz and 100 kHz, nominal | tt | -123.7 and -66.0 dB |
+| supply to differential output at 100 Hz and 100 kHz, worst sample | tt | -51.7 and -51.9 dB |
 | supply to output common mode, 100 Hz | tt | -6.0 dB, since the output common mode follows vdd/2 |
-| CMRR at 100 Hz and 1 MHz, nominal | tt | 129.4 and 55.4 dB |
-| CMRR at 100 Hz and 1 MHz, least of the samples | tt | 43.6 and 39.3 dB |
+| CMRR at 100 Hz and 1 MHz, nominal | tt | 128.3 and 55.4 dB |
+| CMRR at 100 Hz and 1 MHz, least of the samples | tt | 46.3 and 40.8 dB |
 | allowed load on vcm | tt, slow_cold | at least 4.4 MOhm to vss (0.12 uA) and at most 52 pF (R2-12) |
 
 The supply and common-mode gains from 100 Hz to 10 MHz are plotted below (schematic, rejection runs of `make records`).
@@ -137,7 +137,7 @@ The THD spectrum at slow_cold, 0.8 Vpp differential at 10 kHz, is plotted below 
 
 ### 5.5 Dynamic range and power
 
-The dynamic range is a stretch goal. Full scale (0.283 Vrms differential) over the output noise gives @value dynamic_range slow_cold@ dB at slow_cold, where the noise is @value noise slow_cold@ uVrms, against the goal of 75 dB, which needs 50 uVrms. The noise is set by the kT/C of the banks and the OTAs that drive them, so dividing it by 2.2 takes about five times the capacitance, and the OTAs must drive that at the same bandwidth with about five times their current: about 4 mW against the limit of 1.2 mW (design review R2-16). The filter therefore meets the noise row and leaves the stretch goal missed at this power.
+The dynamic range is a stretch goal. Full scale (0.283 Vrms differential) over the output noise gives @value dynamic_range slow_cold@ dB at slow_cold, where the noise is @value noise slow_cold@ uVrms, against the goal of 75 dB, which needs 50 uVrms. Where the noise is highest, with slow devices at 70 C and 1.08 V (section 4), a per-device .noise summary of the search_noise bench's filter deck at its searched code (slow_hot_low, code 5, run by hand at 451e376, 106.6 uVrms) puts 72 % of the output noise power in the thermal noise of the rhigh resistors, which with the banks sets the kT/C floor, 21 % in the flicker noise of the OTAs' first stages (PMOS loads and input pairs) and 5 % in their channel noise. The OTA loads are 2 um long for that flicker noise, which with 1 um loads was 40 % of the power there. The kT/C part falls only with more capacitance: dividing the noise by 2 takes about four times the capacitance, and the OTAs must drive that at the same bandwidth with about four times their current, about 3.5 mW against the limit of 1.2 mW (design review R2-16). The filter therefore meets the noise row and leaves the stretch goal missed at this power.
 
 ## 6. Tuning procedure
 
@@ -151,7 +151,7 @@ A search runs as follows.
 
 With rst_n rising at 1 us and tune_start at 1.2 us, as in the benches, the search starts on the edge at 5.5 us and ends on the edge at 111.5 us. tune_start during a search restarts it, and rst_n puts every output at its reset value (code 13, tune_done, master_en and the master's controls low) at once.
 
-The filter banks take code_search, which changes only when a search ends, so a search can be repeated at any time and the filter sees one code step at most. After a search the edge drifts with temperature, because rhigh moves by -2300 ppm/K. With code 12 held at tt, the edge moves from 110.74 kHz at 0 C to 129.58 kHz at 70 C, +0.229 %/K on average (schematic, doc/records.md section 1). Starting from the worst rounding of a code (1.90 %, half the largest step at tt), the edge leaves the 4 % window after 8.8 K, so a search must be repeated after at most 8.8 K of temperature change. The code change under signal was recorded at tt with a full-scale 10 kHz tone at the input through power-up and a search (doc/records.md section 2, with the logic before its reset synchroniser, whose search ended two edges earlier): the filter's code changed once, from the reset code 13 to 12, every OTA output stayed at least 399 mV from the rails, and the output stayed within 2.25 mV of its ideal waveform in the 20 us after the step and within 0.8 mV from 2.32 us after it.
+The filter banks take code_search, which changes only when a search ends, so a search can be repeated at any time and the filter sees one code step at most. After a search the edge drifts with temperature, because rhigh moves by -2300 ppm/K. With code 12 held at tt, the edge moves from 110.74 kHz at 0 C to 129.58 kHz at 70 C, +0.229 %/K on average (schematic, doc/records.md section 1). Starting from the worst rounding of a code (1.90 %, half the largest step at tt), the edge leaves the 4 % window after 8.8 K, so a search must be repeated after at most 8.8 K of temperature change. The code change under signal was recorded at tt with a full-scale 10 kHz tone at the input through power-up and a search (doc/records.md section 2): the filter's code changed once, from the reset code 13 to 12 at 111.512 us, every OTA output stayed at least 399 mV from the rails, and the output stayed within 2.24 mV of its ideal waveform in the 20 us after the step and within 0.8 mV from 2.31 us after it. The record still reads missed, because benches/retune.sp reads tune_done one period after 109.5 us, where the search ended before the reset synchroniser, and finds it low.
 
 ## 7. Test procedure
 
@@ -192,9 +192,9 @@ The drawn cell's figures are listed below (`signoff run signoff/posy_wave_series
 |---|---|
 | posy_wave_series | 886.40 by 423.02 um, 374965 um2 |
 | posy_ota, posy_bank | 14099 um2, 23796 um2 |
-| wiring capacitance | 11859 fF |
+| wiring capacitance | 11864 fF |
 | DRC, LVS | no error, match |
-| pole of B2/A1 at code 13, tt | 1.2605 us extracted, against 1.18 us on the schematic (doc/design.md, section 3) |
+| pole of B2/A1 at code 13, tt | 1.2600 us extracted, against 1.18 us on the schematic (doc/design.md, section 3) |
 
 The drawn pole is 6.8 % longer than the schematic's, from the coupling of each OTA output to the opposite summing node and from the banks' drive plates to vg. The master trim is set on the extracted two-port, so the search takes this up. The bank's track plan, its range, the pin symmetry, the ratio matching and the cell's area are to be redrawn with the next bank (design review R3-6 to R3-10).
 
@@ -216,4 +216,4 @@ The remaining rows check the benches themselves: every search ends, the code rea
 
 @corners search_ends code_master_settled code_path bank_levels_tune bias_alive bank_levels_steps steps_measured thd_code_measured thd_fundamental ota_start@
 
-Four planted faults are caught by `signoff run`: a start-up held off (tests/faults/startup_gate_at_vss.patch), a start-up left on (startup_stuck_on.patch), one unit left out of a bank bit (bank_unit_missing.patch) and the search start taken from the first synchroniser flop (start_from_first_stage.patch), with a crossed resistor unit in the drawn two-port (resistor_unit_crossed.patch) caught by its LVS. doc/design_review.rst lists each finding of the design reviews with the test or run that covers it, doc/crossings.md the block benches at five crossings of the corners, and doc/failures.md every design failure met, with its cause and fix.
+Four planted faults are caught by `signoff run`: a start-up held off (tests/faults/startup_gate_at_vss.patch), a start-up left on (startup_stuck_on.patch), one unit left out of a bank bit (bank_unit_missing.patch) and the search start taken from the first synchroniser flop (start_from_first_stage.patch), with a crossed resistor unit in the drawn two-port (resistor_unit_crossed.patch) caught by its LVS. doc/design_review.rst lists each finding of the design reviews with the test or run that covers it, doc/crossings.md the block benches at four crossings of the corners and the search with the output noise at fifteen, and doc/failures.md every design failure met, with its cause and fix.

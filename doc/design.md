@@ -48,7 +48,7 @@ The search bench carries the mismatch run. The filter's banks take code_search o
 
 The crossings configuration (crossings/posy_crossings.toml, `make crossings`) adds the bench search_noise, the same command with --noise, which also runs .noise on the filter deck at the found code (100 Hz to 200 kHz, 50 points a decade, from the input source, as in the tune bench), and the row noise_searched holds that noise to 120 uVrms at every crossing of supply (1.08 and 1.32 V) and temperature (0 and 70 C) with typical, slow and fast devices. The sign-off configuration does not run it, since the three locked corners have the tune bench's noise row.
 
-After the reset synchroniser moved the search two clock edges later, `signoff sim signoff/posy_ladder.toml search --corner tt --samples 0` read code 12, code_master_differs 0, tune_done_ok 1, tune_done at 111.51 us and 117.66 kHz, as before the change, in 347.5 CPU seconds. Mismatch samples 1 to 3 of the same run without --samples 0 read code 12, tune_done at 111.51 us and 116.55 to 116.75 kHz (the run was stopped after them). The model bench at tt read model.code_error_steps 0.4688 and code 12 at 117.47 kHz, also unchanged, in 125.1 CPU seconds. `signoff sim signoff/posy_ladder.toml tune --corner tt --samples 0` on the same logic saw tune_done rise at 111.51 us and met every row of the bench at tt (code 12, 117.66 kHz, tune_done_ok 1, code_master_differs 0, code_path_errors 0, power 0.909 mW, noise 106.5 uVrms) except the stretch row of the dynamic range (68.49 dB), in 20.4 CPU minutes.
+After the reset synchroniser moved the search two clock edges later, `signoff sim signoff/posy_ladder.toml search --corner tt --samples 0` read code 12, code_master_differs 0, tune_done_ok 1, tune_done at 111.51 us and 117.66 kHz, as before the change, in 347.5 CPU seconds. Mismatch samples 1 to 3 of the same run without --samples 0 read code 12, tune_done at 111.51 us and 116.55 to 116.75 kHz (the run was stopped after them). The model bench at tt read model.code_error_steps 0.4688 and code 12 at 117.47 kHz, also unchanged, in 125.1 CPU seconds. `signoff sim signoff/posy_ladder.toml tune --corner tt --samples 0` on the same logic saw tune_done rise at 111.51 us and met every row of the bench at tt with the 1 um OTA loads of that time (code 12, 117.66 kHz, tune_done_ok 1, code_master_differs 0, code_path_errors 0, power 0.909 mW, noise 106.5 uVrms) except the stretch row of the dynamic range (68.49 dB), in 20.4 CPU minutes.
 
 The CPU time of each bench in the last clean-clone run is given in the README, section 4, against its cap.
 
@@ -194,20 +194,20 @@ scripts/posy_model.py runs the block decks at the corner of the run and writes t
 
 tau is the pole of B2/A1 and G its DC gain. K and tau_s/tau come from B1/A1 over B2/A1 at 1 MHz, (K/G) s tau/(1 + s tau_s), in which the OTA and the pole cancel. The OTA's pole is taken from the two-port itself, because the loop-gain crossing of posy_ota in its placement (9.50 MHz at tt, printed by the bench) is not the integrator's closed-loop pole: the two-port's excess phase gives 5.0 to 5.7 MHz at tt (at code 12, 5.12 MHz from the phase at 100 kHz and 5.25 MHz at 1 MHz), and the model with the 9.50 MHz pole read 118.75 kHz at tt. The first window after the warm-up reads about 50 mV lower at slow_cold than a window that follows another, so each master run leads with a window that is discarded.
 
-The values below are from `signoff sim signoff/posy_ladder.toml model` at each corner (posy_wave_series extracted, everything else schematic).
+The values below are from the model bench at each corner in the clean-clone run of 8bebc14 (posy_wave_series extracted, everything else schematic).
 
 | Parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | bank at codes 0, 12, 31 (pF) | 3.253, 4.794, 8.496 | 3.574, 5.268, 9.334 | 2.932, 4.321, 7.658 |
 | series tau at codes 0, 12, 31 (us) | 0.8352, 1.2251, 2.1268 | 1.2120, 1.7786, 3.0919 | 0.5155, 0.7560, 1.3100 |
-| shunt tau at codes 0, 12, 31 (us) | 0.5343, 0.7892, 1.4004 | 0.7812, 1.1536, 2.0462 | 0.3263, 0.4824, 0.8566 |
-| G series, shunt | 0.99921, 0.99921 | 0.99932, 0.99933 | 0.99889, 0.99887 |
-| K series, shunt | 0.9972, 1.0027 | 0.9921, 1.0021 | 0.9999, 1.0036 |
+| shunt tau at codes 0, 12, 31 (us) | 0.5343, 0.7892, 1.4004 | 0.7812, 1.1536, 2.0461 | 0.3263, 0.4824, 0.8566 |
+| G series, shunt | 0.99939, 0.99939 | 0.99948, 0.99949 | 0.99889, 0.99886 |
+| K series, shunt | 0.9974, 1.0029 | 0.9923, 1.0023 | 0.9999, 1.0036 |
 | tau_s/tau series, shunt | 0.0513, 0.0515 | 0.0508, 0.0511 | 0.0517, 0.0520 |
-| OTA pole at codes 0, 12, 31, series (MHz) | 5.00, 5.24, 5.72 | 3.83, 4.14, 4.74 | 6.40, 6.58, 6.85 |
-| OTA pole at codes 0, 12, 31, shunt (MHz) | 4.89, 5.14, 5.52 | 3.68, 3.95, 4.43 | 6.30, 6.53, 6.80 |
-| posy_ota loop-gain crossing, reference (MHz) | 9.50 | 7.04 | 12.02 |
-| master balance code | 12.831 | 1.054 | 28.415 |
+| OTA pole at codes 0, 12, 31, series (MHz) | 5.00, 5.26, 5.73 | 3.84, 4.15, 4.75 | 6.39, 6.58, 6.85 |
+| OTA pole at codes 0, 12, 31, shunt (MHz) | 4.90, 5.15, 5.53 | 3.69, 3.96, 4.45 | 6.29, 6.52, 6.79 |
+| posy_ota loop-gain crossing with the former 1 um loads, reference (MHz) | 9.50 | 7.04 | 12.02 |
+| master balance code | 12.831 | 1.055 | 28.413 |
 
 The model's search and its -3 dB frequency, measured inside the simulation from the impulse response of its own output, are set below beside the transistor figures of the clean-clone run of 4b27867 (tune bench, extracted L1 and L3), which the model is not given.
 

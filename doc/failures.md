@@ -46,6 +46,9 @@ Each entry is a failure met while designing posy-ladder, with its cause and its 
 | tune bench | test_pad_integrator read 11.9 % with atest following intp | the rms error took in the charge-packet kicks that the pad's 100 ns RC smooths | the row compares one-clock-period averages of atest and intp |
 | master bench | in make crossings at 4cc45bf one transient stopped at 17.0 us with timestep too small at vcm at fast_cold_slow_passives (ff, 1.2 V, 0 C, slow passives), so one strobe was missed (missed_strobes 1); the same crossing had run through at b665b20 | the default sparse solver, as in the thd bench's slow runs (section 3) | KLU for the master bench: `signoff sim crossings/posy_crossings.toml master --corner fast_cold_slow_passives` ran through (missed_strobes 0, balance at code 1.1625 against 1.1625 with the stopped run) in 8.6 CPU minutes, and at tt the balance stayed at code 12.839 (6.3 CPU minutes). doc/crossings.md keeps the run of 4cc45bf |
 | master_loop bench | with the 2 um OTA loads, the operating point of the chopper-crossed reset state at fast_hot fell through source stepping into the pseudo-transient, which met a NaN (timestep too small at xbias.ndiode) and had not ended after 16 CPU minutes | Newton iteration from the previous state and source stepping both failed there | gmin stepping between them (optran 0 1 1): every state solves; at tt the margins are 89.86 and 72.56 deg, against 89.86 and 71.53 deg with the former order on the same OTA (with its 2u/2u shift source); 63, 71 and 328 CPU seconds at fast_hot, tt and slow_cold against about 14 s each before |
+| search bench at typical_cold_low (make crossings at 8bebc14) | the search transient stopped with timestep too small at 59.5 us (tt, 1.08 V, 0 C) | not found; the 2u/2u shift source that stopped other transients is gone | not fixed: its decks run by hand with KLU for the search gave code 10 and 90.76 uVrms; listed in signoff/pending |
+| model bench at fast_hot_low (make crossings at 8bebc14) | the two-port runs at code 12 read a DC gain of 0.0008 and no pole, so the model stopped on missing figures | a dead operating point of the two-ports at that code, met only with the 2 um loads | not fixed; listed in signoff/pending |
+| thd bench over mismatch (make records at 8bebc14) | the pseudo-transient operating point failed in samples 1, 4 and 5, so the THD over the samples was not recorded | not found; all eight ran at cd66227 with the 1 um loads | not fixed; listed in signoff/pending |
 | master bench | timestep too small at slow_cold at clock edges | a node between rhigh segments and an internal branch of the rhigh model | abstol=1e-10 and a 20 ns step cap in the master bench |
 | comparator bench | every decision counted wrong | in a .control let, > redirects to a file | gt and lt |
 | stability bench | 33 minutes at tt (signoff sim, tt, with the bank complements outside the banks) | 72 ac runs of Tian's injections, each with its own 10 us pseudo-transient operating point | one S-parameter run a code for each two-port, with a series port across each OTA break and a shunt port on each OTA output; Tian's injections are solved from the port admittances; 8 minutes at tt, every margin equal to that of the 72 runs to 0.1 deg (83.41 deg differential, 77.18 deg common mode) |
