@@ -566,3 +566,9 @@ The findings below came from runs of the design after the reviews above.
      - minor
      - OTA loads 2 um long against their flicker noise.
      - noise_searched in make crossings: 106.58 uVrms there.
+   * - L-2
+     - The trim holds only with C2 and the master schematic; drawn from
+       posy_bank, their banks gain wiring capacitance.
+     - minor
+     - Datasheet section 9: trim_length must be set again.
+     - None, words only.

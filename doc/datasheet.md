@@ -226,7 +226,7 @@ The drawn cell's figures are listed below (`signoff run signoff/posy_wave_series
 | DRC, LVS | no error, match |
 | pole of B2/A1 at code 13, tt | 1.2600 us extracted, against 1.18 us on the schematic (doc/design.md, section 3) |
 
-The drawn pole is 6.8 % longer than the schematic's, from the coupling of each OTA output to the opposite summing node and from the banks' drive plates to vg. The master trim is set on the extracted two-port, so the search takes this up. The bank's track plan, its range, the pin symmetry, the ratio matching and the cell's area are to be redrawn with the next bank (design review R3-6 to R3-10).
+The drawn pole is 6.8 % longer than the schematic's, from the coupling of each OTA output to the opposite summing node and from the banks' drive plates to vg. The master trim is set on the extracted two-port, so the search takes this up. The trim holds for C2 and the master as their schematics. Drawn with the bank of posy_wave_series, their banks gain wiring capacitance that the trim does not hold, and the search can then end outside the 4 % window, so trim_length must be set again on the drawn C2 and master. The bank's track plan, its range, the pin symmetry, the ratio matching and the cell's area are to be redrawn with the next bank (design review R3-6 to R3-10).
 
 posy_search is placed and routed by the kit's stock OpenROAD flow (scripts/flow.py, flow/), with the slow and fast libraries, a 5 % derate on every cell and net delay, and port budgets of 0 to 200 ns in the 1000 ns period. Its rows are listed below (flow bench).
 

@@ -125,6 +125,8 @@ The trim is therefore derived again on the extracted two-port. The steps bench a
 | fast_hot | 28 | 118.77 | +1.8 % |
 | tt, mismatch samples 1 to 6 and 8 | 12 | 116.56 to 116.87 | -0.1 to +0.1 % |
 
+The trim is set with C2 and the master as their schematics, and it holds only for them. Drawn with the bank of posy_wave_series, the banks of C2 and the master would gain wiring capacitance that this trim does not hold, and the search could end outside the 4 % window, so trim_length must be set again on the drawn C2 and master.
+
 The trim does not track every term (R2-8): at slow_cold the search ends on code 1, the lowest that the margin row allows, and the edge sits 2.9 % low. On the schematic the same corner ended at code 1 with 117.01 kHz. The extracted feedback capacitance took about one code off the bottom of the bank (116.7 kHz at tt moved from code 13.52 to 12.29). A C0 one array piece smaller (0.125 pF, about one code step) would move every corner's code up by about one; it is not drawn.
 
 The layout fault tests/faults/resistor_unit_crossed.patch moves the last unit of the first half of every resistor pair into the other chain, so that each pair becomes 17 and 15 units. signoff's fault run caught it in LVS.
@@ -170,7 +172,7 @@ The worst hold path runs from the code_search[4] register to its output port at 
 - Every operating point is found by a pseudo-transient of 5 us in 10 ns steps (3 us for the small-signal runs of the steps, thd and stability benches) (optran in the configuration's spice init), because gmin and source stepping fail on the whole filter at slow_cold; at fast_hot its outputs sit 15 uV from those of a 10 us run. The pseudo-transient reads each source at t = 0, so the tune bench flattens its ramped sources before the test-mode analyses. That test-mode operating point takes gmin and source stepping first, since after the search transient the pseudo-transient alone stopped in one mismatch sample (doc/failures.md, section 2).
 - The thd, steps, tone_oob, stability and master benches run on KLU (.options klu). At slow_cold the default sparse solver spent 82 of 102 s factoring in 40 us of the thd transient, against 1.2 s with KLU at the same time points and iterations, and every figure of those benches stayed within its last digit or 0.02 dB (doc/failures.md, section 3). The tune and search benches keep the default solver, because KLU breaks .noise.
 - The XSPICE bridges and the logic make ngspice cut its truncation-error factor trtol from 7 to 1 in every run of the whole filter, which doubled the time points; the configuration sets xtrtol = 7. The search transient also takes a charge tolerance of 0.1 pC against the default 0.01 pC: on the master bench at tt this moved the balance point from code 12.098 to 12.101 and each integrator level at the strobe by 1.3 mV at most (codes 11 to 15), at about 40 % fewer time points (tune deck cut at 6 us, tt: 881 against 1551).
-- The master's trim (trim_length in posy_master) is set at typical from the whole filter with the extracted two-port in L1 and L3, so that the search lands on the code nearest 116.7 kHz there (section 3).
+- The master's trim (trim_length in posy_master) is set at typical from the whole filter with the extracted two-port in L1 and L3 and with C2 and the master as schematics, so that the search lands on the code nearest 116.7 kHz there (section 3). It must be set again if C2 and the master are drawn.
 - The resistors of the two-ports are single rhigh instances in the schematic, each of the length of its units in series; the layout draws them as 16 units of 10.14 um, whose 15 extra contact pairs add about 1 % (242.4 against 240.0 kOhm), which the extracted netlist carries.
 - Both configurations simulate the two-port on its own netlist, build/extracted/posy_wave_series.reduced.spice, which `make extracted` writes from Magic's netlist with scripts/reduce_extracted.py. The fingers of each transistor become m copies of one finger (542 MOS instances down to 276), and the shorted dummies are dropped (320 MIM pieces and 4 MOS). Every MIM piece, rhigh unit, wiring capacitor and floating-net tie stays. The fingers are not merged into one device with ng fingers, because the kit divides the outer fringe capacitance (cfrw) by ng, which took 12 fF off the gate of a four-finger NMOS of 40 um by 0.3 um.
 - The rows code_master_settled and code_master_settled_mismatch count the bits in which code_search and code_master differ one clock period after tune_done rises. Both codes and tune_done change on the deciding clock edge, and the search bench's deck at slow_cold, read at that edge (109.5035 us, before the reset synchroniser moved the search two edges later) instead, gave code_search 13 (the reset code) against code_master 1, so code_master_differs = 2, which fails the row (hand run of the bench's own deck with the reading time changed). Read as tune_done rises (109.511 us) it gave 0, and one period later 0.
